@@ -85,6 +85,8 @@ def test_missing_file_fails_with_one_line():
 
 @pytest.mark.parametrize("name, message", [
     ("trim_garbled.txt", "expected an input fraction and an averaged code"),
+    ("trim_binary.gz", "trim_binary.gz:1: not a line of text"),
+    ("trim_nul_byte.txt", "trim_nul_byte.txt:3: not a line of text"),
     ("trim_missing_input.txt", "input 0.90 is missing"),
     ("trim_repeated_input.txt", "input 0.10 is given twice"),
     ("trim_equal_codes.txt", "are equal"),
@@ -124,3 +126,9 @@ def test_code_rounds_half_up_and_clamps():
     assert code(-8522, 0, 0) == 0
     assert raw_from_counts(496, 496, (1 << 22) - 1) == (1 << 17) - 1
     assert raw_from_counts(-496, -496, (1 << 22) - 1) == -(1 << 17)
+
+
+def test_tabs_between_fields_are_text(tmp_path):
+    readings = tmp_path / "tabs.txt"
+    readings.write_text("0.10\t409.6\n0.90\t3686.4\n")
+    assert read_readings(readings) == {0.10: 409.6, 0.90: 3686.4}

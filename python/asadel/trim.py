@@ -42,14 +42,19 @@ def round_half_up(value):
 
 def read_readings(path):
     try:
-        with open(path) as handle:
-            lines = handle.readlines()
+        with open(path, "rb") as handle:
+            lines = handle.read().splitlines()
     except OSError as error:
         raise TrimError(f"cannot read {path}: {error.strerror}")
 
     readings = {}
-    for number, line in enumerate(lines, 1):
-        text = line.strip()
+    for number, raw_line in enumerate(lines, 1):
+        try:
+            text = raw_line.decode("ascii").strip()
+        except UnicodeDecodeError:
+            text = None
+        if text is None or not text.replace("\t", " ").isprintable():
+            raise TrimError(f"{path}:{number}: not a line of text, so the file is not a readings file")
         if not text or text.startswith("#"):
             continue
 

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all sim test unit-test signoff clean
+.PHONY: all sim test unit-test signoff linearity edges clean
 
 all: cosim
 
@@ -9,6 +9,15 @@ include mk/logic.mk
 
 sim: cosim
 	$(PYTHON) benches/sim.py
+
+# recorded sweeps, outside CI
+linearity: cosim
+	signoff sim signoff/asadel.toml linearity --corner tt
+
+edges: cosim
+	rm -f doc/records/edges.txt
+	signoff sim signoff/asadel.toml edges --corner tt
+	signoff sim signoff/asadel.toml edges --corner ff_hot
 
 unit-test: cosim
 	$(PYTHON) -m pytest -q tests

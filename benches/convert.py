@@ -6,20 +6,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from asadel import conversion, figures
 
-INPUTS = (0.05, 0.4525, 0.5475, 0.95)
+OUTER = (0.05, 0.95)
+INNER = (0.4525, 0.5475)
 
-# mismatch samples convert the outer inputs only, which is all their rows need
 sample = os.environ.get("SIGNOFF_SEED", "")
-fractions = (0.05, 0.95) if sample else INPUTS
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/convert"))
 
-results = conversion.run_many(folder, [dict(name=f"input_{round(f * 10000)}", fraction=f) for f in fractions])
-codes = [(result["fraction"], result["code"]) for result in results]
+# mismatch samples convert the outer inputs alone, which is all their rows need
+if sample:
+    jobs = [dict(name=f"input_{round(f * 10000)}", fractions=[f]) for f in OUTER]
+else:
+    worst = figures.sweep_worst(figures.read_sweep(figures.SWEEP_RECORD))
+    jobs = [dict(name="outer", fractions=[0.05, 0.95, 0.05]),
+            dict(name="inner", fractions=list(INNER)),
+            dict(name="sweep_worst", fractions=[worst])]
 
-for result in results:
+results = conversion.run_many(folder, jobs)
+first = [result for result in results if result["name"] != "outer" or result["frame"] < 2]
+codes = [(result["fraction"], result["code"]) for result in first]
+
+for result in first:
     print(f"code_{round(result['fraction'] * 10000)} = {result['code']}")
 print(f"offset_mv = {figures.offset_mv(codes):.3f}")
 print(f"gain_error_pct = {figures.gain_error_pct(codes):.4f}")
 if not sample:
-    print(f"linearity_lsb = {figures.linearity_lsb(codes):.3f}")
+    again = next(result for result in results if result["name"] == "outer" and result["frame"] == 2)
+    print(f"code_500_after_9500 = {again['code']}")
+    print(f"frames_lsb = {again['code'] - dict(codes)[0.05]}")
+    print(f"linearity_lsb = {figures.linearity_lsb(codes, inner=(*INNER, worst)):.3f}")
 print(f"supply_ua = {sum(result['supply_ua'] for result in results) / len(results):.2f}")

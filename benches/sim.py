@@ -9,7 +9,7 @@ from asadel import conversion
 INPUTS = (0.05, 0.25, 0.5, 0.75, 0.95)
 
 started = time.time()
-results = conversion.run_many("build/sim", [dict(name=f"input_{round(f * 100)}", fraction=f) for f in INPUTS])
+results = conversion.run_many("build/sim", [dict(name=f"input_{round(f * 100)}", fractions=[f]) for f in INPUTS])
 print(f"{'input':>8}  {'volts':>6}  {'ideal':>7}  {'code':>5}")
 for result in results:
     fraction = result["fraction"]

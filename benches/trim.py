@@ -15,7 +15,7 @@ CONDITIONS = ((1.62, -40), (1.62, 105), (1.98, -40), (1.98, 105))
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim"))
 
 # trim at 1.8 V and 27 C with zero words, as the tester does
-readings = conversion.run_many(folder, [dict(name=f"trim_{round(f * 100)}", fraction=f, vdd=1.8, temp=27) for f in TRIM_INPUTS])
+readings = conversion.run_many(folder, [dict(name=f"trim_{round(f * 100)}", fractions=[f], vdd=1.8, temp=27) for f in TRIM_INPUTS])
 readings_file = folder / "readings.txt"
 readings_file.write_text("".join(f"{r['fraction']:.2f} {r['code']}\n" for r in readings))
 done = subprocess.run([sys.executable, "-m", "asadel.trim", str(readings_file)], capture_output=True, text=True,
@@ -30,13 +30,13 @@ print(f"trim_offset = {trim_offset}")
 print(f"trim_gain = {trim_gain}")
 
 # then the accuracy inputs over supply and temperature
-jobs = [dict(name=f"check_{round(f * 100)}_{vdd}V_{temp}C", fraction=f, trim_offset=trim_offset, trim_gain=trim_gain, vdd=vdd, temp=temp)
+jobs = [dict(name=f"check_{round(f * 100)}_{vdd}V_{temp}C", fractions=[f], trim_offset=trim_offset, trim_gain=trim_gain, vdd=vdd, temp=temp)
         for vdd, temp in CONDITIONS for f in CHECK_INPUTS]
 results = conversion.run_many(folder, jobs)
 errors = []
 for job, result in zip(jobs, results):
     error = figures.error_pct(result["fraction"], result["code"])
     errors.append(error)
-    label = f"{round(job['fraction'] * 100)}pct_{str(job['vdd']).replace('.', 'v')}_{'m' if job['temp'] < 0 else ''}{abs(job['temp'])}c"
+    label = f"{round(job['fractions'][0] * 100)}pct_{str(job['vdd']).replace('.', 'v')}_{'m' if job['temp'] < 0 else ''}{abs(job['temp'])}c"
     print(f"error_{label} = {error:.4f}")
 print(f"error_pct = {abs(figures.worst(errors)):.4f}")

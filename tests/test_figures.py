@@ -82,3 +82,39 @@ def test_falling_transfer_fails():
     codes = [(fraction, 4096 - 4096 * fraction) for fraction in INPUTS]
     with pytest.raises(figures.FigureError, match="falls"):
         figures.gain_error_pct(codes)
+
+
+def sweep(bumps):
+    return [(fraction, round(4096 * fraction) + bumps.get(fraction, 0)) for fraction in (0.05, 0.25, 0.5, 0.75, 0.95)]
+
+
+def test_sweep_worst_is_the_inner_input_farthest_from_the_end_line():
+    assert figures.sweep_worst(sweep({0.25: 7, 0.75: -3})) == 0.25
+    assert figures.sweep_worst(sweep({0.25: 3, 0.75: -7})) == 0.75
+    assert figures.sweep_worst(list(reversed(sweep({0.25: 3, 0.75: -7})))) == 0.75
+
+
+def test_sweep_worst_ignores_the_ends():
+    assert figures.sweep_worst(sweep({0.05: 40, 0.5: 2})) != 0.05
+    with pytest.raises(figures.FigureError):
+        figures.sweep_worst([(0.05, 205), (0.95, 3891)])
+
+
+def test_end_line_errors_have_their_sign():
+    errors = figures.end_line_errors(sweep({0.5: -4}))
+    assert errors[0.5] == pytest.approx(-4, abs=0.6)
+    assert errors[0.05] == pytest.approx(0) and errors[0.95] == pytest.approx(0)
+
+
+def test_sweep_record_is_read_and_bad_records_fail(tmp_path):
+    record = tmp_path / "sweep.txt"
+    record.write_text("# fraction code error_lsb\n0.05 205 0.0\n0.50 2050 1.5\n0.95 3891 0.0\n")
+    assert figures.read_sweep(record) == [(0.05, 205), (0.5, 2050), (0.95, 3891)]
+    record.write_text("0.05 205 0.0\n0.50 20x0 1.5\n")
+    with pytest.raises(figures.FigureError, match=":2:"):
+        figures.read_sweep(record)
+    record.write_text("0.05 205 0.0\n0.05 206 0.0\n")
+    with pytest.raises(figures.FigureError, match="two codes"):
+        figures.read_sweep(record)
+    with pytest.raises(figures.FigureError, match="cannot read"):
+        figures.read_sweep(tmp_path / "absent.txt")

@@ -7,7 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "conversion.sp"
 LIBRARY = ROOT / "build" / "cosim" / "asadel_cosim.so"
-KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_LIBRARY = KIT_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 LEAF_CELLS = ("asadel_bias", "asadel_clkgen", "asadel_integ1", "asadel_integ2", "asadel_hold", "asadel_adder", "asadel_comparator")
 
@@ -15,6 +16,9 @@ INPUT_LOW, INPUT_HIGH = 0.5, 1.3
 FULL_SCALE = 4096
 CODE_BITS = 12
 RAW_BITS = 14
+
+MEASURED = ("valid_before", "valid_during", "supply_current",
+            *(f"code{bit}" for bit in range(CODE_BITS)), *(f"raw{bit}" for bit in range(RAW_BITS)))
 
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
 
@@ -55,13 +59,32 @@ def preamble(vdd=None, temp=None):
     return lines
 
 
-def deck(fraction, trim_offset=0, trim_gain=0, vdd=None, temp=None):
-    text = TEMPLATE.read_text().replace("$ROOT", str(ROOT))
+FRAME_NS = 10000
+INPUT_CHANGE_NS = 9700
+INPUT_EDGE_NS = 10
+
+
+def input_source(fractions):
+    """PWL of the input, one level a frame, changed in clock 76 of the frame before."""
+    points = [(0, input_volts(fractions[0]))]
+    for frame, fraction in enumerate(fractions[1:]):
+        change = INPUT_CHANGE_NS + frame * FRAME_NS
+        points += [(change, points[-1][1]), (change + INPUT_EDGE_NS, input_volts(fraction))]
+    return "vin_source vin_s 0 pwl(" + " ".join(f"{time:g}n {volts:.6f}" for time, volts in points) + ")"
+
+
+def deck(fractions, trim_offset=0, trim_gain=0, vdd=None, temp=None):
+    if not fractions:
+        raise ConversionError("a conversion needs at least one input")
+    text = TEMPLATE.read_text().replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", str(KIT_ROOT))
     title, body = text.split("\n", 1)
 
-    body, found = re.subn(r"(?m)^\.param vin_volts = .*$", f".param vin_volts = {input_volts(fraction):.6f}", body)
+    body, found = re.subn(r"(?m)^vin_source vin_s 0 .*$", input_source(fractions), body)
     if found != 1:
-        raise ConversionError(f"{TEMPLATE} has no single vin_volts parameter")
+        raise ConversionError(f"{TEMPLATE} has no single vin_source")
+    body, found = re.subn(r"(?m)^let frames = 1$", f"let frames = {len(fractions)}", body)
+    if found != 1:
+        raise ConversionError(f"{TEMPLATE} has no single frame count")
 
     for name, value, width in (("offset", trim_offset, 11), ("gain", trim_gain, 9)):
         for bit, level in enumerate(word_bits(value, width)):
@@ -87,28 +110,40 @@ def bits_value(values, prefix, width, vdd, signed):
     return total
 
 
-def parse(log_text, vdd):
-    values = {name.lower(): float(number) for name, number in VALUE.findall(log_text)}
-    for name in ("valid_before", "valid_during", "supply_current"):
-        if name not in values:
-            raise ConversionError(f"the run printed no {name}")
-    if values["valid_before"] > 0.1 * vdd or values["valid_during"] < 0.9 * vdd:
-        raise ConversionError("valid is not high in clock 77 alone, so the frame is not where the bench reads it")
-    return {
-        "code": bits_value(values, "code", CODE_BITS, vdd, signed=False),
-        "raw": bits_value(values, "raw", RAW_BITS, vdd, signed=True),
-        "supply_ua": -values["supply_current"] * 1e6,
-    }
+def parse(log_text, vdd, frames=1):
+    """Codes of each frame, from the measures that the deck prints once a frame, in order."""
+    printed = {}
+    for name, number in VALUE.findall(log_text):
+        printed.setdefault(name.lower(), []).append(float(number))
+    for name, values in printed.items():
+        if name in MEASURED and len(values) != frames:
+            raise ConversionError(f"the run printed {name} {len(values)} times for {frames} frames")
+
+    results = []
+    for frame in range(frames):
+        values = {name: printed[name][frame] for name in MEASURED if name in printed}
+        for name in ("valid_before", "valid_during", "supply_current"):
+            if name not in values:
+                raise ConversionError(f"the run printed no {name}")
+        if values["valid_before"] > 0.1 * vdd or values["valid_during"] < 0.9 * vdd:
+            raise ConversionError(f"valid is not high in clock 77 alone in frame {frame}, so the frame is not where the bench reads it")
+        results.append({
+            "code": bits_value(values, "code", CODE_BITS, vdd, signed=False),
+            "raw": bits_value(values, "raw", RAW_BITS, vdd, signed=True),
+            "supply_ua": -values["supply_current"] * 1e6,
+        })
+    return results
 
 
-def run_one(folder, name, fraction, trim_offset=0, trim_gain=0, vdd=None, temp=None):
+def run_one(folder, name, fractions, trim_offset=0, trim_gain=0, vdd=None, temp=None):
+    """Converts the inputs as back-to-back frames of one transient and returns a result for each."""
     if not LIBRARY.exists():
         raise ConversionError(f"{LIBRARY} is missing; run make cosim")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     path = folder / f"{name}.sp"
-    path.write_text(deck(fraction, trim_offset, trim_gain, vdd, temp))
+    path.write_text(deck(fractions, trim_offset, trim_gain, vdd, temp))
     log = folder / f"{name}.log"
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
@@ -118,14 +153,15 @@ def run_one(folder, name, fraction, trim_offset=0, trim_gain=0, vdd=None, temp=N
     if errors:
         raise ConversionError(f"ngspice reported '{errors[0].strip()}' on {path}")
     supply = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    result = parse(done.stdout, supply)
-    result.update(name=name, fraction=fraction)
-    return result
+    results = parse(done.stdout, supply, len(fractions))
+    for frame, (fraction, result) in enumerate(zip(fractions, results)):
+        result.update(name=name, frame=frame, fraction=fraction)
+    return results
 
 
 def run_many(folder, jobs, workers=None):
-    """Runs conversions side by side; jobs are keyword dictionaries for run_one."""
+    """Runs conversions side by side; jobs are keyword dictionaries for run_one, results come frame by frame in job order."""
     workers = workers or min(len(jobs), int(os.environ.get("ASADEL_JOBS", "4")))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_one, folder, **job) for job in jobs]
-        return [future.result() for future in futures]
+        return [result for future in futures for result in future.result()]

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 FULL_SCALE = 4096
 SPAN_MV = 800.0
@@ -62,3 +63,44 @@ def worst(values):
     if not values:
         raise FigureError("nothing to take the worst of")
     return max(values, key=abs)
+
+
+SWEEP_RECORD = Path(__file__).resolve().parents[2] / "doc" / "records" / "linearity_tt.txt"
+
+
+def end_line_errors(codes, low=0.05, high=0.95):
+    """Each code's distance from the end line, in LSB, by input."""
+    points = _checked(codes, (low, high))
+    intercept, slope = end_line(codes, low, high)
+    return {fraction: code - (intercept + slope * fraction) for fraction, code in points.items()}
+
+
+def sweep_worst(codes, low=0.05, high=0.95):
+    """The inner input that lies farthest from the end line."""
+    errors = end_line_errors(codes, low, high)
+    inner = {fraction: error for fraction, error in errors.items() if fraction not in (low, high)}
+    if not inner:
+        raise FigureError("the sweep has no input between its ends")
+    return max(inner, key=lambda fraction: abs(inner[fraction]))
+
+
+def read_sweep(path):
+    """Codes of a recorded sweep, one 'fraction code error' line each."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise FigureError(f"cannot read the sweep record {path}: {error}")
+    codes = []
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            codes.append((float(fields[0]), int(fields[1])))
+        except ValueError:
+            raise FigureError(f"{path}:{number}: expected an input fraction, a code and an error, got '{text}'")
+    _checked(codes, ())
+    return codes

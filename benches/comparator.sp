@@ -1,5 +1,4 @@
 Comparator decision bench: clock generator, adder and comparator
-.param vdd=1.8 vrefp=1.4 vrefn=0.4
 
 * supplies
 * the clock generator has its own source so that supply_ua holds the adder and the comparator alone
@@ -91,6 +90,8 @@ let side = 1
 let overdrive = 0
 let preset_level = 0
 let expected = 0
+let supply_level = -1
+let supply_mean_v = -1
 
 * trip point
 * vin offsets from vmid, the first two runs also give the gain from vin to y - ycm
@@ -141,6 +142,8 @@ if hot_first = 1 and hot_second = 1
 end
 meas tran supply_mean avg i(vdd) from=$&tsupply to=$&tsupply_end > /dev/null
 let supply_current = -supply_mean*1e6
+meas tran supply_mean_v avg v(avdd) from=$&tsupply to=$&tsupply_end > /dev/null
+let supply_level = supply_mean_v
 destroy all
 
 * decisions 1 mV either side of the trip point, each from the opposite bit
@@ -183,5 +186,10 @@ let window_time = window*1e9
 echo "window_ns = $&window_time"
 echo "zero_input_one_hot = $&one_hot"
 echo "supply_ua = $&supply_current"
+if supply_level > 0
+  echo "supply_v = $&supply_level"
+else
+  echo "supply_v = nan"
+end
 .endc
 .end

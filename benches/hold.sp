@@ -1,5 +1,5 @@
 asadel hold and bias bench
-.param vdd=1.8 vrefp=1.4 vrefn=0.4
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply and references
 vsupply avdd 0 {vdd}
@@ -9,35 +9,65 @@ vreference_p reference_p 0 {vrefp}
 vreference_n reference_n 0 {vrefn}
 rreference_p reference_p vrefp 100
 rreference_n reference_n vrefn 100
+vinput input 0 {(vrefp + vrefn)/2}
+rinput input vin 1k
 iiref avdd_bias iref 10u
 
+* clock, clock k rising at 187.5 ns + k 125 ns; clock 57 lasts 600 ns, 300 ns in each phase, for the settled values
+vclk_clocked clk_clocked 0 pulse(0 {vdd} 62.5n 0.2n 0.2n 62.3n 125n 58)
+vclk_long clk_long clk_clocked pwl(0 0 7312.5n 0 7312.7n {vdd} 7612.5n {vdd} 7612.7n 0 7912.5n 0 7912.7n {vdd})
+rclk clk_long clk 50
+
+* sequencer levels, launched 2 ns after the falling edge before their clock
+* clocks 0 to 5 reset; 6 to 9 step 1 for the integrator gains, dac alternating
+* holds in clocks 10, 15 and 20 at v2 = vmid, vmid + 0.2 V and vmid - 0.2 V, each followed by two transfer
+* clocks and two step 2 clocks; from clock 25 the transfer levels hold integ1 in reset while Cr keeps
+* switching between res and res0, so that v1 stays in range without decisions for the 32 clocks of droop
+vreset_d reset_d 0 pwl(0 {vdd} 877n {vdd} 877.1n 0 1502n 0 1502.1n {vdd} 1752n {vdd} 1752.1n 0
++ 2127n 0 2127.1n {vdd} 2377n {vdd} 2377.1n 0 2752n 0 2752.1n {vdd} 3002n {vdd} 3002.1n 0 3252n 0 3252.1n {vdd})
+vrun_d run_d 0 pwl(0 0 877n 0 877.1n {vdd} 1502n {vdd} 1502.1n 0 1752n 0 1752.1n {vdd}
++ 2127n {vdd} 2127.1n 0 2377n 0 2377.1n {vdd} 2752n {vdd} 2752.1n 0 3002n 0 3002.1n {vdd} 3252n {vdd} 3252.1n 0)
+vstep2_d step2_d 0 pwl(0 0 1502n 0 1502.1n {vdd} 2002n {vdd} 2002.1n 0 2127n 0 2127.1n {vdd}
++ 2627n {vdd} 2627.1n 0 2752n 0 2752.1n {vdd})
+vhold_d hold_d 0 pwl(0 0 1377n 0 1377.1n {vdd} 1502n {vdd} 1502.1n 0 2002n 0 2002.1n {vdd} 2127n {vdd} 2127.1n 0
++ 2627n 0 2627.1n {vdd} 2752n {vdd} 2752.1n 0)
+* decisions change 10 ns into phase 1, vrefp in odd clocks from clock 7
+vselect_p select_p 0 pulse(0 {vdd} 1072.5n 0.1n 0.1n 124.8n 250n)
+vselect_n select_n 0 pulse({vdd} 0 1072.5n 0.1n 0.1n 124.8n 250n)
+xreset_buffer reset_d 0 0 avdd avdd reset_int sky130_fd_sc_hd__buf_2
+xrun_buffer run_d 0 0 avdd avdd run sky130_fd_sc_hd__buf_2
+xstep2_buffer step2_d 0 0 avdd avdd step2 sky130_fd_sc_hd__buf_2
+xhold_buffer hold_d 0 0 avdd avdd hold_en sky130_fd_sc_hd__buf_2
+xdac_p_buffer select_p 0 0 avdd avdd dac_p sky130_fd_sc_hd__buf_2
+xdac_n_buffer select_n 0 0 avdd avdd dac_n sky130_fd_sc_hd__buf_2
+
 * residue source
-* v2 is 0.9 V, 1.1 V and 0.7 V at the three hold events and parks at 1.3 V during the long hold, the worst leakage case
-vintegrator integrator 0 pwl(0 0.9 1130n 0.9 1140n 1.1 1320n 1.1 1330n 0.9 2130n 0.9 2140n 0.7 2320n 0.7 2330n 1.3)
+* v2 is 0.9 V, 1.1 V and 0.7 V at the three holds and parks at 1.3 V during the long hold, the worst leakage case
+vintegrator integrator 0 pwl(0 0.9 1900n 0.9 1910n 1.1 2140n 1.1 2150n 0.9 2550n 0.9 2560n 0.7 2760n 0.7 2770n 1.3)
 rintegrator integrator v2 5k
 cintegrator v2 0 10f
 
-* hold phases in clocks 0, 2, 10 and 18
-* the first hold phase starts at time zero, so that every held node has a dc path for the operating point
-vhd hd 0 pwl(0 {vdd} 61.9n {vdd} 62.1n 0 250.4n 0 250.6n {vdd} 311.9n {vdd} 312.1n 0 1250.4n 0 1250.6n {vdd} 1311.9n {vdd} 1312.1n 0
-+ 2250.4n 0 2250.6n {vdd} 2311.9n {vdd} 2312.1n 0)
-vhde hde 0 pwl(0 {vdd} 61.4n {vdd} 61.6n 0 250.4n 0 250.6n {vdd} 311.4n {vdd} 311.6n 0 1250.4n 0 1250.6n {vdd} 1311.4n {vdd} 1311.6n 0
-+ 2250.4n 0 2250.6n {vdd} 2311.4n {vdd} 2311.6n 0)
-ehdb hdb 0 avdd hd 1
-ehdeb hdeb 0 avdd hde 1
-
-* residue capacitor phases
-* clocks 0 to 56 run the 8 MHz phases, then one long phase 1 and one long phase 2 of 300 ns give the settled values
-vmd1_clocked md1_clocked 0 pulse(0 {vdd} 0.4n 0.2n 0.2n 61.3n 125n 57)
-vmd1_long md1 md1_clocked pwl(0 0 7125.4n 0 7125.6n {vdd} 7425.4n {vdd} 7425.6n 0)
-vr01_clocked r01_clocked 0 pulse(0 {vdd} 62.9n 0.2n 0.2n 61.3n 125n 57)
-vr01_long r01 r01_clocked pwl(0 0 7426.4n 0 7426.6n {vdd} 7726.4n {vdd} 7726.6n 0)
-emd1b md1b 0 avdd md1 1
-er01b r01b 0 avdd r01 1
-
 * cells
 xbias avdd_bias 0 iref vbn vbp asadel_bias
+xclkgen avdd 0 clk reset_int step2 hold_en run
++ p1 p1b p1e p1eb p2 p2b p2e p2eb p1d p1db
++ az1 az1b rs rsb tr1 tr1b in1 in1b md1 md1b r01 r01b az2 az2b tr2 tr2b
++ hd hdb hde hdeb a2v a2vb a2m a2mb axm axmb axr0 axr0b axv axvb axr axrb asadel_clkgen
 xhold avdd_hold 0 v2 vrefp vrefn res res0 vbn vbp hd hdb hde hdeb asadel_hold
+
+* loads on res and res0: Cr of the first integrator and CX of the adder
+* integ2 on v1 gives the second integrator's gain, its output v2_integ feeds the adder as in the core
+xinteg1 avdd 0 vin res res0 vrefp vrefn v1 vbn vbp dac_p dac_n
++ az1 az1b rs rsb tr1 tr1b in1 in1b md1 md1b r01 r01b asadel_integ1
+xinteg2 avdd 0 v1 vrefp vrefn v2_integ vbn vbp az2 az2b rs rsb tr2 tr2b tr1 tr1b p1 p1b asadel_integ2
+xadder avdd 0 vin res res0 v1 v2_integ vrefp vrefn y ycm p1d p1db a2v a2vb a2m a2mb tr1 tr1b
++ axm axmb axr0 axr0b axv axvb axr axrb asadel_adder
+cw_v1 v1 0 20f
+cw_v2_integ v2_integ 0 20f
+cw_res res 0 15f
+cw_res0 res0 0 15f
+cw_dac_p dac_p 0 10f
+cw_dac_n dac_n 0 10f
 
 * unit consumers of the bias convention, drains 0.6 V from their rail
 vunit_n unit_n 0 0.6
@@ -45,72 +75,129 @@ xunit_n unit_n vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 vunit_p avdd unit_p 0.6
 xunit_p unit_p vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* first integrator load
-xload_res_n res md1 plate 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_res_p res md1b plate avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_zero_n res0 r01 plate 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_zero_p res0 r01b plate avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xresidue1 summing plate sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xresidue2 summing plate sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xresidue3 summing plate sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xresidue4 summing plate sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-csumming summing 0 2p
-vsumming summing_level 0 0.8
-rsumming summing_level summing 100meg
-cwire_plate plate 0 20f
-* the plate floats at time zero, so a 1 Gohm path gives it a dc level for the operating point
-rplate plate summing_level 1g
-
 * gmin is lowered because ngspice puts it across every junction and the default 1 pS leaks more than the junctions on the held nodes
-* reltol is tightened because at 1e-3 the integration error of 76 load kicks adds up to more than the droop being measured
+* reltol is tightened because at 1e-3 the integration error of the load kicks adds up to more than the droop being measured
 .options gmin=1e-15 reltol=1e-5
 
 .control
 set num_threads=1
-save v(v2) v(res) v(res0) v(plate) v(vbn) v(vbp) i(vsupply) i(vsense_hold) i(vsense_bias) i(vunit_n) i(vunit_p)
-tran 0.5n 7730n
+save v(avdd) v(v2) v(res) v(res0) v(v1) v(v2_integ) v(tr1) v(tr2) v(md1) v(r01) v(xinteg1.br) v(vbn) v(vbp)
++ i(vsupply) i(vsense_hold) i(vsense_bias) i(vunit_n) i(vunit_p)
+tran 0.5n 7930n 0 5n
 
-* a failed measure keeps its old value, so each starts from a sentinel
-set measures = ( v2_high v2_low res_zero res0_zero res_high res0_high res_low res0_low res_end res0_end )
-set measures = ( $measures plate_before_res res_early res_settled plate_before_zero res0_early res0_settled )
-set measures = ( $measures supply_avg hold_avg bias_avg vbn_level vbp_level unit_n_avg unit_p_avg )
+let supply_vector = @vsupply[dc]
+let half = supply_vector / 2
+set half = $&half
 let missing = -1e30
+
+* edges that time the reads, clock k starting at 187.5 ns + k 125 ns
+set edges = ( tr1_6 tr1_7 tr1_8 tr1_14 tr1_19 tr1_24 tr2_6 tr2_7 tr2_8 tr2_9 )
+set edges = ( $edges md1_13 r01_13 md1_18 r01_18 md1_23 r01_23 md1_25 r01_25 md1_56 r01_56 )
+set edges = ( $edges md1_rise_57 md1_57 r01_rise_57 r01_57 )
+foreach name $edges
+  let $name = missing
+end
+meas tran tr1_6 when v(tr1)=$half fall=1 td=1000n
+meas tran tr1_7 when v(tr1)=$half fall=1 td=1125n
+meas tran tr1_8 when v(tr1)=$half fall=1 td=1250n
+meas tran tr1_14 when v(tr1)=$half fall=1 td=2000n
+meas tran tr1_19 when v(tr1)=$half fall=1 td=2625n
+meas tran tr1_24 when v(tr1)=$half fall=1 td=3250n
+meas tran tr2_6 when v(tr2)=$half fall=1 td=937.5n
+meas tran tr2_7 when v(tr2)=$half fall=1 td=1062.5n
+meas tran tr2_8 when v(tr2)=$half fall=1 td=1187.5n
+meas tran tr2_9 when v(tr2)=$half fall=1 td=1312.5n
+meas tran md1_13 when v(md1)=$half fall=1 td=1812.5n
+meas tran r01_13 when v(r01)=$half fall=1 td=1875n
+meas tran md1_18 when v(md1)=$half fall=1 td=2437.5n
+meas tran r01_18 when v(r01)=$half fall=1 td=2500n
+meas tran md1_23 when v(md1)=$half fall=1 td=3062.5n
+meas tran r01_23 when v(r01)=$half fall=1 td=3125n
+meas tran md1_25 when v(md1)=$half fall=1 td=3312.5n
+meas tran r01_25 when v(r01)=$half fall=1 td=3375n
+meas tran md1_56 when v(md1)=$half fall=1 td=7187.5n
+meas tran r01_56 when v(r01)=$half fall=1 td=7250n
+meas tran md1_rise_57 when v(md1)=$half rise=1 td=7312.5n
+meas tran md1_57 when v(md1)=$half fall=1 td=7312.5n
+meas tran r01_rise_57 when v(r01)=$half rise=1 td=7612.5n
+meas tran r01_57 when v(r01)=$half fall=1 td=7612.5n
+let failed = 0
+foreach name $edges
+  let value = $name
+  if value = missing
+    let failed = failed + 1
+    echo "hold bench: edge $name not found"
+  end
+end
+if failed > 0
+  quit 1
+end
+
+* read times: levels 0.5 ns before a switch opens, settling 59 ns after it closes
+foreach name $edges
+  let read_$name = $name - 0.5n
+end
+let early_res = md1_rise_57 + 59n
+let early_res0 = r01_rise_57 + 59n
+let before_res = md1_rise_57 - 0.2n
+let before_res0 = r01_rise_57 - 0.2n
+
+set measures = ( v1_6 v1_7 v1_8 v1_14 v1_19 v1_24 v2_6 v2_7 v2_8 v2_9 )
+set measures = ( $measures res_zero res0_zero res_high res0_high res_low res0_low )
+set measures = ( $measures res_start res0_start res_end res0_end v2_high v2_low )
+set measures = ( $measures plate_before_res res_early res_settled plate_before_zero res0_early res0_settled )
+set measures = ( $measures supply_level supply_avg hold_avg bias_avg vbn_level vbp_level unit_n_avg unit_p_avg )
 foreach name $measures
   let $name = missing
 end
 
+* integrator outputs at the end of their transfers
+meas tran v1_6 find v(v1) at=$&read_tr1_6
+meas tran v1_7 find v(v1) at=$&read_tr1_7
+meas tran v1_8 find v(v1) at=$&read_tr1_8
+meas tran v1_14 find v(v1) at=$&read_tr1_14
+meas tran v1_19 find v(v1) at=$&read_tr1_19
+meas tran v1_24 find v(v1) at=$&read_tr1_24
+meas tran v2_6 find v(v2_integ) at=$&read_tr2_6
+meas tran v2_7 find v(v2_integ) at=$&read_tr2_7
+meas tran v2_8 find v(v2_integ) at=$&read_tr2_8
+meas tran v2_9 find v(v2_integ) at=$&read_tr2_9
+
+* held residue and zero in the first step 2 clock after each hold, res on Cr in phase 1 and res0 in phase 2
+meas tran res_zero find v(res) at=$&read_md1_13
+meas tran res0_zero find v(res0) at=$&read_r01_13
+meas tran res_high find v(res) at=$&read_md1_18
+meas tran res0_high find v(res0) at=$&read_r01_18
+meas tran res_low find v(res) at=$&read_md1_23
+meas tran res0_low find v(res0) at=$&read_r01_23
+
+* 32 clocks of the last hold for the droop
+meas tran res_start find v(res) at=$&read_md1_25
+meas tran res0_start find v(res0) at=$&read_r01_25
+meas tran res_end find v(res) at=$&read_md1_56
+meas tran res0_end find v(res0) at=$&read_r01_56
+
 * residue source just before the hold opens
-meas tran v2_high find v(v2) at=1309.5n
-meas tran v2_low find v(v2) at=2309.5n
+meas tran v2_high find v(v2) at=2120n
+meas tran v2_low find v(v2) at=2745n
 
-* first step 2 cycle after each hold
-meas tran res_zero find v(res) at=1186.9n
-meas tran res0_zero find v(res0) at=1249.4n
-meas tran res_high find v(res) at=2186.9n
-meas tran res0_high find v(res0) at=2249.4n
-meas tran res_low find v(res) at=3186.9n
-meas tran res0_low find v(res0) at=3249.4n
+* long phases, 59 ns after the switch closes and at their end, the plate being Cr's bottom plate
+meas tran plate_before_res find v(xinteg1.br) at=$&before_res
+meas tran res_early find v(res) at=$&early_res
+meas tran res_settled find v(res) at=$&read_md1_57
+meas tran plate_before_zero find v(xinteg1.br) at=$&before_res0
+meas tran res0_early find v(res0) at=$&early_res0
+meas tran res0_settled find v(res0) at=$&read_r01_57
 
-* last step 2 cycle of the long hold
-meas tran res_end find v(res) at=7061.9n
-meas tran res0_end find v(res0) at=7124.4n
-
-* long phases, 59 ns after the switch closes and at their end
-meas tran plate_before_res find v(plate) at=7125.3n
-meas tran res_early find v(res) at=7184.5n
-meas tran res_settled find v(res) at=7425.3n
-meas tran plate_before_zero find v(plate) at=7426.3n
-meas tran res0_early find v(res0) at=7485.5n
-meas tran res0_settled find v(res0) at=7726.3n
-
-* supply and bias over the long hold
-meas tran supply_avg avg i(vsupply) from=3125n to=7125n
-meas tran hold_avg avg i(vsense_hold) from=3125n to=7125n
-meas tran bias_avg avg i(vsense_bias) from=3125n to=7125n
-meas tran vbn_level avg v(vbn) from=3125n to=7125n
-meas tran vbp_level avg v(vbp) from=3125n to=7125n
-meas tran unit_n_avg avg i(vunit_n) from=3125n to=7125n
-meas tran unit_p_avg avg i(vunit_p) from=3125n to=7125n
+* supply and bias over the droop clocks
+meas tran supply_level avg v(avdd) from=3375n to=7312n
+meas tran supply_avg avg i(vsupply) from=3375n to=7312n
+meas tran hold_avg avg i(vsense_hold) from=3375n to=7312n
+meas tran bias_avg avg i(vsense_bias) from=3375n to=7312n
+meas tran vbn_level avg v(vbn) from=3375n to=7312n
+meas tran vbp_level avg v(vbp) from=3375n to=7312n
+meas tran unit_n_avg avg i(vunit_n) from=3375n to=7312n
+meas tran unit_p_avg avg i(vunit_p) from=3375n to=7312n
 
 let failed = 0
 foreach name $measures
@@ -124,29 +211,42 @@ if failed > 0
   quit 1
 end
 
-* figures
-* cr equals cs1, so gr is the follower gain
-let zero = res_zero - res0_zero
-let high = res_high - res0_high
-let low = res_low - res0_low
-let hold_zero_mv = 1000 * zero
-let hold_gain = (high - low) / (v2_high - v2_low)
-let hold_gr = hold_gain
-let hold_droop_mv = 1000 * ((res_end - res0_end) - low)
+* integrator gains against their coefficient of 0.5, from differences so that the zeros cancel
+* integ1 steps toward vrefn in clocks 6 and 8 and toward vrefp in clock 7, with vin at vmid
+* integ2 adds half of the v1 that it sampled in the clock before
+let reference_span = @vreference_p[dc] - @vreference_n[dc]
+let integ1_gain = ((v1_8 - v1_7) - (v1_7 - v1_6)) / (0.5 * reference_span)
+let integ2_gain = ((v2_7 - v2_6) - (v2_8 - v2_7)) / (0.5 * (v1_6 - v1_7))
+
+* Gr from integ1's own steps in step 2: two transfers after each hold cancel the alternating DAC
+* and leave twice Cr (res - res0) on Ci, which is set against Cs1's step from the integ1 gain
+let held_span = v2_high - v2_low
+let hold_gr = (v1_19 - v1_24) / (integ1_gain * held_span)
+let hold_gain = ((res_high - res0_high) - (res_low - res0_low)) / held_span
+let hold_cr_cs1 = hold_gr / hold_gain
+let residue_product = hold_gr * integ1_gain * integ2_gain
+let hold_product_error_pct = 100 * (residue_product / 0.9 - 1)
+
+let hold_zero_mv = 1000 * (res_zero - res0_zero)
+let hold_droop_mv = 1000 * ((res_end - res0_end) - (res_start - res0_start))
 let hold_settle_pct = 100 * abs(res_early - res_settled) / abs(res_settled - plate_before_res)
 let hold_settle_zero_pct = 100 * abs(res0_early - res0_settled) / abs(res0_settled - plate_before_zero)
 let hold_res0_v = res0_zero
 let supply_ua = -1e6 * supply_avg
 let hold_supply_ua = 1e6 * hold_avg
 let bias_supply_ua = 1e6 * bias_avg
-let bias_vbn_v = vbn_level
-let bias_vbp_v = vbp_level
 let bias_unit_n_ua = -1e6 * unit_n_avg
 let bias_unit_p_ua = -1e6 * unit_p_avg
 
+echo "supply_v = $&supply_level"
 echo "hold_zero_mv = $&hold_zero_mv"
 echo "hold_gain = $&hold_gain"
+echo "hold_cr_cs1 = $&hold_cr_cs1"
 echo "hold_gr = $&hold_gr"
+echo "integ1_gain = $&integ1_gain"
+echo "integ2_gain = $&integ2_gain"
+echo "residue_product = $&residue_product"
+echo "hold_product_error_pct = $&hold_product_error_pct"
 echo "hold_droop_mv = $&hold_droop_mv"
 echo "hold_settle_pct = $&hold_settle_pct"
 echo "hold_settle_zero_pct = $&hold_settle_zero_pct"
@@ -154,8 +254,8 @@ echo "hold_res0_v = $&hold_res0_v"
 echo "supply_ua = $&supply_ua"
 echo "hold_supply_ua = $&hold_supply_ua"
 echo "bias_supply_ua = $&bias_supply_ua"
-echo "bias_vbn_v = $&bias_vbn_v"
-echo "bias_vbp_v = $&bias_vbp_v"
+echo "bias_vbn_v = $&vbn_level"
+echo "bias_vbp_v = $&vbp_level"
 echo "bias_unit_n_ua = $&bias_unit_n_ua"
 echo "bias_unit_p_ua = $&bias_unit_p_ua"
 .endc

@@ -1,6 +1,6 @@
 Settling of the first integrator in its first transfer
-.param vdd=1.8 vrefp=1.4 vrefn=0.4
-.param vin_volts=1.2 stretch=0 select_vrefp=0
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param vin_volts=0.9 stretch=0 select_vrefp=0
 
 * supply, references and input through their source impedances
 vdd avdd 0 {vdd}
@@ -21,13 +21,19 @@ vclk_source clk_s 0 pwl(0 0 62.5n 0 62.7n {vdd} 125n {vdd} 125.2n 0
 + {1062.5n+stretch} 0 {1062.7n+stretch} {vdd} {1125n+stretch} {vdd} {1125.2n+stretch} 0 {1300n+stretch} 0)
 rclk clk_s clk 50
 
-* sequencer levels: reset in clocks 0 to 5, cycles from clock 6, decisions held at one reference
-vreset reset_int 0 pwl(0 {vdd} 875n {vdd} 875.1n 0)
-vrun run 0 pwl(0 0 875n 0 875.1n {vdd})
-vstep2 step2 0 0
-vhold hold_en 0 0
-vdac_p dac_p 0 {vdd*select_vrefp}
-vdac_n dac_n 0 {vdd*(1-select_vrefp)}
+* sequencer levels through its output drivers: reset in clocks 0 to 5, cycles from clock 6
+vreset_d reset_d 0 pwl(0 {vdd} 875n {vdd} 875.1n 0)
+vrun_d run_d 0 pwl(0 0 875n 0 875.1n {vdd})
+xreset_buffer reset_d 0 0 avdd avdd reset_int sky130_fd_sc_hd__buf_2
+xrun_buffer run_d 0 0 avdd avdd run sky130_fd_sc_hd__buf_2
+xstep2_buffer 0 0 0 avdd avdd step2 sky130_fd_sc_hd__buf_2
+xhold_buffer 0 0 0 avdd avdd hold_en sky130_fd_sc_hd__buf_2
+
+* decision held at one reference, driven as the decision latch would through real gates
+vselect_p select_p 0 {vdd*select_vrefp}
+vselect_n select_n 0 {vdd*(1-select_vrefp)}
+xdac_p_buffer select_p 0 0 avdd avdd dac_p sky130_fd_sc_hd__buf_2
+xdac_n_buffer select_n 0 0 avdd avdd dac_n sky130_fd_sc_hd__buf_2
 
 xbias avdd 0 iref vbn vbp asadel_bias
 xclkgen avdd 0 clk reset_int step2 hold_en run
@@ -44,79 +50,206 @@ xadder avdd 0 vin vrefn vrefn v1 v2 vrefp vrefn y ycm p1d p1db a2v a2vb a2m a2mb
 xcomparator avdd 0 y ycm p2b bit dac_p_out dac_n_out asadel_comparator
 cw_v1 v1 0 20f
 cw_v2 v2 0 20f
+cw_dac_p dac_p 0 10f
+cw_dac_n dac_n 0 10f
 
 .control
 set num_threads=1
-save v1 v2 tr1
-let half_vector = @vdd[dc] / 2
+save v(avdd) v(v1) v(v2) v(tr1)
 let middle_vector = (@vrefp_source[dc] + @vrefn_source[dc]) / 2
-set half = $&half_vector
+let supply_vector = @vdd[dc]
+let refp_vector = @vrefp_source[dc]
+let refn_vector = @vrefn_source[dc]
+let half_vector = supply_vector / 2
 set middle = $&middle_vector
+set refp = $&refp_vector
+set refn = $&refn_vector
+set supply = $&supply_vector
+set half = $&half_vector
 
-foreach volts 1.2 1.3
-  alterparam vin_volts = $volts
-
-  * the clocked run, read 55 ns into the transfer or at its end
-  alterparam stretch = 0
-  reset
-  tran 1n 1.3u
-  meas tran transfer_start when v(tr1) = $half rise = 1 td = 900n
-  meas tran transfer_end when v(tr1) = $half fall = 1 td = 900n
-  let transfer_length = transfer_end - transfer_start
-  let read_time = transfer_start + 55n
-  if transfer_length < 55n
-    let read_time = transfer_end - 0.2n
-  end
-  meas tran v1_read find v(v1) at = $&read_time
-  set read_value = $&v1_read
-  set transfer_value = $&transfer_length
-
-  * the same start and step with the transfer stretched until v1 stops moving
-  * the final value is read 5 ns before the transfer ends, clear of the clock edge
-  alterparam stretch = 337.5n
-  reset
-  tran 1n 1.7u
-  meas tran long_end when v(tr1) = $half fall = 1 td = 900n
-  let final_time = long_end - 5n
-  let drift_time = long_end - 55n
-  meas tran v1_final find v(v1) at = $&final_time
-  meas tran v1_drift find v(v1) at = $&drift_time
-
-  let step_size = v1_final - $middle
-  let settle_error = 100 * abs($read_value - v1_final) / abs(step_size)
-  let drift = 100 * abs(v1_final - v1_drift) / abs(step_size)
-  if $volts = 1.2
-    let transfer_ns = $transfer_value * 1e9
-    let step_mv = step_size * 1000
-    let error_pct = settle_error
-    let final_drift_pct = drift
-    print transfer_ns step_mv error_pct final_drift_pct
-  else
-    let step_450_mv = step_size * 1000
-    let error_450_pct = settle_error
-    print step_450_mv error_450_pct
-  end
-end
-
-* zeros against vmid: integ1 from the mean of a transfer to each reference at vin = vmid,
-* integ2 from its first transfer, which moves no charge
+* clocked transfers at vin = vmid toward each reference
+* they give the transfer length, the start level, the zeros, and the gain and zero that place the inputs
+* v1 is taken as started 1 ns before tr1 crosses mid-supply, since the pfets conduct before that crossing
 alterparam stretch = 0
-alterparam vin_volts = 0.9
+alterparam vin_volts = $middle
 foreach reference 0 1
   alterparam select_vrefp = $reference
   reset
   tran 1n 1.3u
-  meas tran zero_transfer_start when v(tr1) = $half rise = 1 td = 900n
-  let zero_read_time = zero_transfer_start + 55n
-  meas tran v1_zero_read find v(v1) at = $&zero_read_time
-  meas tran v2_zero_read find v(v2) at = 998n
+  let missing = -1e30
+  let transfer_start = missing
+  let transfer_end = missing
+  let supply_level = missing
+  meas tran transfer_start when v(tr1)=$half rise=1 td=900n
+  meas tran transfer_end when v(tr1)=$half fall=1 td=900n
+  meas tran supply_level avg v(avdd) from=100n to=1.3u
+  if transfer_start = missing or transfer_end = missing or supply_level = missing
+    echo "settle bench: the clocked transfer was not found"
+    quit 1
+  end
+  let transfer_length = transfer_end - transfer_start
+  let read_offset = 55n
+  if transfer_length < 55.2n
+    let read_offset = transfer_length - 0.2n
+  end
+  let begin_time = transfer_start - 1n
+  let read_time = transfer_start + read_offset
+  let v1_begin = missing
+  let v1_read = missing
+  let v2_before = missing
+  meas tran v1_begin find v(v1) at=$&begin_time
+  meas tran v1_read find v(v1) at=$&read_time
+  meas tran v2_before find v(v2) at=998n
+  if v1_begin = missing or v1_read = missing or v2_before = missing
+    echo "settle bench: a level of the clocked transfer was not found"
+    quit 1
+  end
   if $reference = 0
-    set v1_to_vrefn = $&v1_zero_read
+    let transfer_ns = 1e9 * transfer_length
+    let start_gap_mv = 1000 * (v1_begin - $middle)
+    set read_offset = $&read_offset
+    set start_level = $&v1_begin
+    set toward_vrefn = $&v1_read
+    echo "supply_v = $&supply_level"
+    echo "transfer_ns = $&transfer_ns"
+    echo "start_gap_mv = $&start_gap_mv"
   else
-    let integ1_zero_mv = 1000 * (($v1_to_vrefn + v1_zero_read) / 2 - $middle)
-    let integ2_zero_mv = 1000 * (v2_zero_read - $middle)
-    print integ1_zero_mv integ2_zero_mv
+    let gain = ($toward_vrefn - v1_read) / ($refp - $refn)
+    let zero_level = ($toward_vrefn + v1_read) / 2 - $middle
+    let integ1_zero_mv = 1000 * zero_level
+    let integ2_zero_mv = 1000 * (v2_before - $middle)
+    let largest = 0.45 + abs($start_level - $middle)
+    set gain = $&gain
+    set zero_level = $&zero_level
+    set largest = $&largest
+    echo "transfer_gain = $&gain"
+    echo "integ1_zero_mv = $&integ1_zero_mv"
+    echo "integ2_zero_mv = $&integ2_zero_mv"
   end
 end
+
+* steps, each a stretched transfer until v1 stops moving, read at 55 ns or the clocked end,
+* final value 5 ns before the late end
+* vin is placed from the gain and zero; a step more than 1 % off its aim is run again once, aiming
+* further by the ratio it missed by, because the amplifier's gain falls at the ends of the swing
+alterparam stretch = 337.5n
+foreach index 1 2 3 4 5 6
+  if $index = 1
+    set case = rise_400
+    set wanted = 0.4
+  end
+  if $index = 2
+    set case = fall_400
+    set wanted = -0.4
+  end
+  if $index = 3
+    set case = rise_450
+    set wanted = 0.45
+  end
+  if $index = 4
+    set case = fall_450
+    set wanted = -0.45
+  end
+  if $index = 5
+    set case = rise_largest
+    set wanted = $largest
+  end
+  if $index = 6
+    set case = fall_largest
+    set wanted = -$largest
+  end
+  set reference = 0
+  set dac_level = $refn
+  if $wanted < 0
+    set reference = 1
+    set dac_level = $refp
+  end
+  set aim = $wanted
+  set attempt = 1
+  while $attempt < 3
+    let input = $dac_level + ($start_level + $aim - $middle - $zero_level) / $gain
+    if input < 0
+      let input = 0
+    end
+    if input > $supply
+      let input = $supply
+    end
+    set volts = $&input
+    alterparam vin_volts = $volts
+    alterparam select_vrefp = $reference
+    reset
+    tran 1n 1.7u
+
+    let missing = -1e30
+    let case_start = missing
+    let long_end = missing
+    meas tran case_start when v(tr1)=$half rise=1 td=900n
+    meas tran long_end when v(tr1)=$half fall=1 td=900n
+    if case_start = missing or long_end = missing
+      echo "settle bench: the stretched transfer of $case was not found"
+      quit 1
+    end
+    let begin_time = case_start - 1n
+    let read_time = case_start + $read_offset
+    let final_time = long_end - 5n
+    let drift_time = long_end - 55n
+    let v1_start = missing
+    let v1_read = missing
+    let v1_final = missing
+    let v1_drift = missing
+    meas tran v1_start find v(v1) at=$&begin_time
+    meas tran v1_read find v(v1) at=$&read_time
+    meas tran v1_final find v(v1) at=$&final_time
+    meas tran v1_drift find v(v1) at=$&drift_time
+    if v1_start = missing or v1_read = missing or v1_final = missing or v1_drift = missing
+      echo "settle bench: a level of $case was not found"
+      quit 1
+    end
+
+    let step = v1_final - v1_start
+    let next_attempt = 3
+    if $attempt = 1
+      if abs(step - $wanted) > 0.01 * abs($wanted) and $volts > 0 and $volts < $supply
+        let aim = $aim * $wanted / step
+        set aim = $&aim
+        let next_attempt = 2
+      end
+    end
+    set attempt = $&next_attempt
+  end
+
+  let step_mv = 1000 * step
+  let error = 100 * abs(v1_read - v1_final) / abs(step)
+  let drift = 100 * abs(v1_final - v1_drift) / abs(step)
+  set error_{$case} = $&error
+  set drift_{$case} = $&drift
+  echo "vin_{$case}_v = $volts"
+  echo "step_{$case}_mv = $&step_mv"
+  echo "error_{$case}_pct = $&error"
+end
+
+* figures, each the worse of its two polarities
+let worse = $error_rise_400
+if $error_fall_400 > worse
+  let worse = $error_fall_400
+end
+echo "error_pct = $&worse"
+let worse = $error_rise_450
+if $error_fall_450 > worse
+  let worse = $error_fall_450
+end
+echo "error_450_pct = $&worse"
+let worse = $error_rise_largest
+if $error_fall_largest > worse
+  let worse = $error_fall_largest
+end
+echo "error_largest_pct = $&worse"
+let worse = 0
+foreach value $drift_rise_400 $drift_fall_400 $drift_rise_450 $drift_fall_450 $drift_rise_largest $drift_fall_largest
+  if $value > worse
+    let worse = $value
+  end
+end
+echo "final_drift_pct = $&worse"
 .endc
 .end

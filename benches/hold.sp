@@ -76,43 +76,135 @@ vunit_p avdd unit_p 0.6
 xunit_p unit_p vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gmin is lowered because ngspice puts it across every junction and the default 1 pS leaks more than the junctions on the held nodes
-* reltol is tightened because at 1e-3 the integration error of the load kicks adds up to more than the droop being measured
-.options gmin=1e-15 reltol=1e-5
+.options gmin=1e-15
 
 .control
 set num_threads=1
 save v(avdd) v(v2) v(res) v(res0) v(v1) v(v2_integ) v(tr1) v(tr2) v(md1) v(r01) v(xinteg1.br) v(vbn) v(vbp)
 + i(vsupply) i(vsense_hold) i(vsense_bias) i(vunit_n) i(vunit_p)
-tran 0.5n 7930n 0 5n
-
 let supply_vector = @vsupply[dc]
 let half = supply_vector / 2
 set half = $&half
+let span_vector = @vreference_p[dc] - @vreference_n[dc]
+set reference_span = $&span_vector
+
+* the run pauses after clock 24 for the gains, Gr and the zero, which take reltol 1e-4
+* at the default 1e-3 the product of the gains moved by 0.4 %, at 1e-4 by 0.13 % against 1e-5
+option reltol=1e-4
+stop when time > 3320n
+tran 0.5n 7930n
 let missing = -1e30
 
-* edges that time the reads, clock k starting at 187.5 ns + k 125 ns
-set edges = ( tr1_6 tr1_7 tr1_8 tr1_14 tr1_19 tr1_24 tr2_6 tr2_7 tr2_8 tr2_9 )
-set edges = ( $edges md1_13 r01_13 md1_18 r01_18 md1_23 r01_23 md1_25 r01_25 md1_56 r01_56 )
-set edges = ( $edges md1_rise_57 md1_57 r01_rise_57 r01_57 )
+* edges that time the reads, clock k starting at 187.5 ns + k 125 ns; levels are read 0.5 ns before a switch opens
+set edges = ( tr1_6 tr1_7 tr1_8 tr1_19 tr1_24 tr2_6 tr2_7 tr2_8 md1_13 r01_13 md1_18 r01_18 md1_23 r01_23 )
 foreach name $edges
   let $name = missing
 end
 meas tran tr1_6 when v(tr1)=$half fall=1 td=1000n
 meas tran tr1_7 when v(tr1)=$half fall=1 td=1125n
 meas tran tr1_8 when v(tr1)=$half fall=1 td=1250n
-meas tran tr1_14 when v(tr1)=$half fall=1 td=2000n
 meas tran tr1_19 when v(tr1)=$half fall=1 td=2625n
 meas tran tr1_24 when v(tr1)=$half fall=1 td=3250n
 meas tran tr2_6 when v(tr2)=$half fall=1 td=937.5n
 meas tran tr2_7 when v(tr2)=$half fall=1 td=1062.5n
 meas tran tr2_8 when v(tr2)=$half fall=1 td=1187.5n
-meas tran tr2_9 when v(tr2)=$half fall=1 td=1312.5n
 meas tran md1_13 when v(md1)=$half fall=1 td=1812.5n
 meas tran r01_13 when v(r01)=$half fall=1 td=1875n
 meas tran md1_18 when v(md1)=$half fall=1 td=2437.5n
 meas tran r01_18 when v(r01)=$half fall=1 td=2500n
 meas tran md1_23 when v(md1)=$half fall=1 td=3062.5n
 meas tran r01_23 when v(r01)=$half fall=1 td=3125n
+let failed = 0
+foreach name $edges
+  let value = $name
+  if value = missing
+    let failed = failed + 1
+    echo "hold bench: edge $name not found"
+  end
+end
+if failed > 0
+  quit 1
+end
+foreach name $edges
+  let read_$name = $name - 0.5n
+end
+
+set measures = ( v1_6 v1_7 v1_8 v1_19 v1_24 v2_6 v2_7 v2_8 )
+set measures = ( $measures res_zero res0_zero res_high res0_high res_low res0_low v2_high v2_low )
+foreach name $measures
+  let $name = missing
+end
+
+* integrator outputs at the end of their transfers
+meas tran v1_6 find v(v1) at=$&read_tr1_6
+meas tran v1_7 find v(v1) at=$&read_tr1_7
+meas tran v1_8 find v(v1) at=$&read_tr1_8
+meas tran v1_19 find v(v1) at=$&read_tr1_19
+meas tran v1_24 find v(v1) at=$&read_tr1_24
+meas tran v2_6 find v(v2_integ) at=$&read_tr2_6
+meas tran v2_7 find v(v2_integ) at=$&read_tr2_7
+meas tran v2_8 find v(v2_integ) at=$&read_tr2_8
+
+* held residue and zero in the first step 2 clock after each hold, res on Cr in phase 1 and res0 in phase 2
+meas tran res_zero find v(res) at=$&read_md1_13
+meas tran res0_zero find v(res0) at=$&read_r01_13
+meas tran res_high find v(res) at=$&read_md1_18
+meas tran res0_high find v(res0) at=$&read_r01_18
+meas tran res_low find v(res) at=$&read_md1_23
+meas tran res0_low find v(res0) at=$&read_r01_23
+
+* residue source just before the hold opens
+meas tran v2_high find v(v2) at=2120n
+meas tran v2_low find v(v2) at=2745n
+
+let failed = 0
+foreach name $measures
+  let value = $name
+  if value = missing
+    let failed = failed + 1
+    echo "hold bench: measure $name failed"
+  end
+end
+if failed > 0
+  quit 1
+end
+
+* integrator gains against their coefficient of 0.5, from differences so that the zeros cancel
+* integ1 steps toward vrefn in clocks 6 and 8 and toward vrefp in clock 7, with vin at vmid
+* integ2 adds half of the v1 that it sampled in the clock before
+let integ1_gain = ((v1_8 - v1_7) - (v1_7 - v1_6)) / (0.5 * $reference_span)
+let integ2_gain = ((v2_7 - v2_6) - (v2_8 - v2_7)) / (0.5 * (v1_6 - v1_7))
+
+* Gr from integ1's own steps in step 2: two transfers after each hold cancel the alternating DAC
+* and leave twice Cr (res - res0) on Ci, which is set against Cs1's step from the integ1 gain
+let held_span = v2_high - v2_low
+let hold_gr = (v1_19 - v1_24) / (integ1_gain * held_span)
+let hold_gain = ((res_high - res0_high) - (res_low - res0_low)) / held_span
+let hold_cr_cs1 = hold_gr / hold_gain
+let residue_product = hold_gr * integ1_gain * integ2_gain
+let hold_product_error_pct = 100 * (residue_product / 0.9 - 1)
+let hold_zero_mv = 1000 * (res_zero - res0_zero)
+let hold_res0_v = res0_zero
+echo "hold_zero_mv = $&hold_zero_mv"
+echo "hold_gain = $&hold_gain"
+echo "hold_cr_cs1 = $&hold_cr_cs1"
+echo "hold_gr = $&hold_gr"
+echo "integ1_gain = $&integ1_gain"
+echo "integ2_gain = $&integ2_gain"
+echo "residue_product = $&residue_product"
+echo "hold_product_error_pct = $&hold_product_error_pct"
+echo "hold_res0_v = $&hold_res0_v"
+
+* the rest of the run at the default reltol, for the droop over the 32 clocks from clock 25 and the long phases
+* of clock 57; the default moved the droop by 0.02 mV against 1e-5, well inside its limit
+option reltol=1e-3
+delete all
+resume
+let missing = -1e30
+set edges = ( md1_25 r01_25 md1_56 r01_56 md1_rise_57 md1_57 r01_rise_57 r01_57 )
+foreach name $edges
+  let $name = missing
+end
 meas tran md1_25 when v(md1)=$half fall=1 td=3312.5n
 meas tran r01_25 when v(r01)=$half fall=1 td=3375n
 meas tran md1_56 when v(md1)=$half fall=1 td=7187.5n
@@ -132,8 +224,6 @@ end
 if failed > 0
   quit 1
 end
-
-* read times: levels 0.5 ns before a switch opens, settling 59 ns after it closes
 foreach name $edges
   let read_$name = $name - 0.5n
 end
@@ -142,44 +232,18 @@ let early_res0 = r01_rise_57 + 59n
 let before_res = md1_rise_57 - 0.2n
 let before_res0 = r01_rise_57 - 0.2n
 
-set measures = ( v1_6 v1_7 v1_8 v1_14 v1_19 v1_24 v2_6 v2_7 v2_8 v2_9 )
-set measures = ( $measures res_zero res0_zero res_high res0_high res_low res0_low )
-set measures = ( $measures res_start res0_start res_end res0_end v2_high v2_low )
+set measures = ( res_start res0_start res_end res0_end )
 set measures = ( $measures plate_before_res res_early res_settled plate_before_zero res0_early res0_settled )
 set measures = ( $measures supply_level supply_avg hold_avg bias_avg vbn_level vbp_level unit_n_avg unit_p_avg )
 foreach name $measures
   let $name = missing
 end
 
-* integrator outputs at the end of their transfers
-meas tran v1_6 find v(v1) at=$&read_tr1_6
-meas tran v1_7 find v(v1) at=$&read_tr1_7
-meas tran v1_8 find v(v1) at=$&read_tr1_8
-meas tran v1_14 find v(v1) at=$&read_tr1_14
-meas tran v1_19 find v(v1) at=$&read_tr1_19
-meas tran v1_24 find v(v1) at=$&read_tr1_24
-meas tran v2_6 find v(v2_integ) at=$&read_tr2_6
-meas tran v2_7 find v(v2_integ) at=$&read_tr2_7
-meas tran v2_8 find v(v2_integ) at=$&read_tr2_8
-meas tran v2_9 find v(v2_integ) at=$&read_tr2_9
-
-* held residue and zero in the first step 2 clock after each hold, res on Cr in phase 1 and res0 in phase 2
-meas tran res_zero find v(res) at=$&read_md1_13
-meas tran res0_zero find v(res0) at=$&read_r01_13
-meas tran res_high find v(res) at=$&read_md1_18
-meas tran res0_high find v(res0) at=$&read_r01_18
-meas tran res_low find v(res) at=$&read_md1_23
-meas tran res0_low find v(res0) at=$&read_r01_23
-
 * 32 clocks of the last hold for the droop
 meas tran res_start find v(res) at=$&read_md1_25
 meas tran res0_start find v(res0) at=$&read_r01_25
 meas tran res_end find v(res) at=$&read_md1_56
 meas tran res0_end find v(res0) at=$&read_r01_56
-
-* residue source just before the hold opens
-meas tran v2_high find v(v2) at=2120n
-meas tran v2_low find v(v2) at=2745n
 
 * long phases, 59 ns after the switch closes and at their end, the plate being Cr's bottom plate
 meas tran plate_before_res find v(xinteg1.br) at=$&before_res
@@ -211,46 +275,18 @@ if failed > 0
   quit 1
 end
 
-* integrator gains against their coefficient of 0.5, from differences so that the zeros cancel
-* integ1 steps toward vrefn in clocks 6 and 8 and toward vrefp in clock 7, with vin at vmid
-* integ2 adds half of the v1 that it sampled in the clock before
-let reference_span = @vreference_p[dc] - @vreference_n[dc]
-let integ1_gain = ((v1_8 - v1_7) - (v1_7 - v1_6)) / (0.5 * reference_span)
-let integ2_gain = ((v2_7 - v2_6) - (v2_8 - v2_7)) / (0.5 * (v1_6 - v1_7))
-
-* Gr from integ1's own steps in step 2: two transfers after each hold cancel the alternating DAC
-* and leave twice Cr (res - res0) on Ci, which is set against Cs1's step from the integ1 gain
-let held_span = v2_high - v2_low
-let hold_gr = (v1_19 - v1_24) / (integ1_gain * held_span)
-let hold_gain = ((res_high - res0_high) - (res_low - res0_low)) / held_span
-let hold_cr_cs1 = hold_gr / hold_gain
-let residue_product = hold_gr * integ1_gain * integ2_gain
-let hold_product_error_pct = 100 * (residue_product / 0.9 - 1)
-
-let hold_zero_mv = 1000 * (res_zero - res0_zero)
 let hold_droop_mv = 1000 * ((res_end - res0_end) - (res_start - res0_start))
 let hold_settle_pct = 100 * abs(res_early - res_settled) / abs(res_settled - plate_before_res)
 let hold_settle_zero_pct = 100 * abs(res0_early - res0_settled) / abs(res0_settled - plate_before_zero)
-let hold_res0_v = res0_zero
 let supply_ua = -1e6 * supply_avg
 let hold_supply_ua = 1e6 * hold_avg
 let bias_supply_ua = 1e6 * bias_avg
 let bias_unit_n_ua = -1e6 * unit_n_avg
 let bias_unit_p_ua = -1e6 * unit_p_avg
-
 echo "supply_v = $&supply_level"
-echo "hold_zero_mv = $&hold_zero_mv"
-echo "hold_gain = $&hold_gain"
-echo "hold_cr_cs1 = $&hold_cr_cs1"
-echo "hold_gr = $&hold_gr"
-echo "integ1_gain = $&integ1_gain"
-echo "integ2_gain = $&integ2_gain"
-echo "residue_product = $&residue_product"
-echo "hold_product_error_pct = $&hold_product_error_pct"
 echo "hold_droop_mv = $&hold_droop_mv"
 echo "hold_settle_pct = $&hold_settle_pct"
 echo "hold_settle_zero_pct = $&hold_settle_zero_pct"
-echo "hold_res0_v = $&hold_res0_v"
 echo "supply_ua = $&supply_ua"
 echo "hold_supply_ua = $&hold_supply_ua"
 echo "bias_supply_ua = $&bias_supply_ua"

@@ -131,7 +131,8 @@ end
 * steps, each a stretched transfer until v1 stops moving, read at 55 ns or the clocked end,
 * final value 5 ns before the late end
 * vin is placed from the gain and zero; a step more than 1 % off its aim is run again once, aiming
-* further by the ratio it missed by, because the amplifier's gain falls at the ends of the swing
+* further by the ratio it missed by, since the step is not linear in vin toward the ends of the swing
+* vin stays within the rails, and a step that needs more is run at the rail and printed as it came
 alterparam stretch = 337.5n
 foreach index 1 2 3 4 5 6
   if $index = 1

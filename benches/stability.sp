@@ -60,11 +60,12 @@ cw_v2 v2 0 20f
 
 * operating point: a 1 TH inductor from a servo holds each inverter input, open for AC
 * the servo puts the output on its target in transfer and the input on the output otherwise
+* it is held within the rails, since an input above the supply opens the reset switch's pfet and gives a false solution
 * the summing nodes and the adder's top plates float on capacitors, so inductors give them their levels
 vtarget1 target1 0 {(vrefp + vrefn)/2}
 vtarget2 target2 0 {(vrefp + vrefn)/2}
-bservo1 servo1 0 v = v(v1) + {servo1}*(v(xinteg1.g) - v(v1) + 100*(v(v1) - v(target1)))
-bservo2 servo2 0 v = v(v2) + {servo2}*(v(xinteg2.g) - v(v2) + 100*(v(v2) - v(target2)))
+bservo1 servo1 0 v = min(max(v(v1) + {servo1}*(v(xinteg1.g) - v(v1) + 100*(v(v1) - v(target1))), 0), {vdd})
+bservo2 servo2 0 v = min(max(v(v2) + {servo2}*(v(xinteg2.g) - v(v2) + 100*(v(v2) - v(target2))), 0), {vdd})
 lservo1 servo1 xinteg1.g 1T
 lservo2 servo2 xinteg2.g 1T
 lsumming1 middle xinteg1.x 1T
@@ -94,6 +95,7 @@ set failed = 0
 
 * high-gain windows, each in its transfer configuration, with the output stepped across the range
 * the window is the run of output levels about the gain peak where abs(dv/dg) is 35 dB or more
+* the tolerances are tightened for the sweep because the input moves only tens of microvolts a step
 foreach stage 1 2
   if $stage = 1
     alterparam phase_one = 0
@@ -114,15 +116,23 @@ foreach stage 1 2
   reset
   let sweep_low = $middle - 0.55
   let sweep_high = $middle + 0.55
+  option reltol=1e-7 vntol=1e-12
   dc vtarget$stage $&sweep_low $&sweep_high 2m
+  option reltol=1e-3 vntol=1e-6
   if $stage = 1
     let output = v(v1)
     let input = v(xinteg1.g)
+    let target = v(target1)
   else
     let output = v(v2)
     let input = v(xinteg2.g)
+    let target = v(target2)
   end
-  let gain_db = db(abs(deriv(output) / deriv(input)))
+
+  * a level the servo could not reach has its input on a rail and counts as no gain
+  let tracking = abs(output - target) lt 1e-3
+  let slope = abs(deriv(output) / (deriv(input) + 1 - tracking))
+  let gain_db = tracking * db(slope + 1e-9) - 100 * (1 - tracking)
   let count = length(gain_db)
   let peak = 0
   let index = 1
@@ -230,19 +240,28 @@ foreach configuration 2 1 0
     let loop = -gm * y12 / (y11 * y22 - y12 * (y21 - gm))
     let loop_magnitude = mag(loop)
     let loop_phase = 180 / pi * cph(loop)
-    let unity = missing
-    meas ac unity when loop_magnitude=1 fall=1
-    if unity = missing
-      echo "stability bench: integ$stage $mode loop gain does not cross unity"
+    let low_gain_db = db(loop_magnitude[0])
+    let high_gain_db = db(loop_magnitude[length(loop_magnitude) - 1])
+    echo "integ{$stage}_{$mode}_loop_db = $&low_gain_db"
+    if low_gain_db <= 0 or high_gain_db >= 0
+      echo "stability bench: integ$stage $mode loop gain does not cross unity, $&low_gain_db dB at 10 kHz and $&high_gain_db dB at 10 GHz"
       echo "integ{$stage}_{$mode}_pm_deg = nan"
       set failed = 1
     else
+      let unity = missing
       let phase_at_unity = missing
+      meas ac unity when loop_magnitude=1 fall=1
+      if unity = missing
+        echo "stability bench: integ$stage $mode unity crossing not found"
+        quit 1
+      end
       meas ac phase_at_unity find loop_phase at=$&unity
-      let low_gain_db = db(loop_magnitude[0])
+      if phase_at_unity = missing
+        echo "stability bench: integ$stage $mode phase at unity not found"
+        quit 1
+      end
       let margin = 180 + phase_at_unity
       let unity_mhz = unity / 1e6
-      echo "integ{$stage}_{$mode}_loop_db = $&low_gain_db"
       echo "integ{$stage}_{$mode}_ugf_mhz = $&unity_mhz"
       echo "integ{$stage}_{$mode}_pm_deg = $&margin"
       if margin < $worst

@@ -88,11 +88,10 @@ set half = $&half
 let span_vector = @vreference_p[dc] - @vreference_n[dc]
 set reference_span = $&span_vector
 
-* the run pauses after clock 24 for the gains, Gr and the zero, which take reltol 1e-4
-* at the default 1e-3 the product of the gains moved by 0.4 %, at 1e-4 by 0.13 % against 1e-5
+* first run, to the end of clock 24, for the gains, Gr and the zero
+* reltol 1e-4 because at the default 1e-3 the product of the gains moved by 0.4 %, at 1e-4 by 0.13 % against 1e-5
 option reltol=1e-4
-stop when time > 3320n
-tran 0.5n 7930n
+tran 0.5n 3320n 0 5n
 let missing = -1e30
 
 * edges that time the reads, clock k starting at 187.5 ns + k 125 ns; levels are read 0.5 ns before a switch opens
@@ -195,11 +194,11 @@ echo "residue_product = $&residue_product"
 echo "hold_product_error_pct = $&hold_product_error_pct"
 echo "hold_res0_v = $&hold_res0_v"
 
-* the rest of the run at the default reltol, for the droop over the 32 clocks from clock 25 and the long phases
-* of clock 57; the default moved the droop by 0.02 mV against 1e-5, well inside its limit
+* second run, the whole sequence at the default reltol, for the droop over the 32 clocks from clock 25
+* and the long phases of clock 57; the default moved the droop by 0.02 mV against 1e-5, well inside its limit
 option reltol=1e-3
-delete all
-resume
+reset
+tran 0.5n 7930n 0 5n
 let missing = -1e30
 set edges = ( md1_25 r01_25 md1_56 r01_56 md1_rise_57 md1_57 r01_rise_57 r01_57 )
 foreach name $edges

@@ -1,5 +1,6 @@
 Loop gain and high-gain window of the integrator amplifiers
 .param phase_one=0 phase_two=1 resetting=0 drive_g1=0 drive_v1=0 drive_g2=0 drive_v2=0 servo1=1 servo2=0
++ force1=0 force2=0
 
 * supply, references and bias current through their source impedances
 vdd avdd 0 {vdd}
@@ -66,8 +67,16 @@ vtarget1 target1 0 {(vrefp + vrefn)/2}
 vtarget2 target2 0 {(vrefp + vrefn)/2}
 bservo1 servo1 0 v = min(max(v(v1) + {servo1}*(v(xinteg1.g) - v(v1) + 100*(v(v1) - v(target1))), 0), {vdd})
 bservo2 servo2 0 v = min(max(v(v2) + {servo2}*(v(xinteg2.g) - v(v2) + 100*(v(v2) - v(target2))), 0), {vdd})
-lservo1 servo1 xinteg1.g 1T
-lservo2 servo2 xinteg2.g 1T
+rservo1 servo1 servo1_coil {1m + force1*1e15}
+lservo1 servo1_coil xinteg1.g 1T
+rservo2 servo2 servo2_coil {1m + force2*1e15}
+lservo2 servo2_coil xinteg2.g 1T
+
+* for the gain windows the servo lets go and a source drives the inverter input directly
+vforce1 force1 0 {(vrefp + vrefn)/2}
+rforce1 force1 xinteg1.g {1e15 - force1*(1e15 - 1m)}
+vforce2 force2 0 {(vrefp + vrefn)/2}
+rforce2 force2 xinteg2.g {1e15 - force2*(1e15 - 1m)}
 lsumming1 middle xinteg1.x 1T
 lsumming2 middle xinteg2.x 1T
 ltop_y vrefp y 1T
@@ -93,46 +102,58 @@ set middle = $&middle_vector
 let missing = -1e30
 set failed = 0
 
-* high-gain windows, each in its transfer configuration, with the output stepped across the range
-* the window is the run of output levels about the gain peak where abs(dv/dg) is 35 dB or more
-* the tolerances are tightened for the sweep because the input moves only tens of microvolts a step
+* high-gain windows, each inverter in its transfer configuration with its input driven, the other one's input
+* held at vmid so that no servo takes part in the sweep, first across the
+* rails in 5 mV steps to find the inputs that put the output 0.55 V either side of vmid, then between them
+* in 0.05 mV steps; the window is the run of output levels about the gain peak where abs(dv/dg) is 35 dB or more
 foreach stage 1 2
   if $stage = 1
     alterparam phase_one = 0
     alterparam phase_two = 1
-    alterparam servo1 = 1
+    alterparam servo1 = 0
     alterparam servo2 = 0
+    alterparam force1 = 1
+    alterparam force2 = 1
     set swing_low = -292
     set swing_high = 320
   else
     alterparam phase_one = 1
     alterparam phase_two = 0
     alterparam servo1 = 0
-    alterparam servo2 = 1
+    alterparam servo2 = 0
+    alterparam force1 = 1
+    alterparam force2 = 1
     set swing_low = -269
     set swing_high = 223
   end
   alterparam resetting = 0
   reset
-  let sweep_low = $middle - 0.55
-  let sweep_high = $middle + 0.55
-  option reltol=1e-7 vntol=1e-12
-  dc vtarget$stage $&sweep_low $&sweep_high 2m
-  option reltol=1e-3 vntol=1e-6
+  let supply_level = @vdd[dc]
+  dc vforce$stage 0 $&supply_level 5m
   if $stage = 1
     let output = v(v1)
-    let input = v(xinteg1.g)
-    let target = v(target1)
   else
     let output = v(v2)
-    let input = v(xinteg2.g)
-    let target = v(target2)
   end
-
-  * a level the servo could not reach has its input on a rail and counts as no gain
-  let tracking = abs(output - target) lt 1e-3
-  let slope = abs(deriv(output) / (deriv(input) + 1 - tracking))
-  let gain_db = tracking * db(slope + 1e-9) - 100 * (1 - tracking)
+  let high_output = $middle + 0.55
+  let low_output = $middle - 0.55
+  let input_low = missing
+  let input_high = missing
+  meas dc input_low when output=$&high_output fall=1
+  meas dc input_high when output=$&low_output fall=1
+  if input_low = missing or input_high = missing
+    echo "stability bench: integ$stage output does not cross vmid +- 0.55 V"
+    quit 1
+  end
+  let sweep_low = input_low - 5m
+  let sweep_high = input_high + 5m
+  dc vforce$stage $&sweep_low $&sweep_high 0.05m
+  if $stage = 1
+    let output = v(v1)
+  else
+    let output = v(v2)
+  end
+  let gain_db = db(abs(deriv(output)) + 1e-9)
   let count = length(gain_db)
   let peak = 0
   let index = 1
@@ -158,8 +179,10 @@ foreach stage 1 2
       let high_end = high_end + 1
     end
   end
-  let window_low_mv = 1000 * (output[low_end] - $middle)
-  let window_high_mv = 1000 * (output[high_end] - $middle)
+
+  * the output falls as the input rises, so the high end of the run is the low end of the window
+  let window_low_mv = 1000 * (output[high_end] - $middle)
+  let window_high_mv = 1000 * (output[low_end] - $middle)
   let peak_gain_db = gain_db[peak]
   let margin = window_high_mv - $swing_high
   if $swing_low - window_low_mv < margin
@@ -170,6 +193,8 @@ foreach stage 1 2
   echo "integ{$stage}_window_high_mv = $&window_high_mv"
   echo "integ{$stage}_window_margin_mv = $&margin"
 end
+alterparam force1 = 0
+alterparam force2 = 0
 
 * loop gains: configurations phase 2, phase 1 and reset in that order, so that each reset loop
 * takes gm from its auto-zero loop at the same operating point, where the reset switch is open

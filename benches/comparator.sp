@@ -1,5 +1,4 @@
 Comparator decision bench: clock generator, adder and comparator
-.param vdd=1.8 vrefp=1.4 vrefn=0.4
 
 * supplies
 * the clock generator has its own source so that supply_ua holds the adder and the comparator alone

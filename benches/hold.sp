@@ -1,5 +1,4 @@
 asadel hold and bias bench
-.param vdd=1.8 vrefp=1.4 vrefn=0.4
 
 * supply and references
 vsupply avdd 0 {vdd}

@@ -1,5 +1,4 @@
 Settling of the first integrator in its first transfer
-.param vdd=1.8 vrefp=1.4 vrefn=0.4
 .param vin_volts=1.2 stretch=0 select_vrefp=0
 
 * supply, references and input through their source impedances

@@ -35,7 +35,7 @@ emd1b md1b 0 avdd md1 1
 er01b r01b 0 avdd r01 1
 
 * cells
-xbias avdd_bias 0 iref vbn vbp asadel_bias
+xbias avdd_bias 0 iref vbn vbp vrefp vrefn vbp_integ asadel_bias
 xhold avdd_hold 0 v2 vrefp vrefn res res0 vbn vbp hd hdb hde hdeb asadel_hold
 
 * unit consumers of the bias convention, drains 0.6 V from their rail

@@ -1,12 +1,48 @@
-.subckt asadel_bias avdd avss iref vbn vbp
+.subckt asadel_bias avdd avss iref vbn vbp vrefp vrefn vbp_integ
 
 * reference
 xpin vbn avss iref iref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ joins the pin to vbn, an lvt pfet in its own well stays on at ss_cold
 xreference vbn vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA per 2 um at l = 1, the convention for vbn
 
 * pfet diode
-xmirror vbp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the reference, 10 uA
-xdiode vbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA per 4 um at l = 1, the convention for vbp
+xmirror vbp vbn avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference, 5 uA, leaves room for the servo within 30 uA
+xdiode vbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA in 2 um keeps the convention of 10 uA per 4 um at l = 1
+
+* vmid for the servo
+xdivider_p vrefp vmid avss sky130_fd_pr__res_high_po_0p35 l=400 $ 400 kOhm, 1.25 uA from the references moves vrefp by 0.13 mV through its 100 Ohm
+xdivider_n vmid vrefn avss sky130_fd_pr__res_high_po_0p35 l=400 $ matches xdivider_p, so vmid is the midpoint whatever the sheet resistance
+xdecouple_m1 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ two units with the 200 kOhm of the divider filter its noise above 8 MHz
+xdecouple_m2 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* replica of the integrators' inverters
+* one unit of the four in integ1 and three in integ2, input on output, so trip is their trip point
+xreplica_n trip trip rsn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ the unit nfet of both integrators
+xreplica_p trip trip rsp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the unit pfet of both integrators
+xreplica_sn rsn vbn avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two nfet units, integ1's eight over four
+xreplica_sp rsp vbp_integ avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two pfet units, integ1's eight over four
+
+* servo of the replica's trip point onto vmid
+* the nfet starving gates stay on vbn and the pfet ones follow the servo, which has room on both sides,
+* a weaker pfet at ff_hot and a stronger one at ss_cold, where vbp is only 0.28 V above avss
+xservo_tail tail vbn avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ a quarter unit, 2.5 uA keeps the bias within its 30 uA
+xservo_plus load vmid tail avss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the tail 0.4 V above avss at ss_cold with the inputs at 0.9 V
+xservo_minus control trip tail avss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xservo_plus
+xservo_diode load load avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 uA at a moderate overdrive, leaves the pair 0.3 V of drain at ss_cold
+xservo_load control load avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xservo_diode
+xdecouple_c1 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ four units, the servo's dominant pole
+xdecouple_c2 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c3 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c4 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* pfet diode of the integrators
+* a trip point above vmid lowers control, and less current here weakens every integrator pull-up
+xcontrol vbp_integ control avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ a quarter unit, 2.5 uA at the control's mid-range
+xfloor vbp_integ vbn avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit, so the pull-ups never fall below twice the vbp convention, which keeps v1 settling at ff_hot
+xdiode_integ vbp_integ vbp_integ avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter pfet unit, so the integrators keep the vbp convention
+xdecouple_i1 vbp_integ avdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ four units to avdd against the integrators' kicks
+xdecouple_i2 vbp_integ avdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_i3 vbp_integ avdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_i4 vbp_integ avdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * decoupling
 xdecouple_n1 vbn avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ four units, 0.2 pF against switching kicks
@@ -22,4 +58,6 @@ xdecouple_p4 vbp avdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 cwire_iref iref avss 3f
 cwire_vbn vbn avss 5f
 cwire_vbp vbp avss 5f
+cwire_vbp_integ vbp_integ avss 5f
+cwire_vmid vmid avss 3f
 .ends asadel_bias

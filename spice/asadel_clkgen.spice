@@ -16,6 +16,25 @@ xpa y a avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xpb y b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends clkgen_nand
 
+* y = not ((a and b) or c)
+.subckt clkgen_aoi a b c y avdd avss
+xna y a mid avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.29 $ as the nand, drives a complement line
+xnb mid b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=1.29 ps=2.58 $ as the nand
+xnc y c avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ single device, half the series pair
+xpa top a avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nand's pfet, in series with xpc
+xpb top b avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpa
+xpc y c top avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series device, as xpa
+.ends clkgen_aoi
+
+.subckt clkgen_nand3 a b c y avdd avss
+xna y a m1 avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.22 pd=3.58 ps=1.79 $ three in series, 1.5 times the nand's nfet
+xnb m1 b m2 avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.22 pd=1.79 ps=1.79 $ as xna
+xnc m2 c avss avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.44 pd=1.79 ps=3.58 $ as xna
+xpa y a avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the nand
+xpb y b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the nand
+xpc y c avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the nand
+.ends clkgen_nand3
+
 .subckt clkgen_nor a b y avdd avss
 xna y a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnb y b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -87,15 +106,20 @@ xg_r1 p1e rst1 rs1t avdd avss clkgen_nand
 xg_r2 p2e rst2 rs2t avdd avss clkgen_nand
 xg_rs rs1t rs2t rs avdd avss clkgen_nand
 xo_rs rs rsb avdd avss clkgen_inv wn=0.84 wp=1.68
-xg_az1 p1eb rs2t az1 avdd avss clkgen_nand
+
+* auto-zero and transfer of each integrator exclude each other
+* auto-zero starts only once the true transfer line, the last to fall, is low, and a transfer
+* starts only once the complement auto-zero line, the last to rise, is high, so the two never
+* overlap whatever the corner or the load on either line
+xg_az1 p1eb rs2t tr1 az1 avdd avss clkgen_aoi
 xo_az1 az1 az1b avdd avss clkgen_inv wn=0.84 wp=1.68
-xg_az2 p2eb rs1t az2 avdd avss clkgen_nand
+xg_az2 p2eb rs1t tr2 az2 avdd avss clkgen_aoi
 xo_az2 az2 az2b avdd avss clkgen_inv wn=0.84 wp=1.68
 
 * transfers and sampling
-xg_tr1 p2 run2 tr1b avdd avss clkgen_nand
+xg_tr1 p2 run2 az1b tr1b avdd avss clkgen_nand3
 xo_tr1 tr1b tr1 avdd avss clkgen_inv wn=1.26 wp=2.52
-xg_tr2 p1 run1 tr2b avdd avss clkgen_nand
+xg_tr2 p1 run1 az2b tr2b avdd avss clkgen_nand3
 xo_tr2 tr2b tr2 avdd avss clkgen_inv wn=0.84 wp=1.68
 xg_in1 p1 st1b in1b avdd avss clkgen_nand
 xo_in1 in1b in1 avdd avss clkgen_inv

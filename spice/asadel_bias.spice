@@ -15,15 +15,15 @@ xdecouple_m1 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ two units with
 xdecouple_m2 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * replica of the integrators' inverters
-* one unit of the four in integ1 and three in integ2, input on output, so trip is their trip point
+* one unit of the six in integ1 and three in integ2, input on output, so trip is their trip point
 xreplica_n trip trip rsn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ the unit nfet of both integrators
 xreplica_p trip trip rsp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the unit pfet of both integrators
-xreplica_sn rsn vbn avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two nfet units, integ1's eight over four
-xreplica_sp rsp vbp_integ avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two pfet units, integ1's eight over four
+xreplica_sn rsn vbn avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two nfet units, integ1's twelve over six
+xreplica_sp rsp vbp_integ avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two pfet units, integ1's twelve over six
 
 * servo of the replica's trip point onto vmid
-* the nfet starving gates stay on vbn and the pfet ones follow the servo, which has room on both sides,
-* a weaker pfet at ff_hot and a stronger one at ss_cold, where vbp is only 0.28 V above avss
+* the nfet starving gates stay on vbn and the pfet ones follow the servo
+* at 1.62 V and -40 C even fully on pull-ups leave the trip point below vmid, and the servo then rests at its limit
 xservo_tail tail vbn avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ a quarter unit, 2.5 uA keeps the bias within its 30 uA
 xservo_plus load vmid tail avss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the tail 0.4 V above avss at ss_cold with the inputs at 0.9 V
 xservo_minus control trip tail avss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xservo_plus
@@ -36,9 +36,10 @@ xdecouple_c4 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * pfet diode of the integrators
 * a trip point above vmid lowers control, and less current here weakens every integrator pull-up
-xcontrol vbp_integ control avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ a quarter unit, 2.5 uA at the control's mid-range
-xfloor vbp_integ vbn avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit, so the pull-ups never fall below twice the vbp convention, which keeps v1 settling at ff_hot
-xdiode_integ vbp_integ vbp_integ avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter pfet unit, so the integrators keep the vbp convention
+* the floor keeps the pull-ups strong enough for v1 to settle at ff_hot, where the trip point then rests near 40 mV above vmid
+xcontrol vbp_integ control avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ a quarter nfet unit, adds up to about 10 uA to the floor at ss_cold
+xfloor vbp_integ vbn avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half an nfet unit, 5 uA, twice the vbp convention at the least
+xdiode_integ vbp_integ vbp_integ avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter pfet unit, so 2.5 uA here is the vbp convention
 xdecouple_i1 vbp_integ avdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ four units to avdd against the integrators' kicks
 xdecouple_i2 vbp_integ avdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdecouple_i3 vbp_integ avdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

@@ -4,16 +4,16 @@
 + hd hdb hde hdeb a2v a2vb a2m a2mb axm axmb axr0 axr0b axv axvb axr axrb
 
 .subckt clkgen_inv a y avdd avss wn=0.42 wp=0.84
-xn y a avss avss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xp y a avdd avdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xn y a avss avss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum by default, wider where a stage drives a phase line
+xp y a avdd avdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ twice the nfet width for equal edges
 .ends clkgen_inv
 
 * wide enough that its output can drive a complement line directly
 .subckt clkgen_nand a b y avdd avss
-xna y a mid avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.29
-xnb mid b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=1.29 ps=2.58
-xpa y a avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb y b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a mid avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.29 $ twice minimum in series, drives a complement line directly
+xnb mid b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=1.29 ps=2.58 $ as xna
+xpa y a avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a complement line up alone
+xpb y b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpa
 .ends clkgen_nand
 
 * y = not ((a and b) or c)
@@ -36,20 +36,20 @@ xpc y c avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 .ends clkgen_nand3
 
 .subckt clkgen_nor a b y avdd avss
-xna y a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb y b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpa mid a avdd avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.97 ps=3.94
-xpb y b mid avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.97
+xna y a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xnb y b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xpa mid a avdd avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.97 ps=3.94 $ four times minimum, two in series against the nfets
+xpb y b mid avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.97 $ as xpa
 .ends clkgen_nor
 
 * static latch, open while en is high
 .subckt clkgen_latch d en enb q qb avdd avss
-xtn d en m avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtp d enb m avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtn d en m avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum pass gate
+xtp d enb m avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum pass gate
 xi1 m qb avdd avss clkgen_inv
 xi2 qb q avdd avss clkgen_inv
-xfn q enb m avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfp q en m avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfn q enb m avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum feedback, overpowered by the pass gate
+xfp q en m avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xfn
 .ends clkgen_latch
 
 * clock input
@@ -83,9 +83,9 @@ xb9 p2b p2 avdd avss clkgen_inv wn=1.26 wp=2.52
 
 * p1 with its rise held back about 20 ns for the adder
 * the starved pull-down discharges the delay node slowly and the pull-up restores it at once
-xdp dly p1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdn dly p1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdc1 dly avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdp dly p1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ restores the delay node at once when p1 falls
+xdn dly p1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and starved, discharges the node over about 20 ns
+xdc1 dly avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ three units set the delay with xdn
 xdc2 dly avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdc3 dly avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdi dly dlyb avdd avss clkgen_inv

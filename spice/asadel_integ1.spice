@@ -1,26 +1,27 @@
 .subckt asadel_integ1 avdd avss vin res res0 vrefp vrefn v1 vbn vbp dac_p dac_n
 + az1 az1b rs1 rs1b tr1 tr1b in1 in1b md1 md1b r01 r01b
 
-* current-starved lvt inverter, four units of the replica in asadel_bias
-* l = 2 for a peak gain near 100, and the pfet four times the nfet so that the servo of vbp keeps the trip point at vmid from tt to ff_hot
-xmn1 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ the replica's xreplica_n, one of four
+* current-starved lvt inverter, six units of the replica in asadel_bias
+* l = 1.5 for a peak gain near 100 with gate capacitance well below Cx's, and the pfet four times the nfet,
+* so that the servo of vbp can bring the trip point to vmid at tt, ss_hot and ff_hot
+xmn1 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ the replica's xreplica_n, one of six, near weak inversion for gm/ID about 20 at 5 uA
 xmn2 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
 xmn3 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
 xmn4 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
 xmn5 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
 xmn6 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
-xmp1 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the replica's xreplica_p, one of four
+xmp1 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the replica's xreplica_p, one of six
 xmp2 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp1
 xmp3 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp1
 xmp4 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp1
 xmp5 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp1
 xmp6 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp1
-* starving devices, four bias units on each side, so a transfer can slew with about 40 uA and more at ff_hot
-xsn sn vbn avss avss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ eight nfet units on vbn, four times the replica's
-xsp sp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ eight pfet units on the servoed vbp, four times the replica's
+* starving devices, sized with the inverter, so they sit in triode at the quiescent current and only limit a large transfer
+xsn sn vbn avss avss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twelve nfet units on vbn, six times the replica's
+xsp sp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ twelve pfet units on the servoed vbp, six times the replica's
 
 * integrating capacitor Ci, 8 units, top plate on the switched side
-xci1 ci v1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xci1 ci v1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 0.4 pF, kT/C budget of the plan
 xci2 ci v1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xci3 ci v1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xci4 ci v1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -31,25 +32,25 @@ xci8 ci v1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * offset capacitor Cx equal to Ci, halves against vrefp and vrefn
 * equal Cx and Ci cancel the leak from finite gain, leaving a small gain error
-xcxp1 g cxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcxp1 g cxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cx equal to Ci cancels the leak from finite gain to first order
 xcxp2 g cxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxp3 g cxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxp4 g cxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcxn1 g cxn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcxn1 g cxn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ the half on vrefn
 xcxn2 g cxn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxn3 g cxn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxn4 g cxn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * input and DAC capacitor Cs1, 4 units in halves
-xcsp1 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp1 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 0.2 pF in all, half of Ci for a1 = 0.5
 xcsp2 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsn1 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn1 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ the half on vrefn
 xcsn2 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * residue capacitor Cr equal to Cs1
-xcrp1 trp br sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcrp1 trp br sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cr equal to Cs1, so Gr is the follower's gain
 xcrp2 trp br sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrn1 trn br sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcrn1 trn br sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ the half on vrefn
 xcrn2 trn br sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * auto-zero: Ci across the inverter, top plates on vrefp and vrefn
@@ -96,26 +97,24 @@ xm2n bsn md1 vrefn avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xm2p bsn md1b vrefn avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as the DAC switches
 
 * DAC: both halves to the reference the decision latch selects
-xdgp tr1 dac_p dpn avdd avss asadel_integ1_nand
-xdgn tr1 dac_n dnn avdd avss asadel_integ1_nand
-xdip dpn dp avdd avss asadel_integ1_inv
-xdin dnn dn avdd avss asadel_integ1_inv
-xd1n bsp dp vrefp avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xd1p bsp dpn vrefp avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xd2n bsn dp vrefp avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xd2p bsn dpn vrefp avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xd3n bsp dn vrefn avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xd3p bsp dnn vrefn avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xd4n bsn dn vrefn avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xd4p bsn dnn vrefn avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-
+xdgp tr1 dac_p dpn avdd avss asadel_integ1_nand $ gates the DAC with the transfer
+xdgn tr1 dac_n dnn avdd avss asadel_integ1_nand $ as xdgp
+xdip dpn dp avdd avss asadel_integ1_inv $ true line of the vrefp switches
+xdin dnn dn avdd avss asadel_integ1_inv $ true line of the vrefn switches
+xd1n bsp dp vrefp avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice minimum, 0.1 pF settles in a few ns at 1.2 V overdrive
+xd1p bsp dpn vrefp avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the nfet width, carries vrefp
+xd2n bsn dp vrefp avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xd1n
+xd2p bsn dpn vrefp avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as xd1p
+xd3n bsp dn vrefn avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xd1n, carries vrefn
+xd3p bsp dnn vrefn avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as xd1p
+xd4n bsn dn vrefn avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xd3n
+xd4p bsn dnn vrefn avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as xd1p
 * Cr bottom plate: res on phase 1, res0 on phase 2, floating in step 1
 * lvt gates, because res0 sits near 1.1 V where standard gates barely conduct at ss_cold
-xc1n br md1 res avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc1p br md1b res avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2n br r01 res0 avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2p br r01b res0 avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
+xc1n br md1 res avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ res sits near 1.1 V, where standard gates barely conduct at ss_cold
+xc1p br md1b res avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet width
+xc2n br r01 res0 avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xc1n, for res0
+xc2p br r01b res0 avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xc1p
 * dummies on the plate side of each plate switch, on while it is off
 * each takes half its switch's channel charge from the plate while auto-zero resets the plate and returns it once
 * the plate has joined the summing node, which cancels the half that the switch leaves on the plate as it opens
@@ -141,14 +140,14 @@ cw_bsn bsn avss 5f
 cw_br br avss 5f
 
 .subckt asadel_integ1_nand a b y avdd avss
-xna y a mid avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71
-xnb mid b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42
-xpa y a avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpb y b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna y a mid avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71 $ minimum, drives one switch pair
+xnb mid b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42 $ minimum, in series with xna
+xpa y a avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xpb y b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 .ends asadel_integ1_nand
 
 .subckt asadel_integ1_inv a y avdd avss
-xn y a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp y a avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn y a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xp y a avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet width for equal edges
 .ends asadel_integ1_inv
 .ends asadel_integ1

@@ -1,8 +1,8 @@
 .subckt asadel_integ2 avdd avss v1 vrefp vrefn v2 vbn vbp
 + az2 az2b rs2 rs2b tr2 tr2b sm2 sm2b p1 p1b
 
-* current-starved lvt inverter, three units of the replica in asadel_bias, three quarters of integ1's
-xmn1 v2 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ the replica's xreplica_n, one of three
+* current-starved lvt inverter, three units of the replica in asadel_bias, half of integ1's for half its capacitors
+xmn1 v2 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ the replica's xreplica_n, one of three, near weak inversion for gm/ID about 20
 xmn2 v2 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
 xmn3 v2 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
 xmp1 v2 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the replica's xreplica_p, one of three
@@ -12,20 +12,20 @@ xsn sn vbn avss avss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 p
 xsp sp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six pfet units on the servoed vbp, three times the replica's
 
 * integrating capacitor Ci, 4 units
-xci1 ci v2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xci1 ci v2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 0.2 pF, errors of integ2 only reach the residue
 xci2 ci v2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xci3 ci v2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xci4 ci v2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * offset capacitor Cx equal to Ci, halves against vrefp and vrefn
-xcxp1 g cxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcxp1 g cxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cx equal to Ci cancels the leak from finite gain to first order
 xcxp2 g cxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcxn1 g cxn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcxn1 g cxn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ the half on vrefn
 xcxn2 g cxn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * sampling capacitor Cs2, 2 units in halves
-xcsp tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsn tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 0.1 pF in all, half of Ci for a2 = 0.5
+xcsn tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ the half on vrefn
 
 * auto-zero, during phase 2
 xa1n ci az2 g avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum lvt, ci meets g near vmid

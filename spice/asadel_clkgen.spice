@@ -4,33 +4,52 @@
 + hd hdb hde hdeb a2v a2vb a2m a2mb axm axmb axr0 axr0b axv axvb axr axrb
 
 .subckt clkgen_inv a y avdd avss wn=0.42 wp=0.84
-xn y a avss avss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xp y a avdd avdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xn y a avss avss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum by default, wider where a stage drives a phase line
+xp y a avdd avdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ twice the nfet width for equal edges
 .ends clkgen_inv
 
 * wide enough that its output can drive a complement line directly
 .subckt clkgen_nand a b y avdd avss
-xna y a mid avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.29
-xnb mid b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=1.29 ps=2.58
-xpa y a avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb y b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a mid avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.29 $ twice minimum in series, drives a complement line directly
+xnb mid b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=1.29 ps=2.58 $ as xna
+xpa y a avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a complement line up alone
+xpb y b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpa
 .ends clkgen_nand
 
+* y = not ((a and b) or c)
+.subckt clkgen_aoi a b c y avdd avss
+xna y a mid avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.29 $ as the nand, drives a complement line
+xnb mid b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=1.29 ps=2.58 $ as the nand
+xnc y c avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ single device, half the series pair
+xpa top a avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nand's pfet, in series with xpc
+xpb top b avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpa
+xpc y c top avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series device, as xpa
+.ends clkgen_aoi
+
+.subckt clkgen_nand3 a b c y avdd avss
+xna y a m1 avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.22 pd=3.58 ps=1.79 $ three in series, 1.5 times the nand's nfet
+xnb m1 b m2 avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.22 pd=1.79 ps=1.79 $ as xna
+xnc m2 c avss avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.44 pd=1.79 ps=3.58 $ as xna
+xpa y a avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the nand
+xpb y b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the nand
+xpc y c avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the nand
+.ends clkgen_nand3
+
 .subckt clkgen_nor a b y avdd avss
-xna y a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb y b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpa mid a avdd avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.97 ps=3.94
-xpb y b mid avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.97
+xna y a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xnb y b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xpa mid a avdd avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.97 ps=3.94 $ four times minimum, two in series against the nfets
+xpb y b mid avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.97 $ as xpa
 .ends clkgen_nor
 
 * static latch, open while en is high
 .subckt clkgen_latch d en enb q qb avdd avss
-xtn d en m avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtp d enb m avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtn d en m avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum pass gate
+xtp d enb m avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum pass gate
 xi1 m qb avdd avss clkgen_inv
 xi2 qb q avdd avss clkgen_inv
-xfn q enb m avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfp q en m avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfn q enb m avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum feedback, overpowered by the pass gate
+xfp q en m avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xfn
 .ends clkgen_latch
 
 * clock input
@@ -64,9 +83,9 @@ xb9 p2b p2 avdd avss clkgen_inv wn=1.26 wp=2.52
 
 * p1 with its rise held back about 20 ns for the adder
 * the starved pull-down discharges the delay node slowly and the pull-up restores it at once
-xdp dly p1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdn dly p1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdc1 dly avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdp dly p1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ restores the delay node at once when p1 falls
+xdn dly p1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and starved, discharges the node over about 20 ns
+xdc1 dly avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ three units set the delay with xdn
 xdc2 dly avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdc3 dly avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdi dly dlyb avdd avss clkgen_inv
@@ -87,15 +106,20 @@ xg_r1 p1e rst1 rs1t avdd avss clkgen_nand
 xg_r2 p2e rst2 rs2t avdd avss clkgen_nand
 xg_rs rs1t rs2t rs avdd avss clkgen_nand
 xo_rs rs rsb avdd avss clkgen_inv wn=0.84 wp=1.68
-xg_az1 p1eb rs2t az1 avdd avss clkgen_nand
+
+* auto-zero and transfer of each integrator exclude each other
+* auto-zero starts only once the true transfer line, the last to fall, is low, and a transfer
+* starts only once the complement auto-zero line, the last to rise, is high, so the two never
+* overlap whatever the corner or the load on either line
+xg_az1 p1eb rs2t tr1 az1 avdd avss clkgen_aoi
 xo_az1 az1 az1b avdd avss clkgen_inv wn=0.84 wp=1.68
-xg_az2 p2eb rs1t az2 avdd avss clkgen_nand
+xg_az2 p2eb rs1t tr2 az2 avdd avss clkgen_aoi
 xo_az2 az2 az2b avdd avss clkgen_inv wn=0.84 wp=1.68
 
 * transfers and sampling
-xg_tr1 p2 run2 tr1b avdd avss clkgen_nand
+xg_tr1 p2 run2 az1b tr1b avdd avss clkgen_nand3
 xo_tr1 tr1b tr1 avdd avss clkgen_inv wn=1.26 wp=2.52
-xg_tr2 p1 run1 tr2b avdd avss clkgen_nand
+xg_tr2 p1 run1 az2b tr2b avdd avss clkgen_nand3
 xo_tr2 tr2b tr2 avdd avss clkgen_inv wn=0.84 wp=1.68
 xg_in1 p1 st1b in1b avdd avss clkgen_nand
 xo_in1 in1b in1 avdd avss clkgen_inv

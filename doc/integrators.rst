@@ -19,7 +19,7 @@ The first integrator also holds the DAC and the residue input. Cs1 samples vin i
 Amplifier
 ---------
 
-Each inverter is built from units of an nfet_01v8_lvt of 0.5/1.5 and a pfet_01v8_lvt of 2/1.5, the unit that asadel_bias copies in its replica. integ1 has six units and integ2 three. L = 1.5 um gives a peak gain near 100 while the gate capacitance stays well below Cx, and the pfet four times as wide as the nfet lets the bias servo bring the trip point to vmid at tt, 1.8 V and 27 C. Each unit has two bias units of starving devices on each side, the nfets on vbn and the pfets on vbp_integ from the servo. At the quiescent current the starving devices sit in triode, so they only limit the current of a large transfer.
+Each inverter is built from units of an nfet_01v8_lvt of 0.5/1.5 and a pfet_01v8_lvt of 2/1.5, the unit that asadel_bias copies in its replica. integ1 has six units and integ2 three. L = 1.5 um keeps the gate capacitance well below Cx and gives a peak gain of 80 at tt, 99 at ss_cold, 76 at ss_hot and 57 at ff_hot (a DC sweep of the inverter with the bias, a design run rather than a bench), and the pfet four times as wide as the nfet lets the bias servo bring the trip point to vmid at tt, 1.8 V and 27 C. Each unit has two bias units of starving devices on each side, the nfets on vbn and the pfets on vbp_integ from the servo. At the quiescent current the starving devices sit in triode, so they only limit the current of a large transfer.
 
 The trip point decides how much of each phase's swing the high-gain window holds. In auto-zero the output sits about the trip point and in transfer about vmid. The offset per cycle also grows with the distance of the trip point from vmid, as the offset deck below shows at 105 C.
 
@@ -28,9 +28,9 @@ Switches
 
 Every switch on a node near vmid is an lvt transmission gate: the transfer switches on x, the auto-zero switch between Ci and the inverter input, the reset switches, Cs1's input switches and Cs2's sampling switches. Standard gates measured 1.07 MOhm there at ss, 1.62 V and -40 C. The pfets have the lvt minimum length of 0.35 um and twice the nfet width.
 
-The switches that return a plate to a reference are single minimum devices of equal size, a pfet to vrefp and an nfet to vrefn, where each has about 1.2 V of overdrive. Their channel charges then cancel between the halves of each capacitor.
+The switches that return a plate to a reference are single minimum devices of equal size, a pfet to vrefp and an nfet to vrefn, where each has about 1.2 V of overdrive. Their channel charges are then alike on the two halves of each capacitor and of opposite sign.
 
-A transfer switch between x and a plate of Cs, Cx or Cr takes its channel from the summing node as it closes and leaves part of it on the plate as it opens, which auto-zero then resets. That part is lost from Ci every cycle. With lvt switches and no dummies the offset deck measured 10.7 mV per cycle for integ1 at ff_hot and 4.6 mV at tt, and with the dummies 0.66 mV and -1.5 mV, in an earlier version of the amplifier. A dummy of half the switch's size on each plate, driven by the auto-zero phase, takes half a channel from the reference while auto-zero holds the plate and returns it once the plate has joined the summing node, which cancels the loss when the channel divides evenly. The nfets of these switches are twice minimum so that their dummies are minimum devices.
+A transfer switch between x and a plate of Cs, Cx or Cr takes its channel from the summing node as it closes and leaves part of it on the plate as it opens, which auto-zero then resets. That part is lost from Ci every cycle. With lvt switches and no dummies the offset deck measured 10.7 mV per cycle for integ1 at ff_hot and 4.6 mV at tt, and with the dummies 0.66 mV and -1.5 mV, in an earlier version of the amplifier. A dummy of half the switch's size on each plate, driven by the auto-zero phase, takes half a channel from the reference while auto-zero holds the plate and returns it once the plate has joined the summing node, which cancels the loss to the extent that the channel divides evenly. The nfets of these switches are twice minimum so that their dummies are minimum devices.
 
 The clock generator keeps auto-zero and transfer of each integrator apart in its gates, as clkgen.rst describes.
 
@@ -114,5 +114,7 @@ ff_hot   18.33 mV     0.125 %     10.30 LSB      169.8 uA
 =======  ===========  ==========  =============  ==============
 
 At ff_hot the linearity is missed at the 45.25 % input. A DC sweep of integ1's inverter with the bias at ff_hot (a design run, not a bench) gave a peak gain of 57 with the trip point 150 mV above vmid, so the 35 dB window of the plan does not exist there. With the servo's floor at a quarter unit the ff_hot linearity was 8.54 LSB but the settle error there 0.16 %, and with L = 2 inverters it was 5.41 LSB with an offset of 20.8 mV.
+
+The trim bench (``ASADEL_JOBS=3 signoff sim signoff/asadel.toml trim --corner CORNER``) gives a worst error after trim of 1.61 % FS at tt, 1.40 % FS at ss_cold and 1.70 % FS at ff_hot, each at 1.98 V and 105 C, against 0.5 % FS.
 
 The supply currents at tt from the offset deck are 34.9 uA for integ1 and 17.5 uA for integ2, against budgets of 60 uA and 40 uA.

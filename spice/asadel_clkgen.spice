@@ -8,6 +8,11 @@ xn y a avss avss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29}
 xp y a avdd avdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ twice the nfet width for equal edges
 .ends clkgen_inv
 
+.subckt clkgen_slow a y avdd avss
+xn y a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, about half a nanosecond into the next slow stage at tt
+xp y a avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet width for equal edges
+.ends clkgen_slow
+
 * wide enough that its output can drive a complement line directly
 .subckt clkgen_nand a b y avdd avss
 xna y a mid avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.29 $ twice minimum in series, drives a complement line directly
@@ -57,9 +62,14 @@ xck1 clk ckn avdd avss clkgen_inv wn=0.65 wp=1.3
 xck2 ckn ck avdd avss clkgen_inv wn=0.65 wp=1.3
 
 * non-overlapping halves, each gated by the other's late phase
-* the inverters after each nor set the gap between the phases
-xno1 ckn p2 n1 avdd avss clkgen_nor
-xno2 ck p1 n2 avdd avss clkgen_nor
+* the late phase reaches the other nor through two slow inverters, because a gated line and the DAC gate behind it
+* turn off up to four loaded stages after their phase, and must be off before the other phase's lines turn on
+xgap1a p2 gap1a avdd avss clkgen_slow
+xgap1b gap1a p2_gap avdd avss clkgen_slow
+xgap2a p1 gap2a avdd avss clkgen_slow
+xgap2b gap2a p1_gap avdd avss clkgen_slow
+xno1 ckn p2_gap n1 avdd avss clkgen_nor
+xno2 ck p1_gap n2 avdd avss clkgen_nor
 
 * phase 1 chain, early then late, the last two stages sized for the phase lines
 xa1 n1 n1b avdd avss clkgen_inv

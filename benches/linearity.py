@@ -17,7 +17,7 @@ folder = Path(os.environ.get("SIGNOFF_DIR", "build/linearity"))
 # interleaved chains, so that neighbouring inputs never follow each other
 fractions = [step / 100 for step in STEPS]
 jobs = [dict(name=f"chain_{chain}", fractions=fractions[chain::CHAINS]) for chain in range(CHAINS)]
-results = conversion.run_many(folder, jobs, workers=CHAINS)
+results = conversion.run_many(folder, jobs, workers=int(os.environ.get("ASADEL_JOBS", CHAINS)))
 codes = sorted((result["fraction"], result["code"]) for result in results)
 errors = figures.end_line_errors(codes)
 worst = figures.sweep_worst(codes)

@@ -6,9 +6,9 @@ Design
 
 asadel_clkgen turns the 8 MHz clock into two non-overlapping phases, one in each half of the clock, and gates them with the sequencer's controls into the switch phases of every block. The phases are the timing of doc/timing.rst, which names each switch phase and its logic.
 
-Two cross-coupled nor gates, each held off by the other side's late phase, make the halves. Three inverters after each nor set the gap between the phases, the next two give the early phase and its complement, and four more give the late phase, so an early phase falls about two gate delays before its late phase. Each gated phase is a nand of a raw phase and a retimed control, which drives the complement line, and an inverter for the true line.
+Two cross-coupled nor gates, each held off by the other side's late phase, make the halves. The late phase reaches the other nor through two inverters of L = 1.1 um, about 1 ns at tt, because a gated line and the DAC gate that integ1 builds from tr1 turn off up to four loaded stages after their raw phase, and every such line must be off before a line of the other phase turns on. Three inverters after each nor set the gap between the phases, the next two give the early phase and its complement, and four more give the late phase, so an early phase falls about two gate delays before its late phase. Each gated phase is a nand of a raw phase and a retimed control, which drives the complement line, and an inverter for the true line.
 
-Auto-zero and transfer of each integrator share the top plates of Ci, Cx and Cs, so each pair excludes the other in the gates themselves. The auto-zero gate is an and-or-invert whose or input is the true transfer line, so auto-zero starts only after the transfer's true line, the last of its pair to fall, has fallen. The transfer gate is a three-input nand whose third input is the complement auto-zero line, so a transfer starts only after that line, the last of its pair to rise, has risen. The gaps then hold whatever the corner or the load on either line. The raw phases already keep the other pairs apart, since the sampling and return switches that share a bottom plate run on opposite raw phases.
+Auto-zero and transfer of each integrator share the top plates of Ci, Cx and Cs, so each pair excludes the other in the gates themselves. The auto-zero gate is an and-or-invert whose or input is the true transfer line, so auto-zero starts only after the transfer's true line, the last of its pair to fall, has fallen. The transfer gate is a three-input nand whose third input is the complement auto-zero line, so a transfer starts only after that line, the last of its pair to rise, has risen. The gaps then hold whatever the corner or the load on either line. The other pairs, such as the sampling and DAC switches on a bottom plate of Cs1, run on opposite raw phases and are kept apart by the delayed cross-coupling.
 
 Each control passes through two static latches. The first is open during phase 2 and the second, fed from the first, during phase 1, so a control only changes while the phase that it gates is low. Because the sequencer launches the values of a clock at the falling edge in the clock before, every control is at its latch well before the latch opens.
 

@@ -52,19 +52,19 @@ phase      logic                                 use
 p1, p2     non-overlapping clock halves          raw phases, late edge
 p1e, p2e   as p1 and p2, falling earlier         raw phases, early edge
 p1d        p1 with its rise delayed about 15 ns  adder actions that must wait for the decision
-az1        p1e or (p2e and reset_int2)           integ1 auto-zero, Ci across the inverter, Cx, Cs1 and
-                                                 Cr halves on vrefp and vrefn
+az1        (p1e or (p2e and reset_int2))         integ1 auto-zero, Ci across the inverter, Cx, Cs1 and
+           and not tr1                           Cr halves on vrefp and vrefn
 rs1        (p1e and reset_int1) or               integ1 inverter input shorted to its output, which
            (p2e and reset_int2)                  clears Ci
-tr1        p2 and run2                           integ1 transfer, DAC switches, Ci on the output
+tr1        p2 and run2 and not az1               integ1 transfer, DAC switches, Ci on the output
 in1        p1 and not step2_1                    Cs1 bottom plate on vin
 md1        p1 and step2_1                        Cs1 halves on vrefp and vrefn, Cr bottom plate on res
 r01        p2 and step2_2                        Cr bottom plate on res0
-az2        p2e or (p1e and reset_int1)           integ2 auto-zero, Ci across the inverter, Cx and Cs2
-                                                 halves on vrefp and vrefn
+az2        (p2e or (p1e and reset_int1))         integ2 auto-zero, Ci across the inverter, Cx and Cs2
+           and not tr2                           halves on vrefp and vrefn
 rs2        (p2e and reset_int2) or               integ2 inverter input shorted to its output, which
            (p1e and reset_int1)                  clears Ci
-tr2        p1 and run1                           integ2 transfer, Ci on the output
+tr2        p1 and run1 and not az2               integ2 transfer, Ci on the output
 sm2        p2 and run2                           Cs2 bottom plate on v1 (on vmid halves during p1)
 hd, hde    p1 and hold_en1, p1e and hold_en1     hold tracks v2 (late and early edges)
 a2v        p1d and run1                          adder C2 bottom plate on v2

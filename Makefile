@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all sim test unit-test signoff linearity edges clean
+.PHONY: all sim test unit-test signoff linearity edges crossed clean
 
 all: cosim
 
@@ -18,6 +18,10 @@ edges: cosim
 	rm -f doc/records/edges.txt
 	signoff sim signoff/asadel.toml edges --corner tt
 	signoff sim signoff/asadel.toml edges --corner ff_hot
+
+# short decks at the crossings of process, supply, temperature and passives
+crossed: cosim
+	signoff run signoff/crossed/asadel_crossed.toml
 
 unit-test: cosim
 	$(PYTHON) -m pytest -q tests

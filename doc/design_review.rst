@@ -101,6 +101,114 @@ Findings
      - enable is a level. Low aborts the conversion without valid, and the first edge with it high starts clock 0.
      - sequencer testbench drops enable in both steps and applies a one-clock pulse (exists)
 
+Review of the first circuit
+---------------------------
+
+The first transistor circuit was read as netlists and benches, and its failing corners were simulated again on copies with the suspected fixes applied. Every figure in this table comes from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - The mid-rail switches of both integrators were minimum standard-threshold transmission gates, 1.07 MOhm at 0.9 V at ss, 1.62 V and -40 C. Ci charged with a time constant near 450 ns against a 62 ns phase, and the code at 0.9 V was 1928 at ss_cold.
+     - blocker
+     - Every mid-rail switch of both integrators is an lvt transmission gate, with half-size dummies on each plate driven by the auto-zero phase to cancel the channel charge. Switches to the references are single minimum devices.
+     - settle, settle_450, settle_largest, offset and function at every corner (exist)
+   * - R19
+     - The settle, comparator and hold decks set their own vdd after the sign-off header, so every corner of those benches ran at 1.8 V.
+     - major
+     - No deck sets supply, references or temperature. Each deck prints the supply that it measured as supply_v.
+     - tests/test_benches.py fails on any such line in benches/ (exists)
+   * - R20
+     - The first transfer after reset starts from the trip point, and only rising steps were run, so the "400 mV" case stepped 219 mV at ss_hot.
+     - major
+     - settle measures each step from v1 at the start of the transfer, places vin so that the real steps are 400 mV and 450 mV, and runs both polarities. The row takes the worse.
+     - settle and settle_450 (exist)
+   * - R21
+     - The amplifiers' 35 dB windows did not hold the swings at the hot corners, and integ1's trip point lay -170 mV to +108 mV from vmid.
+     - major
+     - A replica inverter unit in asadel_bias is servoed onto a DC vmid from two 400 kOhm poly resistors between vrefp and vrefn, and drives the integrators' pfet starving gates. The inverters are built of units with L = 1.5 um. The window is still too narrow at the hot corners and integ1's is unmet at every corner.
+     - integ1_window and integ2_window from the stability bench (exist)
+   * - R22
+     - az1 stayed on 0.70 ns after tr1 turned on at ss_cold, which fed offset.
+     - major
+     - Auto-zero and transfer of each integrator exclude each other in their gates, and the cross-coupling of the clock halves is delayed by two slow inverters, which keeps every pair at least 0.57 ns apart.
+     - phase_gap from the clkgen bench, the smallest gap of every pair of phases whose switches share a node (exists)
+   * - R23
+     - After trim the 5 % and 95 % codes moved 1.0 % of full scale from 1.8 V and 27 C to 1.62 V and -40 C at tt, from an offset that moves with supply and temperature.
+     - blocker
+     - The trip point is servoed to vmid and the switch charge cancels, which brought the worst trimmed error from 4.98 % to 1.70 % of full scale. The servo runs out of range at the supply ends, and the row is still open.
+     - trimmed_error at tt, ss_cold and ff_hot (exists); benches/integ_offset.sp prints each integrator's offset per cycle (exists, run by hand)
+   * - R24
+     - The hold bench made its complements with ideal sources, left out the adder's load, and nothing bounded Gr times the integrator gains.
+     - major
+     - The hold bench is driven by asadel_clkgen through kit buffers and loaded by the real integ1 and adder, and measures both integrator gains in the same deck.
+     - residue_scale, -3 % to 0 % of the 0.90 that the sequencer assumes (exists)
+   * - R25
+     - Only the first frame after the operating point was simulated, so nothing started from a state that a previous frame left.
+     - moderate
+     - convert chains its inputs as back-to-back frames in one transient, 5 %, 95 % and 5 % again.
+     - frames, the second 5 % code within 1 LSB of the first (exists)
+   * - R26
+     - At tt the 25 % input of make sim read 6.9 LSB off the end-point line.
+     - major
+     - The sweep and its worst input are recorded. Hand conversions of the first circuit at 24.5 % and 25 % (schematic, tt) read 0.6 LSB and -5.8 LSB from the end line while v1 and v2 stayed within -341 mV to +322 mV and -292 mV to +134 mV, so neither integrator left its measured swing there. The cause is not yet known.
+     - make linearity, recorded in doc/records/linearity_tt.txt, and the sweep's worst input in convert (exist)
+   * - R27
+     - The sequencer's bridges drove the clock generator's latches, and the settle deck drove integ1's DAC gates, straight from ideal sources.
+     - minor
+     - sky130_fd_sc_hd__buf_2 cells at transistor level stand between the bridges and asadel_clkgen in every deck, and settle takes dac_p and dac_n from them.
+     - conversion, settle, hold, clkgen and startup decks (exist)
+   * - R28
+     - The trim procedure stopped with a Python traceback on a file that is not text.
+     - minor
+     - It reports the file and line that is not text, in one line.
+     - tests/test_trim.py with a gzip file and a file holding a NUL byte (exists)
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R29
+     - The new benches add about 95 minutes of CPU to a CI run, and a model fault aimed at model_agreement would rerun convert at four corners.
+     - major
+     - Each bench has a CPU budget, frames are folded into convert's chains, start-up runs without a conversion, and faults aim at the shortest bench that catches them.
+     - CI time in the README (exists)
+   * - R30
+     - A drift budget of 2 mV and 0.25 % fails the 0.5 % row with no INL at all once the trim steps are added.
+     - major
+     - The movement of the 5 % and 95 % codes is budgeted directly, at most 0.35 % of full scale.
+     - trimmed_error (exists)
+   * - R31
+     - A lower a1 cannot fix integ1's window, because v1 scales with a1 alone and the trip point takes the window's margin.
+     - major
+     - integ1 keeps a1 = 0.5 and gets the trip-point servo and longer devices instead of lower coefficients.
+     - integ1_window at every corner (exists)
+   * - R32
+     - Benches share no results, so the routed delays of the flow cannot reach the conversions.
+     - moderate
+     - The conversions will use committed delays that own rows of the flow bench hold the routed delays inside.
+     - flow bench (not yet, listed in signoff/pending as routed_delays)
+   * - R33
+     - Each transfer moves v1 by its step plus the gap between trip point and vmid, up to 620 mV at ss_cold, and neither 400 mV nor 450 mV runs it.
+     - moderate
+     - settle also runs the largest real step, 450 mV plus the trip gap, in both polarities.
+     - settle_largest (exists)
+
 Cases checked and found sound
 -----------------------------
 

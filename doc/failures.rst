@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was brought up, with its cause and the fix that the design now carries.
+Each entry is a failure met while the design was brought up, with its cause and the fix that the design now carries. Where no fix holds yet, the entry lists the attempts and the row stays in signoff/pending.
 
 Integrators
 -----------
@@ -14,6 +14,33 @@ Leak of the second integrator
 
 Residue switches at ss_cold
    The standard-threshold gates on Cr barely conduct near res0 = 1.1 V at 1.62 V and -40 C, and settled to 23 % of a step within a phase. They are lvt devices now.
+
+Auto-zero against transfer
+   The offset deck (benches/integ_offset.sp, schematic) measured tr1 falling 0.18 ns after az1 rose at tt, so auto-zero began while the transfer still conducted. The gates now exclude each other. The auto-zero line is an and-or-invert with the true transfer line as one input, and the transfer line is a three-input nand with the complement auto-zero line as one input.
+
+Charge of the lvt switches
+   With every mid-rail switch an lvt transmission gate, the plate switches left their channel charge on the plates they reset, and the offset deck gave +10.7 mV of offset per cycle at ff_hot. Half-size dummy devices on each plate, driven by the auto-zero phase, bring it to +0.66 mV.
+
+Servo against the pull-ups
+   The trip-point servo first weakened the integrators' pfet starving devices without a floor. At ff_hot they became current sources and settle read 1.14 %. A half-unit floor keeps every pull-up at least twice the vbp convention, and settle reads 0.012 % there.
+
+Servo on the pull-downs
+   Starving the nfet side instead left integ1 at 5 uA at tt, 1.62 V and -40 C, with a transfer gain of 0.32 and 93 % settling error at ss_cold. That servo was removed.
+
+Wide inverter pfets
+   Inverter pfets of W = 4 um and L = 2 um raised the settling error at tt to 1.7 %. The inverters are now built of units with pfets of W = 2 um and L = 1.5 um.
+
+Window at ff_hot
+   A DC sweep of the biased inverter peaks at a gain of 57 at ff_hot, with the trip point 150 mV above vmid, so no 35 dB window holds v1 and function reads 10.3 LSB at ff_hot (convert, schematic). Three attempts are recorded. The final design gives 10.3 LSB with an offset of 18.3 mV. A servo floor of a quarter unit gives 8.54 LSB but settle at ff_hot fails at 0.161 %. Inverters of L = 2 um give 5.41 LSB but an offset of 20.8 mV. Settling at ff_hot needs strong pull-ups while the window needs more gain at 105 C, so the row needs an amplifier with more gain at ff_hot rather than other sizes. function stays in signoff/pending.
+
+Drift after trim
+   Over supply and temperature at tt, integ1's offset per cycle moves 7.9 mV against the 1.4 mV that the drift budget allows (offset deck, schematic). At 1.62 V and -40 C the servo reaches its strong limit and at 1.98 V it rests on its floor, so the trip point leaves vmid by -124 mV to +139 mV. A further -2 mV to -4 mV at -40 C at either supply has a cause not yet known. trimmed_error reads 1.61 % of full scale at tt, 1.40 % at ss_cold and 1.70 % at ff_hot against 0.5 % and stays in signoff/pending.
+
+Clock generator
+---------------
+
+Phase gaps
+   The clkgen bench found overlaps of up to 0.29 ns at tt and 0.39 ns at ss_cold between phases that share a node, for example tr1 against p1 at integ2's Cs2 and the DAC switches against in1 at Cs1. The cross-coupled nor gates were fed from the late phases, while a gated line and integ1's DAC gate turn off up to four loaded stages later. Two inverters of L = 1.1 um in each cross-coupling add about 1 ns at tt, and the smallest gap is now 0.72 ns at tt, 1.01 ns at ss_cold and 0.57 ns at ff_hot, at a cost of about 1 ns of transfer.
 
 Converter
 ---------
@@ -47,6 +74,16 @@ Hold edge order
 
 Benches
 -------
+
+Decks at 1.8 V
+   The settle, comparator and hold decks set their own vdd, vrefp and vrefn after the sign-off header, so every corner of those benches ran at 1.8 V, and the 14.8 % once printed for ss_cold was a 1.8 V figure. The lines are gone, each deck prints the supply it measured, and tests/test_benches.py fails on any such line.
+
+Measures that shadow their nodes
+   The first deck of back-to-back frames named each measure after the bridge node that it read. The first frame's measure replaced the node's vector, and the second frame's measures failed as out of interval. The bridge nodes carry the suffix _out now.
+
+Droop at the default tolerance
+   The hold bench first changed reltol between a stop and a resume of one transient, which ngspice does not apply. It now runs two transients, the gains at reltol = 1e-4 and the droop and settling at the default.
+
 
 Settle reference
    The settle bench first read its final value at the edge that ends the stretched transfer and picked up a 24 mV kick. It now reads 5 ns before that edge. Its measures were also lost between analyses, because each transient starts a new plot, so values that later lines use are carried in variables.

@@ -112,14 +112,6 @@ xc1p br md1b res avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 xc2n br r01 res0 avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc2p br r01b res0 avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-cw_g g avss 10f
-cw_x x avss 15f
-cw_v1 v1 avss 30f
-cw_bsp bsp avss 5f
-cw_bsn bsn avss 5f
-cw_br br avss 5f
-
 .subckt asadel_integ1_nand a b y avdd avss
 xna y a mid avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71
 xnb mid b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42

@@ -1,0 +1,341 @@
+# devices of asadel_integ1, one a line
+# W is the total width, split evenly over the fingers; place is the row, left to right in table order
+set devices {
+    xsn   nfet_01v8      16    1     8  n  sn    vbn    avss
+    xmn   nfet_01v8_lvt  2     1     1  n  v1    g      sn
+    xr1n  nfet_01v8      0.84  0.15  1  n  g     rs1    v1
+    xa1n  nfet_01v8      0.42  0.15  1  n  ci    az1    g
+    xt1n  nfet_01v8      0.42  0.15  1  n  ci    tr1    x
+    xa2n  nfet_01v8      0.42  0.15  1  n  cxp   az1    vrefp
+    xt2n  nfet_01v8      0.42  0.15  1  n  cxp   tr1    x
+    xa3n  nfet_01v8      0.42  0.15  1  n  cxn   az1    vrefn
+    xt3n  nfet_01v8      0.42  0.15  1  n  cxn   tr1    x
+    xa4n  nfet_01v8      0.42  0.15  1  n  tsp   az1    vrefp
+    xt4n  nfet_01v8      0.42  0.15  1  n  tsp   tr1    x
+    xa5n  nfet_01v8      0.42  0.15  1  n  tsn   az1    vrefn
+    xt5n  nfet_01v8      0.42  0.15  1  n  tsn   tr1    x
+    xa6n  nfet_01v8      0.42  0.15  1  n  trp   az1    vrefp
+    xt6n  nfet_01v8      0.42  0.15  1  n  trp   tr1    x
+    xa7n  nfet_01v8      0.42  0.15  1  n  trn   az1    vrefn
+    xt7n  nfet_01v8      0.42  0.15  1  n  trn   tr1    x
+    xi1n  nfet_01v8      0.84  0.15  1  n  bsp   in1    vin
+    xm1n  nfet_01v8      0.84  0.15  1  n  bsp   md1    vrefp
+    xd1n  nfet_01v8      0.84  0.15  1  n  bsp   dp     vrefp
+    xd3n  nfet_01v8      0.84  0.15  1  n  bsp   dn     vrefn
+    xi2n  nfet_01v8      0.84  0.15  1  n  bsn   in1    vin
+    xm2n  nfet_01v8      0.84  0.15  1  n  bsn   md1    vrefn
+    xd2n  nfet_01v8      0.84  0.15  1  n  bsn   dp     vrefp
+    xd4n  nfet_01v8      0.84  0.15  1  n  bsn   dn     vrefn
+    xc1n  nfet_01v8_lvt  1     0.35  1  n  br    md1    res
+    xc2n  nfet_01v8_lvt  1     0.35  1  n  br    r01    res0
+    xpna  nfet_01v8      0.42  0.15  1  n  dpn   tr1    dpm
+    xpnb  nfet_01v8      0.42  0.15  1  n  dpm   dac_p  avss
+    xpin  nfet_01v8      0.42  0.15  1  n  dp    dpn    avss
+    xnna  nfet_01v8      0.42  0.15  1  n  dnn   tr1    dnm
+    xnnb  nfet_01v8      0.42  0.15  1  n  dnm   dac_n  avss
+    xnin  nfet_01v8      0.42  0.15  1  n  dn    dnn    avss
+
+    xsp   pfet_01v8      32    1     8  p  sp    vbp    avdd
+    xmp   pfet_01v8_lvt  6     1     1  p  v1    g      sp
+    xr1p  pfet_01v8      1.68  0.15  1  p  g     rs1b   v1
+    xa1p  pfet_01v8      0.84  0.15  1  p  ci    az1b   g
+    xt1p  pfet_01v8      0.84  0.15  1  p  ci    tr1b   x
+    xa2p  pfet_01v8      0.84  0.15  1  p  cxp   az1b   vrefp
+    xt2p  pfet_01v8      0.84  0.15  1  p  cxp   tr1b   x
+    xa3p  pfet_01v8      0.84  0.15  1  p  cxn   az1b   vrefn
+    xt3p  pfet_01v8      0.84  0.15  1  p  cxn   tr1b   x
+    xa4p  pfet_01v8      0.84  0.15  1  p  tsp   az1b   vrefp
+    xt4p  pfet_01v8      0.84  0.15  1  p  tsp   tr1b   x
+    xa5p  pfet_01v8      0.84  0.15  1  p  tsn   az1b   vrefn
+    xt5p  pfet_01v8      0.84  0.15  1  p  tsn   tr1b   x
+    xa6p  pfet_01v8      0.84  0.15  1  p  trp   az1b   vrefp
+    xt6p  pfet_01v8      0.84  0.15  1  p  trp   tr1b   x
+    xa7p  pfet_01v8      0.84  0.15  1  p  trn   az1b   vrefn
+    xt7p  pfet_01v8      0.84  0.15  1  p  trn   tr1b   x
+    xi1p  pfet_01v8      1.68  0.15  1  p  bsp   in1b   vin
+    xm1p  pfet_01v8      1.68  0.15  1  p  bsp   md1b   vrefp
+    xd1p  pfet_01v8      1.68  0.15  1  p  bsp   dpn    vrefp
+    xd3p  pfet_01v8      1.68  0.15  1  p  bsp   dnn    vrefn
+    xi2p  pfet_01v8      1.68  0.15  1  p  bsn   in1b   vin
+    xm2p  pfet_01v8      1.68  0.15  1  p  bsn   md1b   vrefn
+    xd2p  pfet_01v8      1.68  0.15  1  p  bsn   dpn    vrefp
+    xd4p  pfet_01v8      1.68  0.15  1  p  bsn   dnn    vrefn
+    xc1p  pfet_01v8_lvt  2     0.35  1  p  br    md1b   res
+    xc2p  pfet_01v8_lvt  2     0.35  1  p  br    r01b   res0
+    xppa  pfet_01v8      0.42  0.15  1  p  dpn   tr1    avdd
+    xppb  pfet_01v8      0.42  0.15  1  p  dpn   dac_p  avdd
+    xpip  pfet_01v8      0.84  0.15  1  p  dp    dpn    avdd
+    xnpa  pfet_01v8      0.42  0.15  1  p  dnn   tr1    avdd
+    xnpb  pfet_01v8      0.42  0.15  1  p  dnn   dac_n  avdd
+    xnip  pfet_01v8      0.84  0.15  1  p  dn    dnn    avdd
+}
+set body {n avss p avdd}
+
+# capacitor units, top plate then bottom plate
+set plates {
+    ci    {ci v1}
+    cxp   {g cxp}
+    cxn   {g cxn}
+    csp   {tsp bsp}
+    csn   {tsn bsn}
+    crp   {trp br}
+    crn   {trn br}
+    dummy {avss avss}
+}
+
+# upper half of the core; the lower half is its reflection through the centre
+set core {
+    {ci  cxp csp crp cxn ci }
+    {cxn ci  crn csn ci  cxp}
+}
+
+set ports {avdd avss vin res res0 vrefp vrefn v1 vbn vbp dac_p dac_n
+    az1 az1b rs1 rs1b tr1 tr1b in1 in1b md1 md1b r01 r01b}
+
+# geometry in um
+set track_pitch 0.5
+set trunk_pitch 0.8
+set column_pitch 8.3
+set row_gap 1.5
+
+proc dbu {um} { expr {round($um * 200)} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [dbu [expr {min($x1, $x2)}]] [dbu [expr {min($y1, $y2)}]] \
+        [dbu [expr {max($x1, $x2)}]] [dbu [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# a generated cell and its shapes in um, read back from the saved view
+proc generate {device args} {
+    global generated
+    if {[dict exists $generated $device $args]} { return [dict get $generated $device $args] }
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
+    cellname filepath $cell [pwd]
+    writeall force $cell
+    set shapes [dict create name $cell]
+    set layer ""
+    set file [open $cell.mag]
+    foreach line [split [read $file] \n] {
+        regexp {^<< (\S+) >>} $line -> layer
+        if {[regexp {^rect (.*)} $line -> numbers] || [regexp {^string FIXED_BBOX (.*)} $line -> numbers]} {
+            if {[string match string* $line]} { set layer bbox }
+            dict lappend shapes $layer [lmap n $numbers { expr {$n / 200.0} }]
+        }
+    }
+    close $file
+    dict set generated $device $args $shapes
+    return $shapes
+}
+
+proc place {shapes name x y} {
+    getcell [dict get $shapes name] child 0 0 parent [dbu $x] [dbu $y]
+    identify $name
+}
+
+proc extent {shapes layer} {
+    set boxes [dict get $shapes $layer]
+    list [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 0 }]] [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 1 }]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 2 }]] [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 3 }]]
+}
+
+# a pin is a net reaching into a channel at x from y, by a riser of the channel's layer
+proc pin {channel net x y} {
+    global pins
+    dict lappend pins $channel [list $net $x $y]
+}
+
+# a channel takes one m2 track a net, from y upward
+proc channel {name nets y margin} {
+    global tracks track_pitch
+    set y [expr {$y + $margin}]
+    foreach net $nets {
+        dict set tracks $name $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    expr {$y - $track_pitch + $margin}
+}
+
+snap internal
+file mkdir build/layout
+cd build/layout
+cellname create asadel_integ1
+load asadel_integ1
+set generated [dict create]
+set pins [dict create]
+set tracks [dict create]
+
+# channel nets
+foreach {name device w l fingers row drain gate source} $devices {
+    dict set rows $row 1
+    dict lappend nets $row.gate $gate
+    dict lappend nets $row.sd $drain $source
+}
+foreach row [dict keys $rows] {
+    dict lappend nets $row.sd [dict get $body $row]
+}
+
+set half [llength $core]
+set columns [expr {[llength [lindex $core 0]] + 2}]
+set dummies [lrepeat $columns dummy]
+set array [list $dummies]
+foreach line $core { lappend array [list dummy {*}$line dummy] }
+foreach line [lreverse $core] { lappend array [list dummy {*}[lreverse $line] dummy] }
+lappend array $dummies
+set array [lreverse $array]
+for {set row 0} {$row < [llength $array]} {incr row 2} {
+    foreach kind [concat [lindex $array $row] [lindex $array $row+1]] {
+        dict lappend nets cap$row {*}[dict get $plates $kind]
+    }
+}
+dict for {channel list} $nets {
+    dict set nets $channel [lsort -unique $list]
+    foreach net [dict get $nets $channel] { dict lappend reach $net $channel }
+}
+
+# trunks for ports and for nets that leave their channel
+set trunk_nets [lsort -unique [concat $ports [lmap {net list} $reach { expr {[llength $list] > 1 ? $net : [continue]} }]]]
+set x 0.5
+foreach net $trunk_nets {
+    dict set trunks $net $x
+    set x [expr {$x + $trunk_pitch}]
+}
+set left [expr {$x + 2.0}]
+
+# capacitor array, bottom row first; even rows reach up into the channel above, odd rows down
+set unit [generate cap_mim_m3_1 w 4.85 l 4.85]
+lassign [extent $unit metal3] plate_left plate_bottom plate_right plate_top
+lassign [lindex [dict get $unit mimcapcontact] 0] top_left top_bottom top_right top_top
+set y [expr {-$plate_bottom}]
+set count 0
+for {set row 0} {$row < [llength $array]} {incr row} {
+    set up [expr {$row % 2 == 0}]
+    set x [expr {$left - $plate_left}]
+    foreach kind [lindex $array $row] {
+        lassign [dict get $plates $kind] top bottom
+        place $unit c[incr count] $x $y
+        if {$up} {
+            set edge [expr {$y + $plate_top}]
+            set via [expr {$edge + 1.5}]
+            lassign {-0.9 0.9 1} top_x bottom_x side
+            set plate_edge [expr {$y + $top_top - 0.3}]
+        } else {
+            set edge [expr {$y + $plate_bottom}]
+            set via [expr {$edge - 1.5}]
+            lassign {-2.4 2.4 -1} top_x bottom_x side
+            set plate_edge [expr {$y + $top_bottom + 0.3}]
+        }
+        set top_x [expr {$x + $top_x}]
+        rect m4 [expr {$top_x - 0.25}] $plate_edge [expr {$top_x + 0.25}] [expr {$via + 0.25 * $side}]
+        rect m3 [expr {$top_x - 0.2}] [expr {$via - 0.25}] [expr {$top_x + 0.2}] [expr {$via + 0.25}]
+        square via3 $top_x $via 0.4
+        pin cap[expr {$row - !$up}] $top [expr {$top_x}] $via
+        pin cap[expr {$row - !$up}] $bottom [expr {$x + $bottom_x}] [expr {$edge - 0.2 * $side}]
+        set x [expr {$x + $column_pitch}]
+    }
+    if {$up} {
+        set y [channel cap$row [dict get $nets cap$row] [expr {$y + $plate_top}] 2.2]
+    } else {
+        set y [expr {$y + $plate_top + $row_gap}]
+    }
+    set y [expr {$y - $plate_bottom}]
+}
+set y [expr {$y + $plate_bottom - $row_gap}]
+
+# transistor rows, p above the array and n above p
+foreach row {p n} {
+    set cells {}
+    set height 0
+    set first 1
+    foreach {name device w l fingers place drain gate source} $devices {
+        if {$place ne $row} continue
+        set options [list w [expr {double($w) / $fingers}] l $l nf $fingers topc 1 botc 0]
+        if {$first} { lappend options viagl 100 }
+        set shapes [generate $device {*}$options]
+        lappend cells $name $shapes $drain $gate $source $first
+        lassign [lindex [dict get $shapes bbox] 0] x1 y1 x2 y2
+        set height [expr {max($height, $y2 - $y1)}]
+        set first 0
+    }
+    set y [channel $row.sd [dict get $nets $row.sd] $y 0.8]
+    set center [expr {$y + $height / 2.0}]
+    set x $left
+    foreach {name shapes drain gate source first} $cells {
+        lassign [lindex [dict get $shapes bbox] 0] x1 y1 x2 y2
+        set x [expr {$x - $x1}]
+        place $shapes $name $x $center
+        if {$first} { pin $row.sd [dict get $body $row] [expr {$x + $x1}] $center }
+        set index 0
+        foreach box [lsort -real -index 0 [dict get $shapes ${row}diffc]] {
+            lassign $box a b c d
+            pin $row.sd [expr {$index % 2 ? $drain : $source}] [expr {$x + ($a + $c) / 2}] [expr {$center + ($b + $d) / 2}]
+            incr index
+        }
+        set pads [lsort -real -index 0 [dict get $shapes polycont]]
+        lassign [lindex $pads 0] a b
+        lassign [lindex $pads end] - - c d
+        rect m1 [expr {$x + $a - 0.06}] [expr {$center + $b - 0.03}] [expr {$x + $c + 0.06}] [expr {$center + $d + 0.03}]
+        lassign [lindex $pads [expr {[llength $pads] / 2}]] a b c d
+        pin $row.gate $gate [expr {$x + ($a + $c) / 2}] [expr {$center + ($b + $d) / 2}]
+        set x [expr {$x + $x2}]
+    }
+    set right $x
+    rect [expr {$row eq "p" ? "nwell" : "pwell"}] [expr {$left - 0.3}] [expr {$center - $height / 2 - 0.3}] \
+        [expr {$right + 0.3}] [expr {$center + $height / 2 + 0.3}]
+    set y [channel $row.gate [dict get $nets $row.gate] [expr {$y + $height}] 0.8]
+}
+
+# risers, tracks and trunks
+dict for {channel list} $pins {
+    if {[string match cap* $channel]} {
+        lassign {m3 0.4 via2 0.3} layer width via size
+    } else {
+        lassign {m1 0.23 via1 0.26} layer width via size
+    }
+    foreach entry $list {
+        lassign $entry net x y
+        set track [dict get $tracks $channel $net]
+        set end [expr {$track + ($track > $y ? 0.25 : -0.25)}]
+        rect $layer [expr {$x - $width / 2}] $y [expr {$x + $width / 2}] $end
+        dict lappend span $channel/$net $x
+    }
+    foreach entry $list {
+        lassign $entry net x y
+        set track [dict get $tracks $channel $net]
+        rect $layer [expr {$x - $size / 2}] [expr {$track - 0.2}] [expr {$x + $size / 2}] [expr {$track + 0.2}]
+        rect m2 [expr {$x - 0.25}] [expr {$track - $size / 2}] [expr {$x + 0.25}] [expr {$track + $size / 2}]
+        square $via $x $track $size
+    }
+}
+dict for {key xs} $span {
+    lassign [split $key /] channel net
+    set y [dict get $tracks $channel $net]
+    set from [expr {[dict exists $trunks $net] ? [dict get $trunks $net] - 0.35 : [tcl::mathfunc::min {*}$xs] - 0.3}]
+    rect m2 $from [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.13}]
+    if {[dict exists $trunks $net]} { dict lappend taps $net $y }
+}
+dict for {net x} $trunks {
+    set ys [dict get $taps $net]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
+    rect m3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+    foreach y $ys {
+        rect m2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+        square via2 $x $y 0.3
+    }
+    if {$net in $ports} {
+        rect m3 [expr {$x - 0.2}] [expr {$high - 0.4}] [expr {$x + 0.2}] $high
+        label $net center m3
+        port make
+    }
+}
+
+select top cell
+writeall force
+gds write asadel_integ1.gds
+quit -noprompt

@@ -85,16 +85,23 @@ set plates {
 
 # upper half of the core; the lower half is its reflection through the centre
 set core {
-    {ci  cxp csp crp cxn ci }
-    {cxn ci  crn csn ci  cxp}
+    {ci  cxp csp csn cxn ci }
+    {cxn ci  crp crn ci  cxp}
 }
 
 set ports {avdd avss vin res res0 vrefp vrefn v1 vbn vbp dac_p dac_n
     az1 az1b rs1 rs1b tr1 tr1b in1 in1b md1 md1b r01 r01b}
 
+# order of tracks and trunks; the supplies keep the switched nets apart from the charge nodes
+set order {
+    dac_p dpm dpn dp tr1 tr1b az1 az1b rs1 rs1b in1 in1b md1 md1b r01 r01b dn dnn dnm dac_n
+    avdd vbp sp sn vbn vin res res0 avss v1 ci x br
+    vrefp bsp tsp trp cxp g cxn trn tsn bsn vrefn
+}
+
 # geometry in um
-set track_pitch 0.5
-set trunk_pitch 0.8
+set track_pitch 1.0
+set trunk_pitch 1.4
 set column_pitch 8.3
 set row_gap 1.5
 
@@ -194,12 +201,12 @@ for {set row 0} {$row < [llength $array]} {incr row 2} {
     }
 }
 dict for {channel list} $nets {
-    dict set nets $channel [lsort -unique $list]
+    dict set nets $channel [lmap net $order { expr {$net in $list ? $net : [continue]} }]
     foreach net [dict get $nets $channel] { dict lappend reach $net $channel }
 }
 
 # trunks for ports and for nets that leave their channel
-set trunk_nets [lsort -unique [concat $ports [lmap {net list} $reach { expr {[llength $list] > 1 ? $net : [continue]} }]]]
+set trunk_nets [lmap net $order { expr {$net in $ports || [llength [dict get $reach $net]] > 1 ? $net : [continue]} }]
 set x 0.5
 foreach net $trunk_nets {
     dict set trunks $net $x

@@ -1,7 +1,6 @@
 # devices of asadel_integ1, one a line
 # W is the total width, split evenly over the fingers; place is the row, left to right in table order
 set devices {
-    xsn   nfet_01v8      16    1     8  n  sn    vbn    avss
     xmn   nfet_01v8_lvt  2     1     1  n  v1    g      sn
     xr1n  nfet_01v8      0.84  0.15  1  n  g     rs1    v1
     xa1n  nfet_01v8      0.42  0.15  1  n  ci    az1    g
@@ -34,8 +33,8 @@ set devices {
     xnna  nfet_01v8      0.42  0.15  1  n  dnn   tr1    dnm
     xnnb  nfet_01v8      0.42  0.15  1  n  dnm   dac_n  avss
     xnin  nfet_01v8      0.42  0.15  1  n  dn    dnn    avss
+    xsn   nfet_01v8      16    1     8  n  sn    vbn    avss
 
-    xsp   pfet_01v8      32    1     8  p  sp    vbp    avdd
     xmp   pfet_01v8_lvt  6     1     1  p  v1    g      sp
     xr1p  pfet_01v8      1.68  0.15  1  p  g     rs1b   v1
     xa1p  pfet_01v8      0.84  0.15  1  p  ci    az1b   g
@@ -68,6 +67,7 @@ set devices {
     xnpa  pfet_01v8      0.42  0.15  1  p  dnn   tr1    avdd
     xnpb  pfet_01v8      0.42  0.15  1  p  dnn   dac_n  avdd
     xnip  pfet_01v8      0.84  0.15  1  p  dn    dnn    avdd
+    xsp   pfet_01v8      32    1     8  p  sp    vbp    avdd
 }
 set body {n avss p avdd}
 

@@ -6,6 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 all: cosim
 
 include mk/logic.mk
+include mk/layout.mk
 
 sim: cosim
 	$(PYTHON) benches/sim.py

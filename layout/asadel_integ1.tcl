@@ -105,7 +105,7 @@ set trunk_pitch 1.4
 set column_pitch 8.3
 set row_gap 1.5
 
-proc dbu {um} { expr {round($um * 200)} }
+proc dbu {um} { expr {round($um / 0.005)} }
 
 proc rect {layer x1 y1 x2 y2} {
     box values [dbu [expr {min($x1, $x2)}]] [dbu [expr {min($y1, $y2)}]] \
@@ -118,7 +118,8 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# a generated cell and its shapes in um, read back from the saved view
+# a generated cell and its shapes in um
+# magic has no command that lists a cell's rectangles, so the cell is saved and its file read back
 proc generate {device args} {
     global generated
     if {[dict exists $generated $device $args]} { return [dict get $generated $device $args] }
@@ -132,7 +133,7 @@ proc generate {device args} {
         regexp {^<< (\S+) >>} $line -> layer
         if {[regexp {^rect (.*)} $line -> numbers] || [regexp {^string FIXED_BBOX (.*)} $line -> numbers]} {
             if {[string match string* $line]} { set layer bbox }
-            dict lappend shapes $layer [lmap n $numbers { expr {$n / 200.0} }]
+            dict lappend shapes $layer [lmap n $numbers { expr {$n * 0.005} }]
         }
     }
     close $file
@@ -168,10 +169,11 @@ proc channel {name nets y margin} {
     expr {$y - $track_pitch + $margin}
 }
 
+units internal
 snap internal
 file mkdir build/layout
 cd build/layout
-cellname create asadel_integ1
+cellname rename "(UNNAMED)" asadel_integ1
 load asadel_integ1
 set generated [dict create]
 set pins [dict create]
@@ -187,7 +189,6 @@ foreach row [dict keys $rows] {
     dict lappend nets $row.sd [dict get $body $row]
 }
 
-set half [llength $core]
 set columns [expr {[llength [lindex $core 0]] + 2}]
 set dummies [lrepeat $columns dummy]
 set array [list $dummies]
@@ -215,6 +216,8 @@ foreach net $trunk_nets {
 set left [expr {$x + 2.0}]
 
 # capacitor array, bottom row first; even rows reach up into the channel above, odd rows down
+# a top plate leaves on m4 and drops to m3 1.5 um past the bottom plate, as MIM rules keep unrelated m3
+# 1.34 um from the top plate
 set unit [generate cap_mim_m3_1 w 4.85 l 4.85]
 lassign [extent $unit metal3] plate_left plate_bottom plate_right plate_top
 lassign [lindex [dict get $unit mimcapcontact] 0] top_left top_bottom top_right top_top
@@ -255,6 +258,8 @@ for {set row 0} {$row < [llength $array]} {incr row} {
 set y [expr {$y + $plate_bottom - $row_gap}]
 
 # transistor rows, p above the array and n above p
+# gates are contacted on top only, so sources and drains leave downward; guard rings abut along a row,
+# and the first device ties them to the body through a contacted left side
 foreach row {p n} {
     set cells {}
     set height 0

@@ -1,5 +1,5 @@
 # devices of asadel_integ1, one a line
-# W is the total width, split evenly over the fingers; place is the row, left to right in table order
+# W is the total width, split evenly over the fingers, and place is the row, filled from the left
 set devices {
     xmn   nfet_01v8_lvt  2     1     1  n  v1    g      sn
     xr1n  nfet_01v8      0.84  0.15  1  n  g     rs1    v1
@@ -83,7 +83,7 @@ set plates {
     dummy {avss avss}
 }
 
-# upper half of the core; the lower half is its reflection through the centre
+# upper half of the core, drawn again reflected through the centre
 set core {
     {ci  cxp csp csn cxn ci }
     {cxn ci  crp crn ci  cxp}
@@ -92,7 +92,9 @@ set core {
 set ports {avdd avss vin res res0 vrefp vrefn v1 vbn vbp dac_p dac_n
     az1 az1b rs1 rs1b tr1 tr1b in1 in1b md1 md1b r01 r01b}
 
-# order of tracks and trunks; the supplies keep the switched nets apart from the charge nodes
+# order of tracks and trunks
+# the supplies and references keep the switched nets away from the charge nodes, and each p half
+# mirrors its n half about g so that both see the same neighbours
 set order {
     dac_p dpm dpn dp tr1 tr1b az1 az1b rs1 rs1b in1 in1b md1 md1b r01 r01b dn dnn dnm dac_n
     avdd vbp sp sn vbn vin res res0 avss v1 ci x br
@@ -215,9 +217,9 @@ foreach net $trunk_nets {
 }
 set left [expr {$x + 2.0}]
 
-# capacitor array, bottom row first; even rows reach up into the channel above, odd rows down
-# a top plate leaves on m4 and drops to m3 1.5 um past the bottom plate, as MIM rules keep unrelated m3
-# 1.34 um from the top plate
+# capacitor array, bottom row first
+# even rows reach up into the channel above and odd rows down into the one below, and a top plate leaves
+# on m4 and drops to m3 1.5 um past its bottom plate, because MIM rules keep unrelated m3 1.34 um away
 set unit [generate cap_mim_m3_1 w 4.85 l 4.85]
 lassign [extent $unit metal3] plate_left plate_bottom plate_right plate_top
 lassign [lindex [dict get $unit mimcapcontact] 0] top_left top_bottom top_right top_top
@@ -258,8 +260,8 @@ for {set row 0} {$row < [llength $array]} {incr row} {
 set y [expr {$y + $plate_bottom - $row_gap}]
 
 # transistor rows, p above the array and n above p
-# gates are contacted on top only, so sources and drains leave downward; guard rings abut along a row,
-# and the first device ties them to the body through a contacted left side
+# gates are contacted on top only, so sources and drains can leave downward, and the guard rings abut
+# along a row, tied to the body by the first device through its contacted left side
 foreach row {p n} {
     set cells {}
     set height 0

@@ -19,9 +19,10 @@ def render(gds, properties, png, width):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     height = round(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_fit()
     view.save_image(png, width, height)
 
 

@@ -116,7 +116,7 @@ linearity_lsb        5.042                       0.539
 supply_ua            109.42                      105.43
 ===================  ==========================  ==========================
 
-The offset and linearity rows at tt are therefore missed with the drawn integrator, and they stand in signoff/pending. Which wiring capacitances move the zero of the integrator is not yet known. Other orders of tracks and trunks tried at tt gave zeros of -50.9 mV, -28.9 mV and -18.1 mV in the settle bench, all further from vmid than the present -10.2 mV.
+Five mismatch samples at tt, from ``signoff sim signoff/asadel.toml convert --corner tt --samples 5``, gave offsets from -27.16 mV to -23.44 mV and gain errors from 0.260 % to 0.396 %. One conversion with the extracted integrator took 111 s of transient analysis at tt on a loaded machine. The offset, offset_mismatch and linearity rows at tt are therefore missed with the drawn integrator, and they stand in signoff/pending. The convert bench at the other corners and the trim bench were not run with the drawn integrator. Which wiring capacitances move the zero of the integrator is not yet known. Other orders of tracks and trunks tried at tt gave zeros of -50.9 mV, -28.9 mV and -18.1 mV in the settle bench, all further from vmid than the present -10.2 mV.
 
 Planted fault
 -------------

@@ -246,7 +246,7 @@ for {set row 0} {$row < [llength $array]} {incr row} {
         rect m4 [expr {$top_x - 0.25}] $plate_edge [expr {$top_x + 0.25}] [expr {$via + 0.25 * $side}]
         rect m3 [expr {$top_x - 0.2}] [expr {$via - 0.25}] [expr {$top_x + 0.2}] [expr {$via + 0.25}]
         square via3 $top_x $via 0.4
-        pin cap[expr {$row - !$up}] $top [expr {$top_x}] $via
+        pin cap[expr {$row - !$up}] $top $top_x $via
         pin cap[expr {$row - !$up}] $bottom [expr {$x + $bottom_x}] [expr {$edge - 0.2 * $side}]
         set x [expr {$x + $column_pitch}]
     }

@@ -4,7 +4,7 @@ Drawn first integrator
 Design
 ------
 
-The first integrator asadel_integ1 is the one drawn block of the converter. The Magic script layout/asadel_integ1.tcl builds it in batch from the kit's device generators, the sky130 procedures that the kit's magicrc loads, and draws every wire itself with plain paint and contacts. It writes build/layout/asadel_integ1.gds and a .mag view of each cell beside it. The cell measures 123.2 um by 163.3 um, which signoff reports as 20,108 um2, and holds the 54 transistors of spice/asadel_integ1.spice, the 12 of its gate subcircuits and 48 capacitor units.
+The first integrator asadel_integ1 is the one drawn block of the converter. The Magic script layout/asadel_integ1.tcl builds it in batch from the kit's device generators, the sky130 procedures that the kit's magicrc loads, and draws every wire itself with plain paint and contacts. It writes build/layout/asadel_integ1.gds and a .mag view of each cell beside it. The cell measures 150.4 um by 161.3 um, which signoff reports as 24,250 um2, and holds the 70 transistors of spice/asadel_integ1.spice, the 12 of its gate subcircuits and 48 capacitor units.
 
 .. image:: asadel_integ1_layout.png
 
@@ -13,11 +13,11 @@ The picture is made by layout/render.py from the GDS and shows the wells, poly, 
 Floorplan
 ---------
 
-The capacitor array fills the lower right of the cell. Above it stand two transistor rows, the pfets first and the nfets on top, in table order from left to right. Every row has a channel below it for sources and drains and a channel above it for gates. The gates of a device are contacted on top only, joined by a strap of metal 1, and reach the gate channel by one metal-1 riser. Each source and drain strip drops to the channel below on metal 1. The guard rings of a row abut, so they form one tap ladder, and the first device of the row connects it to avss or avdd through its contacted left side. One nwell spans the pfet row.
+The capacitor array fills the lower right of the cell. Above it stand two transistor rows, the pfets first and the nfets on top, in table order from left to right. Every row has a channel below it for sources and drains and a channel above it for gates. The inverter units come first in each row, then the switches of Ci, Cx, Cs1 and Cr with the plate-side dummies beside their switches, then the DAC gates and the starving device. The gates of a device are contacted on top only, joined by a strap of metal 1, and reach the gate channel by one metal-1 riser. Each source and drain strip drops to the channel below on metal 1. The guard rings of a row abut, so they form one tap ladder, and the first device of the row connects it to avss or avdd through its contacted left side. One nwell spans the pfet row.
 
 A channel holds one horizontal metal-2 track for each net that enters it, 1.0 um apart, and a via at each riser. The left part of the cell holds vertical metal-3 trunks 1.4 um apart, one for each port and for each net that reaches more than one channel, 40 in all. The tracks of such a net run left to its trunk. Each port is labelled on its trunk.
 
-Tracks and trunks follow one order, with the switched nets first, then the supplies, bias lines and references, and the charge nodes last, nearest the devices.
+Tracks and trunks follow one order, with the switched nets first, then the supplies, bias lines and references, and the charge nodes last. A source and drain channel fills upward in that order, and a gate channel fills in the reverse order, so that in both the charge nodes lie nearest the devices and no riser of g, the inverter input, crosses a switched track.
 
 =================  =============================================================================
 group              nets, in order
@@ -47,6 +47,8 @@ Device table
 ------------
 
 Every transistor is one line of the table at the top of the script, with its instance name, device, total width W, length L, fingers, row and its drain, gate and source nets. The fingers share W evenly. A size change is a one-line edit, and a new device is a new line. The rows, channels and trunks follow from the table on the next build. The capacitor units come from the table of plates and the core above.
+
+The table follows spice/asadel_integ1.spice device for device. The inverter is six units of each polarity, each its own line, and each starving device is one line of twelve fingers. The NAND gates and inverters that drive the DAC switches, subcircuits in the schematic, are flat lines of the table (xpna, xpnb and xpin with their pfets on the vrefp side, xnna, xnnb and xnin on the vrefn side), and LVS matches them against the subcircuits. Each plate-side dummy of a transmission gate has its source and drain on the plate, and both reach the plate's track.
 
 Building
 --------
@@ -118,7 +120,9 @@ supply_ua            109.42                      105.43
 
 Five mismatch samples at tt, from ``signoff sim signoff/asadel.toml convert --corner tt --samples 5``, gave offsets from -27.16 mV to -23.44 mV and gain errors from 0.260 % to 0.396 %. One conversion with the extracted integrator took 111 s of transient analysis at tt on a loaded machine. The offset, offset_mismatch and linearity rows at tt are therefore missed with the drawn integrator, and they stand in signoff/pending. The convert bench at the other corners and the trim bench were not run with the drawn integrator. Which wiring capacitances move the zero of the integrator is not yet known. Other orders of tracks and trunks tried at tt gave zeros of -50.9 mV, -28.9 mV and -18.1 mV in the settle bench, all further from vmid than the present -10.2 mV.
 
-Planted fault
--------------
+Planted faults
+--------------
 
-tests/faults/integ1_layout_ci_on_cx.patch draws one Ci unit of the upper half as a unit of Cx on the vrefp side, and the reflection repeats it, so Ci has six units. The fault is rebuilt with ``make layout``, and in the run above the lvs check caught it, finding the Ci and Cx totals unequal to the schematic's. tests/faults/integ1_starved_at_unit.patch changes the starving devices in the schematic and in the device table alike, since the converter now simulates the layout.
+tests/faults/integ1_layout_ci_on_cx.patch draws one Ci unit of the upper half as a unit of Cx on the vrefp side, and the reflection repeats it, so Ci has six units. ``make layout`` rebuilds it, and the faults check of ``signoff run signoff/asadel_integ1.toml`` finds it in lvs.
+
+tests/faults/integ1_starved_at_unit.patch sizes the starving devices at one bias unit instead of twelve, in the schematic and in the device table alike, since the converter simulates the layout. The patched copy builds, passes DRC and matches in LVS. Its [[fault]] in signoff/asadel.toml aims at the settle row. On a patched copy, ``signoff sim signoff/asadel.toml settle --corner tt`` gave an error of 37.4 % and a transfer gain of 0.295, extracted layout.

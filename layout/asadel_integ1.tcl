@@ -317,7 +317,9 @@ foreach row {p n} {
     set right $x
     rect [expr {$row eq "p" ? "nwell" : "pwell"}] [expr {$left - 0.3}] [expr {$center - $height / 2 - 0.3}] \
         [expr {$right + 0.3}] [expr {$center + $height / 2 + 0.3}]
-    set y [channel $row.gate [dict get $nets $row.gate] [expr {$y + $height}] 0.8]
+
+    # the gate channel is filled in reverse, so that the risers of g cross no switched track
+    set y [channel $row.gate [lreverse [dict get $nets $row.gate]] [expr {$y + $height}] 0.8]
 }
 
 # risers, tracks and trunks
@@ -342,10 +344,21 @@ dict for {channel list} $pins {
         square $via $x $track $size
     }
 }
+
+# tracks of paired top plates start at the same x
+# a top plate's wiring capacitance, charged to its reference in auto-zero, lands on the summing node in transfer,
+# so a longer track on one half of a pair is an offset
+foreach {p n} {tsp tsn trp trn cxp cxn} {
+    dict set partner $p $n
+    dict set partner $n $p
+}
 dict for {key xs} $span {
     lassign [split $key /] channel net
     set y [dict get $tracks $channel $net]
     set from [expr {[dict exists $trunks $net] ? [dict get $trunks $net] - 0.35 : [tcl::mathfunc::min {*}$xs] - 0.3}]
+    if {[dict exists $partner $net]} {
+        set from [expr {min($from, [dict get $trunks [dict get $partner $net]] - 0.35)}]
+    }
     rect m2 $from [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.13}]
     if {[dict exists $trunks $net]} { dict lappend taps $net $y }
 }

@@ -60,65 +60,70 @@ Checks
 
 signoff/asadel_integ1.toml is the configuration of kind analog. It includes the locked signoff/asadel_integ1.limits.toml, lists asadel_integ1 with its GDS and parasitics = "c", and takes the other blocks that the settle bench instantiates as schematics through spice.include. signoff/asadel.toml gives asadel_integ1 the same layout key, so every bench of the converter simulates the extracted integrator. The estimated wire capacitors of the schematic were removed when the layout came.
 
-The figures below come from ``signoff run signoff/asadel_integ1.toml``, on the extracted layout.
+The figures below come from ``signoff run -j 1 signoff/asadel_integ1.toml`` on commit 2d60953, extracted layout.
 
 ==============================  ==================================================================
 check                           result
 ==============================  ==================================================================
 drc                             no violation in the kit's KLayout deck or in Magic's full rules
-lvs                             90 devices and 24 ports match, after parallel fingers are merged
-pex                             1108 fF of wiring capacitance, capacitance only
-area                            20,108 um2
+lvs                             106 devices and 24 ports match, after parallel devices are merged
+pex                             1293 fF of wiring capacitance, capacitance only
+area                            24,250 um2
 ==============================  ==================================================================
-
-DRC, LVS and extraction together took 7.1 s of CPU, measured with ``time signoff run -j 2 signoff/asadel_integ1.toml --only drc,lvs,pex``.
 
 The wiring capacitance of the charge nodes, summed over every coupling, is given below from the same extraction. Of these, 2.5 fF between the plates and 1.7 fF from the bottom plate to the substrate belong to each MIM unit itself, as a Magic extraction of one unit drawn alone (ext2spice with cthresh 0) gave.
 
 =====  =======  =====  =======  =====  =======
 net    fF       net    fF       net    fF
 =====  =======  =====  =======  =====  =======
-v1     104      g      92       x      54
-ci     93       cxp    72       cxn    70
-tsp    55       tsn    49       bsp    69
-trp    47       trn    43       bsn    58
-br     64
+v1     133      g      103      x      57
+ci     96       cxp    77       cxn    78
+tsp    60       tsn    58       bsp    74
+trp    52       trn    51       bsn    63
+br     69
 =====  =======  =====  =======  =====  =======
 
 Settling
 --------
 
-The settle row on the extracted layout, from ``signoff sim signoff/asadel_integ1.toml settle --corner CORNER``, against the schematic without wire estimates from the same command with ``--schematic``:
+The settle row on the extracted layout comes from the run above, and the schematic without wire estimates from ``signoff sim signoff/asadel_integ1.toml settle --corner CORNER --schematic``.
 
 =========  ==================  ===================
 corner     extracted error %   schematic error %
 =========  ==================  ===================
-tt         0.0386              0.0128
-ss_hot     0.838               0.0275
-ff_hot     0.0150              0.0588
-ss_cold    3.89                14.4
+tt         0.0145              0.0140
+ss_hot     0.0971              0.00727
+ff_hot     0.0413              0.0172
+ss_cold    0.205               0.00275
 =========  ==================  ===================
 
-The limit is 0.05 %, so ss_hot and ss_cold stand in signoff/pending. In the same runs at tt the extracted integrator steps 409 mV where the schematic steps 383 mV, and its zero lies -10.2 mV from vmid against -0.67 mV.
+The limit is 0.05 %. The schematic meets it at every corner, and the extracted layout misses it at ss_hot and ss_cold, which stand in signoff/pending. Before the two changes of the next section, the same run gave 0.0282 % at tt, 0.129 % at ss_hot, 0.0527 % at ff_hot and 0.461 % at ss_cold. The cause of the extracted misses is not yet known. In the same runs at tt the extracted integrator has a transfer gain of 0.531 against 0.481 on the schematic.
 
-At ss_hot, removing from the extracted netlist every capacitor on tsp, tsn, trp and trn, the top plates of Cs1 and Cr, brought the error to 0.0114 %. Removing those on ci, cxp and cxn alone gave 0.403 %, on g alone 0.651 %, on x alone 0.717 %, and on the DAC gate nets 0.624 %. The wiring capacitance of the top plates, which reach the summing node through the transfer switches, therefore sets the ss_hot miss. How it slows the transfer is not yet known.
+Offset
+------
 
-In the converter
-----------------
+Compared with the schematic, the extracted integrator moves the zero of the converter. The table gives the convert figures at tt for the first drawn version of this table of devices, which already had the gate channels filled from the charge nodes outward, and for the schematic without wire estimates. The convert bench itself stops on this tree, because it reads its worst inner input from doc/records/linearity_tt.txt, which only the linearity bench writes and which is not present. The figures were therefore made by the functions of python/asadel that the bench calls, with the header and netlist that ``signoff sim signoff/asadel.toml convert --corner tt --samples 0`` (with ``--schematic`` for the schematic) prepared, on the inputs 5 %, 95 % then 5 % again, 45.25 % and 54.75 %. Linearity is therefore taken over the two inner inputs only.
 
-With the layout key in signoff/asadel.toml, ``signoff sim signoff/asadel.toml settle --corner tt`` printed the same 0.0386 % as the analog configuration, against 0.0068 % on the schematic with wire estimates. The convert bench at tt, from ``signoff sim signoff/asadel.toml convert --corner tt`` and the same command with ``--schematic --samples 0`` for the schematic without wire estimates, gave the following.
+==================  ==========================  ==========================  ==========================
+figure              first drawn version         final layout                schematic
+==================  ==========================  ==========================  ==========================
+code_500            100                         116                         205
+code_4525           1750                        1767                        1857
+code_5475           2140                        2156                        2247
+code_9500           3793                        3809                        3896
+offset_mv           -20.504                     -17.384                     -0.011
+gain_error_pct      0.1790                      0.1790                      0.1248
+linearity_lsb       1.592                       1.408                       1.697
+frames_lsb          2                           2                           4
+supply_ua           116.53                      116.52                      111.81
+==================  ==========================  ==========================  ==========================
 
-===================  ==========================  ==========================
-figure               extracted integrator        schematic
-===================  ==========================  ==========================
-codes                67, 1720, 2110, 3772        191, 1839, 2228, 3877
-offset_mv            -26.98                      -2.691
-gain_error_pct       0.5046                      -0.0109
-linearity_lsb        5.042                       0.539
-supply_ua            109.42                      105.43
-===================  ==========================  ==========================
+``signoff sim signoff/asadel.toml integ_offset --corner tt`` prints the offset per cycle and the transfer gain of each integrator. The attempts so far on the layout, each against the schematic's integ1 offset of +0.82 mV per cycle and gain of 0.480:
 
-Five mismatch samples at tt, from ``signoff sim signoff/asadel.toml convert --corner tt --samples 5``, gave offsets from -27.16 mV to -23.44 mV and gain errors from 0.260 % to 0.396 %. One conversion with the extracted integrator took 111 s of transient analysis at tt on a loaded machine. The offset, offset_mismatch and linearity rows at tt are therefore missed with the drawn integrator, and they stand in signoff/pending. The convert bench at the other corners and the trim bench were not run with the drawn integrator. Which wiring capacitances move the zero of the integrator is not yet known. Other orders of tracks and trunks tried at tt gave zeros of -50.9 mV, -28.9 mV and -18.1 mV in the settle bench, all further from vmid than the present -10.2 mV.
+#. Filling the gate channels from the charge nodes outward took the coupling of g to the switched nets from 10.8 fF to 1.3 fF in the extraction, and made it equal for the two DAC lines dpn and dnn (0.17 fF each, against 1.39 fF and 0.86 fF before). With it, integ_offset gave an integ1 offset of -8.81 mV per cycle and a gain of 0.534, and the converter the figures of the first drawn version above.
+#. The tracks of the n half of tsp and tsn, trp and trn, and cxp and cxn run as far left as those of the p half, whose trunk lies further out. That brought the wiring capacitance of the halves from 59.8 fF and 54.1 fF, 51.9 fF and 48.6 fF, and 76.8 fF and 75.2 fF to 59.9 fF and 58.2 fF, 52.2 fF and 51.0 fF, and 77.2 fF and 77.5 fF. integ_offset then gave an integ1 offset of -7.15 mV per cycle and a gain of 0.534, and the converter the final column above. With both changes the settle bench at tt gave an integ1 zero of -12.9 mV, against -9.83 mV before them, both from signoff run signoff/asadel_integ1.toml.
+
+The rest of the offset, and the gain of 0.534 where the schematic has 0.480, have a cause not yet known. The convert bench at ss_cold and ff_hot was not run with the drawn integrator.
 
 Planted faults
 --------------

@@ -131,14 +131,6 @@ xd_trp_p trp az1b trp avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=
 xd_trn_n trn az1 trn avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the switch's nfet
 xd_trn_p trn az1b trn avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the switch's pfet
 
-* wire estimates
-cw_g g avss 10f
-cw_x x avss 15f
-cw_v1 v1 avss 30f
-cw_bsp bsp avss 5f
-cw_bsn bsn avss 5f
-cw_br br avss 5f
-
 .subckt asadel_integ1_nand a b y avdd avss
 xna y a mid avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71 $ minimum, drives one switch pair
 xnb mid b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42 $ minimum, in series with xna

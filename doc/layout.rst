@@ -1,0 +1,133 @@
+Drawn first integrator
+======================
+
+Design
+------
+
+The first integrator asadel_integ1 is the one drawn block of the converter. The Magic script layout/asadel_integ1.tcl builds it in batch from the kit's device generators, the sky130 procedures that the kit's magicrc loads, and draws every wire itself with plain paint and contacts. It writes build/layout/asadel_integ1.gds and a .mag view of each cell beside it. The cell measures 150.4 um by 161.3 um, which signoff reports as 24,250 um2, and holds the 70 transistors of spice/asadel_integ1.spice, the 12 of its gate subcircuits and 48 capacitor units.
+
+.. image:: asadel_integ1_layout.png
+
+The picture is made by layout/render.py from the GDS and shows the wells, poly, local interconnect, metals 1 to 4 and the MIM top plates.
+
+Floorplan
+---------
+
+The capacitor array fills the lower right of the cell. Above it stand two transistor rows, the pfets first and the nfets on top, in table order from left to right. Every row has a channel below it for sources and drains and a channel above it for gates. The inverter units come first in each row, then the switches of Ci, Cx, Cs1 and Cr with the plate-side dummies beside their switches, then the DAC gates and the starving device. The gates of a device are contacted on top only, joined by a strap of metal 1, and reach the gate channel by one metal-1 riser. Each source and drain strip drops to the channel below on metal 1. The guard rings of a row abut, so they form one tap ladder, and the first device of the row connects it to avss or avdd through its contacted left side. One nwell spans the pfet row.
+
+A channel holds one horizontal metal-2 track for each net that enters it, 1.0 um apart, and a via at each riser. The left part of the cell holds vertical metal-3 trunks 1.4 um apart, one for each port and for each net that reaches more than one channel, 40 in all. The tracks of such a net run left to its trunk. Each port is labelled on its trunk.
+
+Tracks and trunks follow one order, with the switched nets first, then the supplies, bias lines and references, and the charge nodes last. A source and drain channel fills upward in that order, and a gate channel fills in the reverse order, so that in both the charge nodes lie nearest the devices and no riser of g, the inverter input, crosses a switched track.
+
+=================  =============================================================================
+group              nets, in order
+=================  =============================================================================
+switched           dac_p dpm dpn dp tr1 tr1b az1 az1b rs1 rs1b in1 in1b md1 md1b r01 r01b dn dnn dnm dac_n
+quiet              avdd vbp sp sn vbn vin res res0 avss
+charge nodes       v1 ci x br vrefp bsp tsp trp cxp g cxn trn tsn bsn vrefn
+=================  =============================================================================
+
+The halves of Cx, Cs1 and Cr sit mirrored about g, so that each p side has the same neighbours as its n side.
+
+Capacitor array
+---------------
+
+The 24 units of 50 fF (cap_mim_m3_1, w = l = 4.85 um) form a core of four rows of six, inside a ring of 24 dummy units whose plates are both tied to avss. The columns are 8.3 um apart. The script holds the upper half of the core, and draws the lower half as its reflection through the centre, so the units of every net lie symmetric about the centre of the array. The core reads, top row first,
+
+=====  =====  =====  =====  =====  =====
+ci     cxp    csp    csn    cxn    ci
+cxn    ci     crp    crn    ci     cxp
+cxp    ci     crn    crp    ci     cxn
+ci     cxn    csn    csp    cxp    ci
+=====  =====  =====  =====  =====  =====
+
+where ci is a unit of Ci (ci to v1), cxp and cxn units of Cx (g to cxp, g to cxn), csp and csn units of Cs1 (tsp to bsp, tsn to bsn) and crp and crn units of Cr (trp to br, trn to br). Each row of the array lends its plates to a channel it shares with the next row, which gives three channels, each holding both halves of whatever capacitor it serves. A top plate leaves on metal 4 and drops to metal 3 1.5 um past its bottom plate, because the MIM rules keep unrelated metal 3 1.34 um from a top plate. A bottom plate reaches its track on metal 3 directly.
+
+Device table
+------------
+
+Every transistor is one line of the table at the top of the script, with its instance name, device, total width W, length L, fingers, row and its drain, gate and source nets. The fingers share W evenly. A size change is a one-line edit, and a new device is a new line. The rows, channels and trunks follow from the table on the next build. The capacitor units come from the table of plates and the core above.
+
+The table follows spice/asadel_integ1.spice device for device. The inverter is six units of each polarity, each its own line, and each starving device is one line of twelve fingers. The NAND gates and inverters that drive the DAC switches, subcircuits in the schematic, are flat lines of the table (xpna, xpnb and xpin with their pfets on the vrefp side, xnna, xnnb and xnin on the vrefn side), and LVS matches them against the subcircuits. Each plate-side dummy of a transmission gate has its source and drain on the plate, and both reach the plate's track.
+
+Building
+--------
+
+``make layout`` runs the script in Magic and fails unless the GDS appears, since Magic leaves with status 0 after a script error. ``make layout-png`` renders doc/asadel_integ1_layout.png, which is committed with its generator. The GDS is not committed. ``make signoff`` builds the layout first.
+
+Checks
+------
+
+signoff/asadel_integ1.toml is the configuration of kind analog. It includes the locked signoff/asadel_integ1.limits.toml, lists asadel_integ1 with its GDS and parasitics = "c", and takes the other blocks that the settle bench instantiates as schematics through spice.include. signoff/asadel.toml gives asadel_integ1 the same layout key, so every bench of the converter simulates the extracted integrator. The estimated wire capacitors of the schematic were removed when the layout came.
+
+The figures below come from ``signoff run -j 1 signoff/asadel_integ1.toml`` on commit 2d60953, extracted layout.
+
+==============================  ==================================================================
+check                           result
+==============================  ==================================================================
+drc                             no violation in the kit's KLayout deck or in Magic's full rules
+lvs                             106 devices and 24 ports match, after parallel devices are merged
+pex                             1293 fF of wiring capacitance, capacitance only
+area                            24,250 um2
+==============================  ==================================================================
+
+The wiring capacitance of the charge nodes, summed over every coupling, is given below from the same extraction. Of these, 2.5 fF between the plates and 1.7 fF from the bottom plate to the substrate belong to each MIM unit itself, as a Magic extraction of one unit drawn alone (ext2spice with cthresh 0) gave.
+
+=====  =======  =====  =======  =====  =======
+net    fF       net    fF       net    fF
+=====  =======  =====  =======  =====  =======
+v1     133      g      103      x      57
+ci     96       cxp    77       cxn    78
+tsp    60       tsn    58       bsp    74
+trp    52       trn    51       bsn    63
+br     69
+=====  =======  =====  =======  =====  =======
+
+Settling
+--------
+
+The settle row on the extracted layout comes from the run above, and the schematic without wire estimates from ``signoff sim signoff/asadel_integ1.toml settle --corner CORNER --schematic``.
+
+=========  ==================  ===================
+corner     extracted error %   schematic error %
+=========  ==================  ===================
+tt         0.0145              0.0140
+ss_hot     0.0971              0.00727
+ff_hot     0.0413              0.0172
+ss_cold    0.205               0.00275
+=========  ==================  ===================
+
+The limit is 0.05 %. The schematic meets it at every corner, and the extracted layout misses it at ss_hot and ss_cold, which stand in signoff/pending. Before the two changes of the next section, the same run gave 0.0282 % at tt, 0.129 % at ss_hot, 0.0527 % at ff_hot and 0.461 % at ss_cold. The cause of the extracted misses is not yet known. In the same runs at tt the extracted integrator has a transfer gain of 0.531 against 0.481 on the schematic.
+
+Offset
+------
+
+Compared with the schematic, the extracted integrator moves the zero of the converter. The table gives the convert figures at tt for the first drawn version of this table of devices, which already had the gate channels filled from the charge nodes outward, and for the schematic without wire estimates. The convert bench itself stops on this tree, because it reads its worst inner input from doc/records/linearity_tt.txt, which only the linearity bench writes and which is not present. The figures were therefore made by the functions of python/asadel that the bench calls, with the header and netlist that ``signoff sim signoff/asadel.toml convert --corner tt --samples 0`` (with ``--schematic`` for the schematic) prepared, on the inputs 5 %, 95 % then 5 % again, 45.25 % and 54.75 %. Linearity is therefore taken over the two inner inputs only.
+
+==================  ==========================  ==========================  ==========================
+figure              first drawn version         final layout                schematic
+==================  ==========================  ==========================  ==========================
+code_500            100                         116                         205
+code_4525           1750                        1767                        1857
+code_5475           2140                        2156                        2247
+code_9500           3793                        3809                        3896
+offset_mv           -20.504                     -17.384                     -0.011
+gain_error_pct      0.1790                      0.1790                      0.1248
+linearity_lsb       1.592                       1.408                       1.697
+frames_lsb          2                           2                           4
+supply_ua           116.53                      116.52                      111.81
+==================  ==========================  ==========================  ==========================
+
+``signoff sim signoff/asadel.toml integ_offset --corner tt`` prints the offset per cycle and the transfer gain of each integrator. The attempts so far on the layout, each against the schematic's integ1 offset of +0.82 mV per cycle and gain of 0.480:
+
+#. Filling the gate channels from the charge nodes outward took the coupling of g to the switched nets from 10.8 fF to 1.3 fF in the extraction, and made it equal for the two DAC lines dpn and dnn (0.17 fF each, against 1.39 fF and 0.86 fF before). With it, integ_offset gave an integ1 offset of -8.81 mV per cycle and a gain of 0.534, and the converter the figures of the first drawn version above.
+#. The tracks of the n half of tsp and tsn, trp and trn, and cxp and cxn run as far left as those of the p half, whose trunk lies further out. That brought the wiring capacitance of the halves from 59.8 fF and 54.1 fF, 51.9 fF and 48.6 fF, and 76.8 fF and 75.2 fF to 59.9 fF and 58.2 fF, 52.2 fF and 51.0 fF, and 77.2 fF and 77.5 fF. integ_offset then gave an integ1 offset of -7.15 mV per cycle and a gain of 0.534, and the converter the final column above. With both changes the settle bench at tt gave an integ1 zero of -12.9 mV, against -9.83 mV before them, both from signoff run signoff/asadel_integ1.toml.
+
+The rest of the offset, and the gain of 0.534 where the schematic has 0.480, have a cause not yet known. The convert bench at ss_cold and ff_hot was not run with the drawn integrator.
+
+Planted faults
+--------------
+
+tests/faults/integ1_layout_ci_on_cx.patch draws one Ci unit of the upper half as a unit of Cx on the vrefp side, and the reflection repeats it, so Ci has six units. ``make layout`` rebuilds it, and the faults check of ``signoff run signoff/asadel_integ1.toml`` finds it in lvs.
+
+tests/faults/integ1_starved_at_unit.patch sizes the starving devices at one bias unit instead of twelve, in the schematic and in the device table alike, since the converter simulates the layout. The patched copy builds, passes DRC and matches in LVS. Its [[fault]] in signoff/asadel.toml aims at the settle row. On a patched copy, ``signoff sim signoff/asadel.toml settle --corner tt`` gave an error of 37.4 % and a transfer gain of 0.295, extracted layout.

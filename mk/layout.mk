@@ -1,5 +1,6 @@
 LAYOUT_GDS := build/layout/asadel_integ1.gds
 LAYOUT_PNG := doc/asadel_integ1_layout.png
+PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)

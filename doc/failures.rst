@@ -51,6 +51,9 @@ Residue weight
 Solver tolerance of the conversion
    ngspice holds trtol at 1 in any deck that holds an XSPICE device, which doubles the timepoints, and the conversion deck first restored the analog default with set xtrtol=7. Hand runs of the four convert inputs at tt on the schematic, eight conversions side by side, then compared trtol = 1, 3 and 7 with a reference at trtol = 1 and reltol = 1e-4. They took 84 s, 46 s and 40 s of transient analysis. trtol = 7 moved the codes by up to 3 LSB and trtol = 3 by 1 LSB, and with trtol = 7 the inner codes read 1.5 LSB off their line instead of 0.5 LSB. trtol = 1 matched the reference code for code, so the deck keeps it.
 
+Cost of the sweep
+   make linearity ran the 91 inputs at tt as eight chains of 11 or 12 back-to-back frames on the redesigned schematic. After 54 minutes, with other runs sharing the machine, each chain had used 41 to 43 minutes of CPU and none had finished, so a frame of this circuit costs more than 3.5 minutes of CPU against 68 s for the first circuit. The sweep was stopped and nothing is recorded. The cause of the higher cost is not yet known.
+
 Clock generator size
    The first clock generator drove every phase through its own two-inverter driver and had 328 transistors, half the converter, which set the cost of a conversion. Each gated phase now takes its complement straight from its nand and lines with the same logic share one driver, which leaves 218.
 
@@ -71,6 +74,24 @@ Follower length
 
 Hold edge order
    The clock generator's complement of hd rises one gate delay before hd falls, so switches driven by hdb closed while the top-plate gates still conducted, and g fell to 0.947 with a 6.8 mV zero at ff_hot. The hold switches run from a local inversion of hd.
+
+Layout
+------
+
+First DRC errors
+   The metal-1 strap that joins the gate pads sat 0.13 um from the source and drain strips, the risers were narrower than their vias, and metal 3 of other nets passed within 1.34 um of a MIM top plate. The strap now matches the pad's height, each via has a metal pad, and each top plate drops to metal 3 1.5 um past its bottom plate.
+
+Track order
+   With the channel tracks in alphabetical order, the DAC node dpn ran beside g with 17.8 fF between them, and the extracted integrator gave 0.17 % settling error and a zero of +93.6 mV at tt. The tracks now run switched nets first, then supplies, bias lines and references, then the charge nodes, with the p and n halves mirrored about g.
+
+Risers of g
+   In the drawn redesign the risers of g crossed every switched gate track, with 10.8 fF from g to switched nets, and integ1's offset per cycle read -8.81 mV extracted against +0.82 mV on the schematic (integ_offset, tt). Gate channels now fill from the charge nodes outward, which leaves 1.3 fF.
+
+Unequal plate tracks
+   The tracks of the n halves of Cs1, Cr and Cx were shorter than those of their p halves, up to 59.8 fF against 54.1 fF. They now start at their partner's trunk, and integ1's offset per cycle reads -7.15 mV and the converter's offset at tt -17.4 mV with the extracted integrator, against -0.011 mV on the schematic. The cause of the rest of the offset, and of the extracted transfer gain of 0.534 against 0.480, is not yet known.
+
+Extracted settling at the slow corners
+   The extracted integrator settles to 0.205 % at ss_cold and 0.0971 % at ss_hot against 0.05 %, while the schematic gives 0.0028 % and 0.0073 % (signoff run signoff/asadel_integ1.toml). On the first drawn version, removing the extracted capacitance of the Cs1 and Cr top-plate tracks alone brought ss_hot to 0.011 %, so those tracks set the miss, but the mechanism is not yet known. asadel_integ1:spec:settle stays in signoff/pending.
 
 Benches
 -------

@@ -48,16 +48,21 @@ The converter meets its main function at tt. The open rows are worst at 1.62 V a
 
 ## Building and testing
 
-`make sim` converts five DC inputs at the typical corner and prints the codes. `make test` is the test that CI runs: the unit tests of the trim procedure, the measurements and the sequencer, then `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs, runs `make test` and prints `signoff/pending`.
+`make sim` converts five DC inputs at the typical corner and prints the codes. `make test` is the test that CI runs: the unit tests of the trim procedure, the measurements, the benches and the sequencer, then `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs, runs `make test` and prints `signoff/pending`.
 
-The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` with its reason.
+The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen and KLayout, Python 3 with pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` with its reason.
 
 | target | what it does |
 |---|---|
 | `make cosim` | builds the sequencer library `build/cosim/asadel_cosim.so` for d_cosim with `ngspice vlnggen` |
+| `make layout` | draws the first integrator with Magic into `build/layout/asadel_integ1.gds` |
+| `make layout-png` | renders `doc/asadel_integ1_layout.png` from the GDS |
 | `make sim` | converts 5 %, 25 %, 50 %, 75 % and 95 % of full scale at tt |
 | `make logic-test` | lints the RTL, runs the sequencer testbench in Icarus and the d_cosim smoke test |
 | `make test` | unit tests, then `signoff run` on every configuration |
+| `make linearity` | converts 1 % steps from 5 % to 95 % at tt and records the codes in `doc/records/linearity_tt.txt` (outside CI) |
+| `make edges` | converts 0.5 V, 1.3 V and 1.32 V at tt and ff_hot and records the codes in `doc/records/edges.txt` (outside CI) |
+| `make crossed` | runs the short decks at the crossed corners of `signoff/crossed/asadel_crossed.toml` (outside CI) |
 
 ## Conversion cost
 
@@ -70,11 +75,12 @@ One conversion of the schematic at tt (54.75 % of full scale, 10.2 us of transie
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit per leaf cell, and `asadel_core.spice`, which connects them |
+| `layout/` | the Magic script of the drawn first integrator and its renderer |
 | `rtl/` | the sequencer and its wrapper for d_cosim |
-| `benches/` | ngspice decks (settle, comparator, hold), the conversion deck and the command benches (convert, trim) |
+| `benches/` | ngspice decks (settle, comparator, hold, clkgen, stability, startup, integ_offset), the conversion deck and the command benches (convert, trim, linearity, edges) |
 | `python/asadel/` | the production trim procedure, the conversion runner and the figures of the convert and trim benches |
-| `signoff/` | the sign-off configuration, the locked specification limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked specification limits, the crossed-corner configuration and the pending list |
 | `tests/` | unit tests, the sequencer testbench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the reference pages of the blocks, timing, design review and design failures |
+| `doc/` | the reference pages of the blocks, the layout, timing, design review and design failures, and recorded sweeps in `doc/records/` |
 
 The plan's source documents are the thesis "Study and design of high-resolution ADCs for imaging" (chapters 4 and 5) and the paper "A pseudo-12-bit successive approximation ADC for CMOS image sensors".

@@ -21,30 +21,42 @@ clk --[clkgen]<-- reset_int, step2, hold_en, run
 
 ## Results
 
-Every figure below comes from the transistor schematic in one run of `signoff run signoff/asadel.toml`, in the bench named beside it, with the sequencer's RTL acting in the conversions through d_cosim. The limits are the specification's, except for the rows marked as own rows, which hold design checks of this configuration. Rows that are not met stand in `signoff/pending` with their reasons.
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/asadel.toml`), with the first integrator extracted from its layout and every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. The limits are the specification's, except for the own rows, which hold design checks of this configuration. Rows that are not met stand in `signoff/pending` with their reasons. A bold figure misses its limit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| settle: integ1 error 55 ns into a 400 mV step | at most 0.05 % | 0.0068 % | 14.8 % | 0.027 % | 0.042 % | settle |
-| decision: comparator at 1 mV overdrive | at most 8 ns | 2.40 ns | 2.92 ns | 3.89 ns | 2.26 ns | comparator |
-| offset: untrimmed, input referred | within 20 mV | -3.7 mV | 29.4 mV | -3.0 mV | 6.2 mV | convert |
-| gain: untrimmed gain error | within 4 % | -0.01 % | 1.32 % | -0.66 % | -0.74 % | convert |
-| offset_mismatch: 5 samples at tt | within 20 mV | -4.4 mV to -2.6 mV | | | | convert |
-| gain_mismatch: 5 samples at tt | within 4 % | -0.20 % to 0.02 % | | | | convert |
-| trimmed_error: worst of 1.62 V and 1.98 V, -40 C and 105 C | at most 0.5 % FS | 3.83 % | 4.98 % | | 1.37 % | trim |
-| supply_current | at most 360 uA | 105.4 uA | | | | convert |
-| function_tt: inner codes against the end line | at most 2 LSB | 0.54 LSB | | | | convert |
-| function | at most 2 LSB | 0.54 LSB | 384.6 LSB | 13.7 LSB | 4.39 LSB | convert |
+| settle | at most 0.05 % | 0.0155 % | **0.203 %** | **0.0985 %** | 0.0249 % | settle |
+| settle_450 (own) | at most 0.05 % | 0.0125 % | **0.312 %** | **0.0975 %** | 0.0276 % | settle |
+| settle_largest (own) | at most 0.05 % | 0.0124 % | **0.488 %** | **0.0868 %** | 0.0478 % | settle |
+| transfer (own) | at least 55 ns | 61.5 ns | 61.0 ns | 60.9 ns | 61.6 ns | settle |
+| integ1_zero (own) | within 10 mV | **-13.0 mV** | **-12.4 mV** | **-28.7 mV** | **+17.0 mV** | settle |
+| integ2_zero (own) | within 10 mV | -9.6 mV | -1.7 mV | **-27.2 mV** | **+38.0 mV** | settle |
+| decision | at most 8 ns | 2.41 ns | 2.87 ns | 3.88 ns | 2.26 ns | comparator |
+| window (own) | at least 8 ns | 23.6 ns | 33.0 ns | 43.7 ns | 20.2 ns | comparator |
+| offset | within 20 mV | -17.6 mV | **-40.0 mV** | **-27.9 mV** | **+30.3 mV** | convert |
+| gain | within 4 % | 0.07 % | -0.96 % | 0.37 % | -0.55 % | convert |
+| offset_mismatch, 5 samples at tt | within 20 mV | -17.8 mV to -15.3 mV | | | | convert |
+| gain_mismatch, 5 samples at tt | within 4 % | -0.28 % to 0.12 % | | | | convert |
+| supply_current | at most 360 uA | 117.1 uA | | | | convert |
+| function_tt | at most 2 LSB | 1.80 LSB | | | | convert |
+| function | at most 2 LSB | 1.80 LSB | **24.3 LSB** | **12.7 LSB** | **15.5 LSB** | convert |
+| frames (own) | within 1 LSB | **2 LSB** | 0 LSB | **12 LSB** | **-24 LSB** | convert |
+| trimmed_error | at most 0.5 % FS | TRIM_TT | TRIM_SS | | TRIM_FF | trim |
+| stability | at least 60 deg | 87.3 deg | 75.8 deg | **none** | **none** | stability |
+| integ1_window (own) | at least 0 mV | **-68.1 mV** | 9.8 mV | **-204.7 mV** | **-244.9 mV** | stability |
+| integ2_window (own) | at least 0 mV | 27.0 mV | 108.4 mV | **-110.1 mV** | **-222.7 mV** | stability |
+| startup | at most 5 us | 0 us | 0 us | 0.125 us | 0 us | startup |
+| phase_gap (own) | at least 0.2 ns | **-2.04 ns** | **-3.43 ns** | **-3.06 ns** | **-1.55 ns** | clkgen |
+| hold_settle (own) | at most 0.5 % | **1.06 %** | **1.11 %** | **0.68 %** | 0.48 % | hold |
+| hold_settle_zero (own) | at most 0.5 % | 0.25 % | 0.20 % | 0.20 % | 0.002 % | hold |
+| hold_droop (own) | within 1 mV | 0.94 mV | 0.70 mV | 0.93 mV | **1.24 mV** | hold |
+| residue_scale (own) | -3 % to 0 % | **-12.6 %** | **-11.4 %** | **-15.6 %** | **-17.1 %** | hold |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | logic |
-| transfer: length of integ1's transfer (own row) | at least 55 ns | 62.2 ns | 62.2 ns | 62.0 ns | 62.3 ns | settle |
-| window: comparator firing to the adder's reset (own row) | at least 8 ns | 22.6 ns | 31.7 ns | 42.3 ns | 19.5 ns | comparator |
-| hold_settle, hold_settle_zero: followers on Cr in one phase (own rows) | at most 0.5 % | below 0.001 % | below 0.001 % | 0.003 % | 0.005 % | hold |
-| hold_droop: res - res0 over step 2 (own row) | within 1 mV | 0.03 mV | 0.00 mV | -0.17 mV | 0.02 mV | hold |
-| sndr, dnl, model_agreement, stability, startup, flow rows | | not built | | | | |
+| sndr, dnl, model_agreement, flow rows | | not built | | | | |
 
-The trim bench takes the words at 1.8 V and 27 C on the process corner named in its column, then converts 5 % and 95 % of full scale at the four corners of supply and temperature. The four DC codes at tt are 186, 1834, 2223 and 3872 for 5 %, 45.25 %, 54.75 % and 95 % of full scale.
+At ss_cold both 5 % codes clip at 0, so frames reads 0 there without meaning. The stability deck finds no operating point at ss_hot and ff_hot with the servoed bias, so it prints no phase margin there. startup reads 0 where every node is within 5 mV of its final value at the end of the 1 us ramp.
 
-The converter meets its main function at tt. The open rows are worst at 1.62 V and -40 C, where the first integrator does not settle and both integrators' zeros lie 80 mV to 95 mV from vmid. This points to the inverter amplifiers, whose gain windows no bench measures yet.
+The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml` (extracted, 24,250 um2, 1293 fF of wiring), and its settle row misses at ss_cold (0.203 %) and ss_hot, with four values from 0.0153 % to 0.203 %. On the schematic without wire estimates the same bench meets settle at every corner. The converter meets its main function at tt with the extracted integrator and misses it at the other corners. The schematic alone met function at tt, ss_cold and ss_hot (1.09 LSB, 1.09 LSB and 1.36 LSB, `signoff sim ... convert`), so the drawn integrator is the largest open item, followed by the amplifier window at the hot corners and the drift after trim (doc/failures.rst).
 
 ## Building and testing
 

@@ -41,7 +41,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this tree
 | function_tt | at most 2 LSB | 1.80 LSB | | | | convert |
 | function | at most 2 LSB | 1.80 LSB | **24.3 LSB** | **12.7 LSB** | **15.5 LSB** | convert |
 | frames (own) | within 1 LSB | **2 LSB** | 0 LSB | **12 LSB** | **-24 LSB** | convert |
-| trimmed_error | at most 0.5 % FS | TRIM_TT | TRIM_SS | | TRIM_FF | trim |
+| trimmed_error | at most 0.5 % FS | **4.77 %** | **3.88 %** | | **5.50 %** | trim |
 | stability | at least 60 deg | 87.3 deg | 75.8 deg | **none** | **none** | stability |
 | integ1_window (own) | at least 0 mV | **-68.1 mV** | 9.8 mV | **-204.7 mV** | **-244.9 mV** | stability |
 | integ2_window (own) | at least 0 mV | 27.0 mV | 108.4 mV | **-110.1 mV** | **-222.7 mV** | stability |
@@ -78,9 +78,9 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 ## Conversion cost
 
-One conversion of the schematic at tt (54.75 % of full scale, 10.2 us of transient, run by hand with the conversion deck) took 68.4 s of CPU on an otherwise idle machine, of which 65.8 s were the transient analysis with 116,696 iterations. That is within the budget of 90 s for one conversion. The deck keeps the trtol of 1 that ngspice sets for decks with XSPICE devices, because looser settings moved the codes (doc/failures.rst, solver tolerance of the conversion).
+A conversion now costs far more than the 68.4 s of CPU that one frame of the first schematic took at tt on an idle machine. In the CI run above, the single frame of convert at tt (25 % of full scale, extracted first integrator) took 757 s of transient analysis with 127,859 iterations, against 116,696 iterations before, while 16 simulations shared the 8 cores. make linearity on the redesigned schematic used more than 3.5 minutes of CPU per frame and was stopped unfinished (doc/failures.rst, cost of the sweep). The iterations grew by a tenth, so the cost lies in each iteration, and its cause is not yet known. The deck keeps the trtol of 1 that ngspice sets for decks with XSPICE devices, because looser settings moved the codes (doc/failures.rst, solver tolerance of the conversion).
 
-`.ci/run` on a clean clone, which builds everything and runs the unit tests and the whole `signoff run` with its three planted faults, took 14 minutes 38 s on 8 cores (106 minutes of CPU).
+`.ci/run` on a clean clone, which builds everything, runs the unit tests and both configurations with their four planted faults, took CI_TIME on 8 cores, against the aim of 30 minutes.
 
 ## Files
 

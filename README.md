@@ -80,7 +80,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 A conversion now costs far more than the 68.4 s of CPU that one frame of the first schematic took at tt on an idle machine. In the CI run above, the single frame of convert at tt (25 % of full scale, extracted first integrator) took 757 s of transient analysis with 127,859 iterations, against 116,696 iterations before, while 16 simulations shared the 8 cores. make linearity on the redesigned schematic used more than 3.5 minutes of CPU per frame and was stopped unfinished (doc/failures.rst, cost of the sweep). The iterations grew by a tenth, so the cost lies in each iteration, and its cause is not yet known. The deck keeps the trtol of 1 that ngspice sets for decks with XSPICE devices, because looser settings moved the codes (doc/failures.rst, solver tolerance of the conversion).
 
-`.ci/run` on a clean clone, which builds everything, runs the unit tests and both configurations with their four planted faults, took CI_TIME on 8 cores, against the aim of 30 minutes.
+`.ci/run` on a clean clone built everything, ran the unit tests and the logic tests, and ran `signoff run signoff/asadel.toml` with its three planted faults in 51 minutes on 8 cores, against the aim of 30 minutes. That run stopped there with SIGNOFF FAIL, because the pending list of that tree was older than its figures, and the list now carries every failing row and fault of it. `signoff run signoff/asadel_integ1.toml` took 16 minutes in a separate run, mostly its four settle simulations, so a whole CI run takes about 67 minutes.
 
 ## Files
 

@@ -21,7 +21,7 @@ clk --[clkgen]<-- reset_int, step2, hold_en, run
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this tree (`signoff run signoff/asadel.toml`), with the first integrator extracted from its layout and every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. The limits are the specification's, except for the own rows, which hold design checks of this configuration. Rows that are not met stand in `signoff/pending` with their reasons. A bold figure misses its limit.
+Every figure below comes from one run of `.ci/run` on a clean clone of this design (`signoff run signoff/asadel.toml`), with the first integrator extracted from its layout and every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. The limits are the specification's, except for the own rows, which hold design checks of this configuration. Rows that are not met stand in `signoff/pending` with their reasons. A bold figure misses its limit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|

@@ -105,16 +105,3 @@ def test_end_line_errors_have_their_sign():
     assert errors[0.5] == pytest.approx(-4, abs=0.6)
     assert errors[0.05] == pytest.approx(0) and errors[0.95] == pytest.approx(0)
 
-
-def test_sweep_record_is_read_and_bad_records_fail(tmp_path):
-    record = tmp_path / "sweep.txt"
-    record.write_text("# fraction code error_lsb\n0.05 205 0.0\n0.50 2050 1.5\n0.95 3891 0.0\n")
-    assert figures.read_sweep(record) == [(0.05, 205), (0.5, 2050), (0.95, 3891)]
-    record.write_text("0.05 205 0.0\n0.50 20x0 1.5\n")
-    with pytest.raises(figures.FigureError, match=":2:"):
-        figures.read_sweep(record)
-    record.write_text("0.05 205 0.0\n0.05 206 0.0\n")
-    with pytest.raises(figures.FigureError, match="two codes"):
-        figures.read_sweep(record)
-    with pytest.raises(figures.FigureError, match="cannot read"):
-        figures.read_sweep(tmp_path / "absent.txt")

@@ -83,24 +83,3 @@ def sweep_worst(codes, low=0.05, high=0.95):
         raise FigureError("the sweep has no input between its ends")
     return max(inner, key=lambda fraction: abs(inner[fraction]))
 
-
-def read_sweep(path):
-    """Codes of a recorded sweep, one 'fraction code error' line each."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise FigureError(f"cannot read the sweep record {path}: {error}")
-    codes = []
-    for number, line in enumerate(lines, 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = text.split()
-        try:
-            if len(fields) != 3:
-                raise ValueError
-            codes.append((float(fields[0]), int(fields[1])))
-        except ValueError:
-            raise FigureError(f"{path}:{number}: expected an input fraction, a code and an error, got '{text}'")
-    _checked(codes, ())
-    return codes

@@ -104,4 +104,3 @@ def test_end_line_errors_have_their_sign():
     errors = figures.end_line_errors(sweep({0.5: -4}))
     assert errors[0.5] == pytest.approx(-4, abs=0.6)
     assert errors[0.05] == pytest.approx(0) and errors[0.95] == pytest.approx(0)
-

@@ -82,4 +82,3 @@ def sweep_worst(codes, low=0.05, high=0.95):
     if not inner:
         raise FigureError("the sweep has no input between its ends")
     return max(inner, key=lambda fraction: abs(inner[fraction]))
-

@@ -93,6 +93,12 @@ Unequal plate tracks
 Extracted settling at the slow corners
    The extracted integrator settles to 0.205 % at ss_cold and 0.0971 % at ss_hot against 0.05 %, while the schematic gives 0.0028 % and 0.0073 % (signoff run signoff/asadel_integ1.toml). On the first drawn version, removing the extracted capacitance of the Cs1 and Cr top-plate tracks alone brought ss_hot to 0.011 %, so those tracks set the miss, but the mechanism is not yet known. asadel_integ1:spec:settle stays in signoff/pending.
 
+Converter with the drawn integrator
+   In the clean-clone sign-off run with the extracted first integrator, the clkgen bench found the DAC lines of integ1 on for 2.04 ns at tt after in1 turned on, against a gap of 0.72 ns on the schematic. The same run gave a Gr of 0.746 at tt against 0.958, hold_settle of 1.06 % at tt and offsets up to 40 mV at the corners. The causes are not yet known, and the rows stand in signoff/pending.
+
+Stability operating point
+   With the servoed bias, the stability deck finds no operating point at ss_hot and ff_hot (gmin and source stepping fail in the clean-clone run), so it prints no phase margin there. The cause is not yet known.
+
 Benches
 -------
 

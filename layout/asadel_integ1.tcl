@@ -35,12 +35,12 @@ set devices {
     xd4n      nfet_01v8      0.84  0.15  1  n  bsn   dn     vrefn
     xc1n      nfet_01v8_lvt  1     0.35  1  n  br    md1    res
     xc2n      nfet_01v8_lvt  1     0.35  1  n  br    r01    res0
-    xpna      nfet_01v8      0.42  0.15  1  n  dpn   tr1    dpm
-    xpnb      nfet_01v8      0.42  0.15  1  n  dpm   dac_p  avss
-    xpin      nfet_01v8      0.42  0.15  1  n  dp    dpn    avss
-    xnna      nfet_01v8      0.42  0.15  1  n  dnn   tr1    dnm
-    xnnb      nfet_01v8      0.42  0.15  1  n  dnm   dac_n  avss
-    xnin      nfet_01v8      0.42  0.15  1  n  dn    dnn    avss
+    xpna      nfet_01v8      1.26  0.15  1  n  dpn   tr1    dpm
+    xpnb      nfet_01v8      1.26  0.15  1  n  dpm   dac_p  avss
+    xpin      nfet_01v8      1.26  0.15  1  n  dp    dpn    avss
+    xnna      nfet_01v8      1.26  0.15  1  n  dnn   tr1    dnm
+    xnnb      nfet_01v8      1.26  0.15  1  n  dnm   dac_n  avss
+    xnin      nfet_01v8      1.26  0.15  1  n  dn    dnn    avss
     xsn       nfet_01v8      24    1     12 n  sn    vbn    avss
 
     xmp1      pfet_01v8_lvt  2     1.5   1  p  v1    g      sp
@@ -77,12 +77,12 @@ set devices {
     xd4p      pfet_01v8      1.68  0.15  1  p  bsn   dnn    vrefn
     xc1p      pfet_01v8_lvt  2     0.35  1  p  br    md1b   res
     xc2p      pfet_01v8_lvt  2     0.35  1  p  br    r01b   res0
-    xppa      pfet_01v8      0.42  0.15  1  p  dpn   tr1    avdd
-    xppb      pfet_01v8      0.42  0.15  1  p  dpn   dac_p  avdd
-    xpip      pfet_01v8      0.84  0.15  1  p  dp    dpn    avdd
-    xnpa      pfet_01v8      0.42  0.15  1  p  dnn   tr1    avdd
-    xnpb      pfet_01v8      0.42  0.15  1  p  dnn   dac_n  avdd
-    xnip      pfet_01v8      0.84  0.15  1  p  dn    dnn    avdd
+    xppa      pfet_01v8      1.26  0.15  1  p  dpn   tr1    avdd
+    xppb      pfet_01v8      1.26  0.15  1  p  dpn   dac_p  avdd
+    xpip      pfet_01v8      2.52  0.15  1  p  dp    dpn    avdd
+    xnpa      pfet_01v8      1.26  0.15  1  p  dnn   tr1    avdd
+    xnpb      pfet_01v8      1.26  0.15  1  p  dnn   dac_n  avdd
+    xnip      pfet_01v8      2.52  0.15  1  p  dn    dnn    avdd
     xsp       pfet_01v8      48    1     12 p  sp    vbp    avdd
 }
 set body {n avss p avdd}
@@ -109,13 +109,19 @@ set ports {avdd avss vin res res0 vrefp vrefn v1 vbn vbp dac_p dac_n
     az1 az1b rs1 rs1b tr1 tr1b in1 in1b md1 md1b r01 r01b}
 
 # order of tracks and trunks
-# the supplies and references keep the switched nets away from the charge nodes, and each p half
-# mirrors its n half about g so that both see the same neighbours
+# the nets that join the summing node in transfer sit between vrefp and vrefn, away from every driven plate,
+# because a driven net beside them adds to the capacitor it couples into and upsets the ratios; each p half
+# mirrors its n half about g so that both see the same neighbours, and the follower outputs res and res0
+# come last, beside ground, away from vin and v1
 set order {
     dac_p dpm dpn dp tr1 tr1b az1 az1b rs1 rs1b in1 in1b md1 md1b r01 r01b dn dnn dnm dac_n
-    avdd vbp sp sn vbn vin res res0 avss v1 ci x br
-    vrefp bsp tsp trp cxp g cxn trn tsn bsn vrefn
+    avdd vbp sp sn vbn vin v1 bsp bsn br
+    vrefp tsp trp cxp g cxn trn tsn vrefn ci x avss res res0
 }
+
+# static nets laid along every channel as shields, so that no switched track runs beside a bias line,
+# the inverter's input or a net that joins the summing node
+set shields {avdd vrefp vrefn avss}
 
 # geometry in um
 set track_pitch 1.0
@@ -219,6 +225,9 @@ for {set row 0} {$row < [llength $array]} {incr row 2} {
         dict lappend nets cap$row {*}[dict get $plates $kind]
     }
 }
+foreach channel [dict keys $nets] {
+    dict lappend nets $channel {*}$shields
+}
 dict for {channel list} $nets {
     dict set nets $channel [lmap net $order { expr {$net in $list ? $net : [continue]} }]
     foreach net [dict get $nets $channel] { dict lappend reach $net $channel }
@@ -315,6 +324,7 @@ foreach row {p n} {
         set x [expr {$x + $x2}]
     }
     set right $x
+    dict set row_right $row $right
     rect [expr {$row eq "p" ? "nwell" : "pwell"}] [expr {$left - 0.3}] [expr {$center - $height / 2 - 0.3}] \
         [expr {$right + 0.3}] [expr {$center + $height / 2 + 0.3}]
 
@@ -343,6 +353,12 @@ dict for {channel list} $pins {
         rect m2 [expr {$x - 0.25}] [expr {$track - $size / 2}] [expr {$x + 0.25}] [expr {$track + $size / 2}]
         square $via $x $track $size
     }
+}
+
+# shields run the whole width of their channel
+set widest [expr {max($left + $columns * $column_pitch, [dict get $row_right n], [dict get $row_right p])}]
+foreach channel [dict keys $nets] {
+    foreach net $shields { dict lappend span $channel/$net $widest }
 }
 
 # tracks of paired top plates start at the same x

@@ -62,12 +62,17 @@ xck1 clk ckn avdd avss clkgen_inv wn=0.65 wp=1.3
 xck2 ckn ck avdd avss clkgen_inv wn=0.65 wp=1.3
 
 * non-overlapping halves, each gated by the other's late phase
-* the late phase reaches the other nor through two slow inverters, because a gated line and the DAC gate behind it
-* turn off up to four loaded stages after their phase, and must be off before the other phase's lines turn on
+* the late phase reaches the other nor through four slow inverters, because a gated line and the DAC gate behind it
+* turn off up to four loaded stages after their phase, and must be off before the other phase's lines turn on;
+* in the drawn integ1 the DAC lines carry about 80 fF of wiring each, which two slow stages did not cover
 xgap1a p2 gap1a avdd avss clkgen_slow
-xgap1b gap1a p2_gap avdd avss clkgen_slow
+xgap1b gap1a gap1b avdd avss clkgen_slow
+xgap1c gap1b gap1c avdd avss clkgen_slow
+xgap1d gap1c p2_gap avdd avss clkgen_slow
 xgap2a p1 gap2a avdd avss clkgen_slow
-xgap2b gap2a p1_gap avdd avss clkgen_slow
+xgap2b gap2a gap2b avdd avss clkgen_slow
+xgap2c gap2b gap2c avdd avss clkgen_slow
+xgap2d gap2c p1_gap avdd avss clkgen_slow
 xno1 ckn p2_gap n1 avdd avss clkgen_nor
 xno2 ck p1_gap n2 avdd avss clkgen_nor
 

@@ -132,14 +132,14 @@ xd_trn_n trn az1 trn avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0
 xd_trn_p trn az1b trn avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the switch's pfet
 
 .subckt asadel_integ1_nand a b y avdd avss
-xna y a mid avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71 $ minimum, drives one switch pair
-xnb mid b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42 $ minimum, in series with xna
-xpa y a avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xpb y b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xna y a mid avss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.18 pd=3.1 ps=1.55 $ three times minimum, with xnb as one 0.63 um device against the line's wiring
+xnb mid b avss avss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.37 pd=1.55 ps=3.1 $ in series with xna
+xpa y a avdd avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ turns the vrefp or vrefn pfets off as tr1 falls, about 90 fF of line and gates
+xpb y b avdd avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xpa
 .ends asadel_integ1_nand
 
 .subckt asadel_integ1_inv a y avdd avss
-xn y a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xp y a avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet width for equal edges
+xn y a avss avss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ turns the DAC nfets off within a few hundred ps through about 65 fF of line
+xp y a avdd avdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ twice the nfet width for equal edges
 .ends asadel_integ1_inv
 .ends asadel_integ1

@@ -208,6 +208,10 @@ foreach index 1 2 3 4 5 6
     end
 
     let step = v1_final - v1_start
+    if abs(step) < 1m
+      echo "settle bench: v1 did not step in $case"
+      quit 1
+    end
     let next_attempt = 3
     if $attempt = 1
       if abs(step - $wanted) > 0.01 * abs($wanted) and $volts > 0 and $volts < $supply

@@ -168,6 +168,12 @@ if failed > 0
   quit 1
 end
 
+* a figure whose divisor is zero is left unset by let, so each starts missing and is checked
+set figures = ( integ1_gain integ2_gain hold_gr hold_gain hold_cr_cs1 residue_product hold_product_error_pct )
+foreach name $figures
+  let $name = missing
+end
+
 * integrator gains against their coefficient of 0.5, from differences so that the zeros cancel
 * integ1 steps toward vrefn in clocks 6 and 8 and toward vrefp in clock 7, with vin at vmid
 * integ2 adds half of the v1 that it sampled in the clock before
@@ -184,6 +190,17 @@ let residue_product = hold_gr * integ1_gain * integ2_gain
 let hold_product_error_pct = 100 * (residue_product / 0.9 - 1)
 let hold_zero_mv = 1000 * (res_zero - res0_zero)
 let hold_res0_v = res0_zero
+let failed = 0
+foreach name $figures
+  let value = $name
+  if value = missing
+    let failed = failed + 1
+    echo "hold bench: $name has a zero divisor"
+  end
+end
+if failed > 0
+  quit 1
+end
 echo "hold_zero_mv = $&hold_zero_mv"
 echo "hold_gain = $&hold_gain"
 echo "hold_cr_cs1 = $&hold_cr_cs1"
@@ -275,8 +292,14 @@ if failed > 0
 end
 
 let hold_droop_mv = 1000 * ((res_end - res0_end) - (res_start - res0_start))
+let hold_settle_pct = missing
+let hold_settle_zero_pct = missing
 let hold_settle_pct = 100 * abs(res_early - res_settled) / abs(res_settled - plate_before_res)
 let hold_settle_zero_pct = 100 * abs(res0_early - res0_settled) / abs(res0_settled - plate_before_zero)
+if hold_settle_pct = missing or hold_settle_zero_pct = missing
+  echo "hold bench: a follower step is zero"
+  quit 1
+end
 let supply_ua = -1e6 * supply_avg
 let hold_supply_ua = 1e6 * hold_avg
 let bias_supply_ua = 1e6 * bias_avg

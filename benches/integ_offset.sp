@@ -57,9 +57,47 @@ let half = @vdd_bias[dc] / 2
 compose decision values 0 1 1 0 0 1 1 0 0 1 1 0
 let cycles = length(decision)
 
+* a failed meas keeps the value it had, so each one starts missing and is checked
+let missing = -1e30
+set measures = ( g1_reset g2_reset az1_off tr1_on tr1_off az1_on az2_off tr2_on tr2_off az2_on )
+set measures = ( $measures bias_current clkgen_current integ1_current integ2_current )
+foreach name $measures
+  let $name = missing
+end
+
 * trip points at the end of the reset, where each inverter input sits on its output
 meas tran g1_reset find v(xinteg1.g) at = 870n
 meas tran g2_reset find v(xinteg2.g) at = 870n
+
+* gaps between the phases that share a node, from the switch turning off to the other turning on
+* read in clock 18, where integ1 transfers in its low half and integ2 in the next high half
+meas tran az1_off when v(az1) = $&half fall = 1 td = 2200n
+meas tran tr1_on when v(tr1) = $&half rise = 1 td = 2200n
+meas tran tr1_off when v(tr1) = $&half fall = 1 td = 2200n
+meas tran az1_on when v(az1) = $&half rise = 1 td = 2290n
+meas tran az2_off when v(az2) = $&half fall = 1 td = 2290n
+meas tran tr2_on when v(tr2) = $&half rise = 1 td = 2290n
+meas tran tr2_off when v(tr2) = $&half fall = 1 td = 2290n
+meas tran az2_on when v(az2) = $&half rise = 1 td = 2360n
+
+* currents over the cycles
+meas tran bias_current avg vdd_bias#branch from = 1000n to = 2500n
+meas tran clkgen_current avg vdd_clkgen#branch from = 1000n to = 2500n
+meas tran integ1_current avg vdd_integ1#branch from = 1000n to = 2500n
+meas tran integ2_current avg vdd_integ2#branch from = 1000n to = 2500n
+
+let failed = 0
+foreach name $measures
+  let value = $name
+  if value = missing
+    let failed = failed + 1
+    echo "offset bench: measure $name failed"
+  end
+end
+if failed > 0
+  quit 1
+end
+
 let integ1_trip_mv = 1000 * (g1_reset - middle)
 let integ2_trip_mv = 1000 * (g2_reset - middle)
 print integ1_trip_mv integ2_trip_mv
@@ -80,8 +118,14 @@ let index = 0
 while index < cycles
   let v1_time = 1062n + index * 125n
   let v2_time = 1124.5n + index * 125n
+  let v1_now = missing
+  let v2_now = missing
   meas tran v1_now find v(v1) at = $&v1_time
   meas tran v2_now find v(v2) at = $&v2_time
+  if v1_now = missing or v2_now = missing
+    echo "offset bench: v1 or v2 of cycle $&index not found"
+    quit 1
+  end
   if index > 0
     let x1 = swing * (1 - 2 * decision[index])
     let y1 = v1_now - previous_v1
@@ -102,6 +146,12 @@ while index < cycles
   let index = index + 1
 end
 
+* each fit needs an input that spreads over more than 1 mV rms
+if n * sxx1 - sx1 * sx1 < n * n * 1e-6 or n * sxx2 - sx2 * sx2 < n * n * 1e-6
+  echo "offset bench: the DAC input or v1 does not vary over the cycles"
+  quit 1
+end
+
 * integ2 transfers the v1 of the same cycle
 let integ1_gain = (n * sxy1 - sx1 * sy1) / (n * sxx1 - sx1 * sx1)
 let integ1_offset_mv = 1000 * (sy1 - integ1_gain * sx1) / n
@@ -111,27 +161,12 @@ let v1_end_mv = 1000 * (previous_v1 - middle)
 let v2_end_mv = 1000 * (previous_v2 - middle)
 print integ1_gain integ1_offset_mv integ2_gain integ2_offset_mv v1_end_mv v2_end_mv
 
-* gaps between the phases that share a node, from the switch turning off to the other turning on
-* read in clock 18, where integ1 transfers in its low half and integ2 in the next high half
-meas tran az1_off when v(az1) = $&half fall = 1 td = 2200n
-meas tran tr1_on when v(tr1) = $&half rise = 1 td = 2200n
-meas tran tr1_off when v(tr1) = $&half fall = 1 td = 2200n
-meas tran az1_on when v(az1) = $&half rise = 1 td = 2290n
-meas tran az2_off when v(az2) = $&half fall = 1 td = 2290n
-meas tran tr2_on when v(tr2) = $&half rise = 1 td = 2290n
-meas tran tr2_off when v(tr2) = $&half fall = 1 td = 2290n
-meas tran az2_on when v(az2) = $&half rise = 1 td = 2360n
 let gap_az1_tr1_ns = 1e9 * (tr1_on - az1_off)
 let gap_tr1_az1_ns = 1e9 * (az1_on - tr1_off)
 let gap_az2_tr2_ns = 1e9 * (tr2_on - az2_off)
 let gap_tr2_az2_ns = 1e9 * (az2_on - tr2_off)
 print gap_az1_tr1_ns gap_tr1_az1_ns gap_az2_tr2_ns gap_tr2_az2_ns
 
-* currents over the cycles
-meas tran bias_current avg vdd_bias#branch from = 1000n to = 2500n
-meas tran clkgen_current avg vdd_clkgen#branch from = 1000n to = 2500n
-meas tran integ1_current avg vdd_integ1#branch from = 1000n to = 2500n
-meas tran integ2_current avg vdd_integ2#branch from = 1000n to = 2500n
 let bias_ua = -1e6 * bias_current
 let clkgen_ua = -1e6 * clkgen_current
 let integ1_ua = -1e6 * integ1_current

@@ -142,6 +142,9 @@ def test_phase_margins_and_the_worst(tmp_path, networks, worst):
     assert min(margins, key=lambda name: margins[name][0]) == worst
     result = run(tmp_path, "stability.sp", circuit(networks=networks)).passed()
     for name, (phase_margin, unity) in margins.items():
+        stage, mode = int(name[5]), name.split("_")[1]
+        low_gain = abs(return_ratio(1e4, networks[stage], networks[stage][f"load_{mode}"], mode == "reset"))
+        assert result[f"{name}_loop_db"] == pytest.approx(20 * math.log10(low_gain), abs=0.05), name
         assert result[f"{name}_pm_deg"] == pytest.approx(phase_margin, abs=0.5), name
         assert result[f"{name}_ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.01), name
     assert result["phase_margin_deg"] == pytest.approx(min(value for value, unity in margins.values()), abs=0.5)

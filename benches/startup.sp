@@ -38,6 +38,7 @@ if supply_level = -1e30
   quit 1
 end
 echo "supply_v = $&supply_level"
+set supply = $&supply_level
 
 * one read per clock, each 31.25 ns into phase 2, where reset holds both integrators auto-zeroed
 linearize v(xcore.vbn) v(xcore.vbp) v(xcore.xinteg1.g) v(xcore.xinteg2.g)
@@ -54,6 +55,8 @@ end
 let worst = 0
 let node_index = 1
 while node_index < 5
+  * a failed let keeps the last node's trace, so each trace starts as one value and its length is checked
+  let trace = 0
   if node_index = 1
     let trace = v(xcore.vbn)
     set node = vbn
@@ -71,8 +74,19 @@ while node_index < 5
     set node = integ2_g
   end
 
-  * settled from the read after the last one more than 5 mV from the final read
+  if length(trace) < samples
+    echo "startup bench: no trace of $node"
+    quit 1
+  end
+
+  * a line left at a rail has not started, yet it would read as settled
   let final = trace[last]
+  if final < 0.1 or final > $supply - 0.1
+    echo "startup bench: $node ends at $&final V, within 0.1 V of a rail"
+    quit 1
+  end
+
+  * settled from the read after the last one more than 5 mV from the final read
   let last_outside = -1
   let index = 0
   while index < samples

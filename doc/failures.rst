@@ -129,3 +129,15 @@ Fault on a row that fails elsewhere
 
 Design checks as goals
    The transfer length, the comparator window and the hold's settling and droop were first goals on bench figures. Goals see only the row figures of a run, and a bench that no row uses is not run, so they were errors and the hold bench never ran. They are rows of signoff/asadel.toml now.
+
+Settle deck with a still output
+   Given a v1 that never moved, the settle deck divided by the zero step, printed the settling errors empty and final_drift_pct as 0, and left with status 0 (tests/test_settle_measures.py). It now stops when a step is under 1 mV.
+
+Hold figures with a zero divisor
+   Given a flat residue source, the hold deck could not form hold_gr or hold_gain, printed them empty with every other figure, and left with status 0 (tests/test_hold_measures.py). ngspice leaves a let unset when its divisor is zero, so each derived figure now starts missing and the deck stops if one stays missing. It also stops when a follower's step is zero.
+
+Start-up of a missing or dead line
+   The startup deck read a node that the netlist lacked as the node before it, because a failed let keeps the old trace, and printed integ1's gate figures as integ2's (tests/test_startup_measures.py). A line held at a rail from the ramp on, as a bias that never starts holds it, read as settled at 0 us. The deck now stops when a trace is missing or a line ends within 0.1 V of a rail. The lowest level seen on a working line is vbp at 0.318 V at ss_cold (signoff sim signoff/asadel.toml startup --corner ss_cold, first integrator extracted).
+
+Unchecked offset deck
+   The offset deck checked none of its measures. Without a v1 node it printed every other figure, left out the fit, and left with status 0, and without a tr2 edge it left out the gaps in the same way (tests/test_integ_offset_measures.py). Every measure now starts missing and is checked, and the fit stops when its input spreads over less than 1 mV rms.

@@ -92,7 +92,7 @@ A conversion now costs far more than the 68.4 s of CPU that one frame of the fir
 | `benches/` | ngspice decks (settle, comparator, hold, clkgen, stability, startup, integ_offset), the conversion deck and the command benches (convert, trim, linearity, edges) |
 | `python/asadel/` | the production trim procedure, the conversion runner and the figures of the convert and trim benches |
 | `signoff/` | the sign-off configurations, the locked specification limits, the crossed-corner configuration and the pending list |
-| `tests/` | unit tests, the sequencer testbench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `tests/` | unit tests, known-answer tests that run each deck's own measurements on ideal sources, the sequencer testbench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the reference pages of the blocks, the layout, timing, design review and design failures, and recorded sweeps in `doc/records/` |
 
 The plan's source documents are the thesis "Study and design of high-resolution ADCs for imaging" (chapters 4 and 5) and the paper "A pseudo-12-bit successive approximation ADC for CMOS image sensors".

@@ -361,10 +361,10 @@ foreach channel [dict keys $nets] {
     foreach net $shields { dict lappend span $channel/$net $widest }
 }
 
-# tracks of paired top plates start at the same x
+# tracks of paired top plates, and the reference shields beside them, start and end at the same x
 # a top plate's wiring capacitance, charged to its reference in auto-zero, lands on the summing node in transfer,
 # so a longer track on one half of a pair is an offset
-foreach {p n} {tsp tsn trp trn cxp cxn} {
+foreach {p n} {tsp tsn trp trn cxp cxn vrefp vrefn} {
     dict set partner $p $n
     dict set partner $n $p
 }
@@ -374,6 +374,8 @@ dict for {key xs} $span {
     set from [expr {[dict exists $trunks $net] ? [dict get $trunks $net] - 0.35 : [tcl::mathfunc::min {*}$xs] - 0.3}]
     if {[dict exists $partner $net]} {
         set from [expr {min($from, [dict get $trunks [dict get $partner $net]] - 0.35)}]
+        set other $channel/[dict get $partner $net]
+        if {[dict exists $span $other]} { lappend xs {*}[dict get $span $other] }
     }
     rect m2 $from [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.13}]
     if {[dict exists $trunks $net]} { dict lappend taps $net $y }

@@ -129,6 +129,10 @@ set trunk_pitch 1.4
 set column_pitch 8.3
 set row_gap 1.5
 
+# without it the n halves of the plate pairs come out 5.1 fF lighter to static nets than the p halves in extraction,
+# about -5 mV of integ1 offset a cycle, so each tsn track runs on beside its vrefn shield until the halves match
+set balance 18.5
+
 proc dbu {um} { expr {round($um / 0.005)} }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -377,7 +381,9 @@ dict for {key xs} $span {
         set other $channel/[dict get $partner $net]
         if {[dict exists $span $other]} { lappend xs {*}[dict get $span $other] }
     }
-    rect m2 $from [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.13}]
+    set to [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    if {$net eq "tsn"} { set to [expr {$to + $balance}] }
+    rect m2 $from [expr {$y - 0.13}] $to [expr {$y + 0.13}]
     if {[dict exists $trunks $net]} { dict lappend taps $net $y }
 }
 dict for {net x} $trunks {

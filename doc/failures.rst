@@ -93,8 +93,17 @@ Unequal plate tracks
 Extracted settling at the slow corners
    The extracted integrator settles to 0.205 % at ss_cold and 0.0971 % at ss_hot against 0.05 %, while the schematic gives 0.0028 % and 0.0073 % (signoff run signoff/asadel_integ1.toml). On the first drawn version, removing the extracted capacitance of the Cs1 and Cr top-plate tracks alone brought ss_hot to 0.011 %, so those tracks set the miss, but the mechanism is not yet known. asadel_integ1:spec:settle stays in signoff/pending.
 
-Converter with the drawn integrator
-   In the clean-clone sign-off run with the extracted first integrator, the clkgen bench found the DAC lines of integ1 on for 2.04 ns at tt after in1 turned on, against a gap of 0.72 ns on the schematic. The same run gave a Gr of 0.746 at tt against 0.958, hold_settle of 1.06 % at tt and offsets up to 40 mV at the corners. The causes are not yet known, and the rows stand in signoff/pending.
+DAC lines of the drawn integrator
+   The extracted DAC lines dp, dpn, dn and dnn carry 60 fF to 90 fF of wiring each, where the minimum NAND gates and inverters that drive them were sized for a few fF of gates. In the clean-clone sign-off run the clkgen bench found them still on 2.04 ns at tt after in1 turned on. The gates are three times minimum now, and the clock generator's cross-coupling runs through four slow inverters instead of two. The smallest gap is then 0.80 ns at tt, 1.20 ns at ss_cold and 1.35 ns at ss_hot (signoff sim signoff/asadel.toml clkgen, extracted), at a cost of about 1.5 ns of transfer.
+
+Plate couplings
+   The first ordered tracks ran each bottom-plate track beside its top-plate track and their trunks side by side. The extraction gave 10.7 fF between the plates of each Cs1 unit, 5.5 fF for Ci and 3.0 fF to 4.1 fF for Cr, against the 2.5 fF of a unit drawn alone, so Cs1 grew by a fifth against Cr and the hold bench read Gr as 0.746 at tt (clean-clone run). With the nets of the summing node between the vrefp and vrefn shields, every unit reads 2.8 fF to 3.0 fF, and the extracted couplings give a static Cr/Cs1 of 0.989. The hold bench still reads hold_cr_cs1 = 0.914 and Gr = 0.886 at tt, against 1.022 and 0.991 on the schematic (signoff sim signoff/asadel.toml hold --corner tt, extracted and with --schematic). The cause of that difference is not yet known, and residue_scale stays in signoff/pending.
+
+Bias kicks
+   The extraction gave 5.1 fF from dac_n to vbp and 4.9 fF to vbn, whose gate tracks ran side by side. In the hold bench res and res0 moved together by up to 3 mV some 13 ns after each decision edge and recovered over tens of ns, and hold_settle read 0.99 % at tt. With shields in every channel and res and res0 beside avss, those couplings are below 0.2 fF and hold_settle reads 0.74 % at tt (hold bench, extracted). The rest of the miss has a cause not yet known.
+
+Half-plate offset
+   The static wiring of a top plate is charged to vrefp or vrefn in auto-zero and moves to vmid in transfer, so a difference between the p and n halves is an offset in every cycle. The extraction gave the p halves 5.1 fF more than the n halves, and integ_offset read an integ1 offset of -8.90 mV a cycle at tt. The same deck on the same netlist with those couplings deleted by hand gave -3.71 mV. A longer tsn track now evens the halves at 75.1 fF, and integ_offset gives -2.83 mV a cycle and a gain of 0.484 at tt (extracted), against +0.78 mV and 0.480 on the schematic. With the couplings of the DAC lines to the summing-node nets also deleted by hand the deck gave -5.56 mV, so those add about +1.9 mV. The cause of the rest is not yet known.
 
 Stability operating point
    With the servoed bias, the stability deck finds no operating point at ss_hot and ff_hot (gmin and source stepping fail in the clean-clone run), so it prints no phase margin there. The cause is not yet known.

@@ -4,7 +4,7 @@ Drawn first integrator
 Design
 ------
 
-The first integrator asadel_integ1 is the one drawn block of the converter. The Magic script layout/asadel_integ1.tcl builds it in batch from the kit's device generators, the sky130 procedures that the kit's magicrc loads, and draws every wire itself with plain paint and contacts. It writes build/layout/asadel_integ1.gds and a .mag view of each cell beside it. The cell measures 150.4 um by 161.3 um, which signoff reports as 24,250 um2, and holds the 70 transistors of spice/asadel_integ1.spice, the 12 of its gate subcircuits and 48 capacitor units.
+The first integrator asadel_integ1 is the one drawn block of the converter. The Magic script layout/asadel_integ1.tcl builds it in batch from the kit's device generators, the sky130 procedures that the kit's magicrc loads, and draws every wire itself with plain paint and contacts. It writes build/layout/asadel_integ1.gds and a .mag view of each cell beside it. The cell measures 150.4 um by 180.3 um, which signoff reports as 27,107 um2, and holds the 70 transistors of spice/asadel_integ1.spice, the 12 of its gate subcircuits and 48 capacitor units.
 
 .. image:: asadel_integ1_layout.png
 
@@ -17,17 +17,21 @@ The capacitor array fills the lower right of the cell. Above it stand two transi
 
 A channel holds one horizontal metal-2 track for each net that enters it, 1.0 um apart, and a via at each riser. The left part of the cell holds vertical metal-3 trunks 1.4 um apart, one for each port and for each net that reaches more than one channel, 40 in all. The tracks of such a net run left to its trunk. Each port is labelled on its trunk.
 
-Tracks and trunks follow one order, with the switched nets first, then the supplies, bias lines and references, and the charge nodes last. A source and drain channel fills upward in that order, and a gate channel fills in the reverse order, so that in both the charge nodes lie nearest the devices and no riser of g, the inverter input, crosses a switched track.
+Tracks and trunks follow one order. The switched nets come first, then the supplies and bias lines, then the driven plates, then the nets that join the summing node in transfer between vrefp and vrefn, and the follower outputs res and res0 last. A source and drain channel fills upward in that order, and a gate channel fills in the reverse order, so that no riser of g, the inverter input, crosses a switched track.
 
 =================  =============================================================================
 group              nets, in order
 =================  =============================================================================
 switched           dac_p dpm dpn dp tr1 tr1b az1 az1b rs1 rs1b in1 in1b md1 md1b r01 r01b dn dnn dnm dac_n
-quiet              avdd vbp sp sn vbn vin res res0 avss
-charge nodes       v1 ci x br vrefp bsp tsp trp cxp g cxn trn tsn bsn vrefn
+supplies, bias     avdd vbp sp sn vbn
+driven plates      vin v1 bsp bsn br
+summing node       vrefp tsp trp cxp g cxn trn tsn vrefn ci x
+quiet              avss res res0
 =================  =============================================================================
 
-The halves of Cx, Cs1 and Cr sit mirrored about g, so that each p side has the same neighbours as its n side.
+Every channel also carries avdd, vrefp, vrefn and avss as shields along its whole width, so that no switched track runs beside a bias line and no driven plate beside a net of the summing node. A driven net beside a top-plate net adds to the capacitor it couples into, and a switched line beside a bias line kicks the bias. The halves of Cx, Cs1 and Cr sit mirrored about g, so that each p side has the same neighbours as its n side, and the tracks of a pair, with the vrefp and vrefn shields beside them, start at the outer trunk of the pair and end together.
+
+The static wiring of a top plate matters because it is charged to the plate's reference in auto-zero and joins the summing node, which sits at vmid, in transfer. A difference between the p and n halves is an offset of the integrator in every cycle. With the tracks as above, the extraction still gave the p halves 5.1 fF more to static nets than the n halves, and each tsn track therefore runs 18.5 um further beside its vrefn shield, the length at which the halves read 75.1 fF each.
 
 Capacitor array
 ---------------
@@ -60,27 +64,27 @@ Checks
 
 signoff/asadel_integ1.toml is the configuration of kind analog. It includes the locked signoff/asadel_integ1.limits.toml, lists asadel_integ1 with its GDS and parasitics = "c", and takes the other blocks that the settle bench instantiates as schematics through spice.include. signoff/asadel.toml gives asadel_integ1 the same layout key, so every bench of the converter simulates the extracted integrator. The estimated wire capacitors of the schematic were removed when the layout came.
 
-The figures below come from ``signoff run -j 1 signoff/asadel_integ1.toml`` on commit 2d60953, extracted layout.
+The figures below come from ``signoff run signoff/asadel_integ1.toml --only drc,lvs,pex``, extracted layout.
 
 ==============================  ==================================================================
 check                           result
 ==============================  ==================================================================
 drc                             no violation in the kit's KLayout deck or in Magic's full rules
 lvs                             106 devices and 24 ports match, after parallel devices are merged
-pex                             1293 fF of wiring capacitance, capacitance only
-area                            24,250 um2
+pex                             1581 fF of wiring capacitance, capacitance only
+area                            27,107 um2
 ==============================  ==================================================================
 
-The wiring capacitance of the charge nodes, summed over every coupling, is given below from the same extraction. Of these, 2.5 fF between the plates and 1.7 fF from the bottom plate to the substrate belong to each MIM unit itself, as a Magic extraction of one unit drawn alone (ext2spice with cthresh 0) gave.
+The wiring capacitance of the charge nodes, summed over every coupling, is given below from the same extraction. Of these, 2.5 fF between the plates and 1.7 fF from the bottom plate to the substrate belong to each MIM unit itself, as a Magic extraction of one unit drawn alone (ext2spice with cthresh 0) gave. Between the plates of a unit the extraction now gives 2.8 fF to 3.0 fF for every capacitor, so the ratios of Cs1, Cr and Ci hold, where the alphabetical and the first ordered tracks gave up to 10.7 fF a unit of Cs1 and 3.0 fF a unit of Cr.
 
 =====  =======  =====  =======  =====  =======
 net    fF       net    fF       net    fF
 =====  =======  =====  =======  =====  =======
-v1     133      g      103      x      57
-ci     96       cxp    77       cxn    78
-tsp    60       tsn    58       bsp    74
-trp    52       trn    51       bsn    63
-br     69
+v1     143      g      118      x      40
+ci     88       cxp    89       cxn    89
+tsp    68       tsn    76       bsp    89
+trp    58       trn    58       bsn    87
+br     74
 =====  =======  =====  =======  =====  =======
 
 Settling

@@ -119,8 +119,10 @@ set order {
     vrefp tsp trp cxp g cxn trn tsn vrefn ci x avss res res0
 }
 
-# static nets laid along every channel as shields, so that no switched track runs beside a bias line,
-# the inverter's input or a net that joins the summing node
+# static nets laid along every channel as shields, so that no switched track runs beside a bias line
+# or a net that joins the summing node
+# a gate channel takes avdd alone, between the switched gates and the bias lines, because every fF from g
+# to a static net slows the transfer, and g, filled first, then has only the bias line beside it
 set shields {avdd vrefp vrefn avss}
 
 # geometry in um
@@ -230,7 +232,7 @@ for {set row 0} {$row < [llength $array]} {incr row 2} {
     }
 }
 foreach channel [dict keys $nets] {
-    dict lappend nets $channel {*}$shields
+    dict lappend nets $channel {*}[expr {[string match *.gate $channel] ? "avdd" : $shields}]
 }
 dict for {channel list} $nets {
     dict set nets $channel [lmap net $order { expr {$net in $list ? $net : [continue]} }]
@@ -362,7 +364,9 @@ dict for {channel list} $pins {
 # shields run the whole width of their channel
 set widest [expr {max($left + $columns * $column_pitch, [dict get $row_right n], [dict get $row_right p])}]
 foreach channel [dict keys $nets] {
-    foreach net $shields { dict lappend span $channel/$net $widest }
+    foreach net $shields {
+        if {$net in [dict get $nets $channel]} { dict lappend span $channel/$net $widest }
+    }
 }
 
 # tracks of paired top plates, and the reference shields beside them, start and end at the same x

@@ -21,7 +21,7 @@ edges: cosim
 	signoff sim signoff/asadel.toml edges --corner ff_hot
 
 # short decks at the crossings of process, supply, temperature and passives
-crossed: cosim
+crossed: cosim layout
 	signoff run signoff/crossed/asadel_crossed.toml
 
 unit-test: cosim

@@ -17,7 +17,7 @@ results = conversion.run_many(folder, [dict(name=f"input_{round(v * 1000)}mv", f
 
 lines = [] if not RECORD.exists() else [line for line in RECORD.read_text().splitlines() if not line.startswith(f"{corner} ")]
 if not lines:
-    lines = ["# make edges: schematic with the sequencer RTL through d_cosim, written by benches/edges.py",
+    lines = ["# make edges: the first integrator extracted from its layout, the other blocks as schematics, and the sequencer RTL through d_cosim, written by benches/edges.py",
              "# corner input_mv code raw_code (the untrimmed code before the clamp)"]
 for volts, result in zip(VOLTS, results):
     print(f"code_{round(volts * 1000)}mv = {result['code']}")

@@ -52,7 +52,91 @@ Solver tolerance of the conversion
    ngspice holds trtol at 1 in any deck that holds an XSPICE device, which doubles the timepoints, and the conversion deck first restored the analog default with set xtrtol=7. Hand runs of the four convert inputs at tt on the schematic, eight conversions side by side, then compared trtol = 1, 3 and 7 with a reference at trtol = 1 and reltol = 1e-4. They took 84 s, 46 s and 40 s of transient analysis. trtol = 7 moved the codes by up to 3 LSB and trtol = 3 by 1 LSB, and with trtol = 7 the inner codes read 1.5 LSB off their line instead of 0.5 LSB. trtol = 1 matched the reference code for code, so the deck keeps it.
 
 Cost of the sweep
-   make linearity ran the 91 inputs at tt as eight chains of 11 or 12 back-to-back frames on the redesigned schematic. After 54 minutes, with other runs sharing the machine, each chain had used 41 to 43 minutes of CPU and none had finished, so a frame of this circuit costs more than 3.5 minutes of CPU against 68 s for the first circuit. The sweep was stopped and nothing is recorded. The cause of the higher cost is not yet known.
+   make linearity ran the 91 inputs at tt as eight chains of 11 or 12 back-to-back frames on the redesigned schematic. After 54 minutes, with other runs sharing the machine, each chain had used 41 to 43 minutes of CPU and none had finished, so a frame of this circuit costs more than 3.5 minutes of CPU against 68 s for the first circuit. The sweep was stopped and nothing is recorded. Cost of an iteration gives the measured cost of a frame and where it goes.
+
+Cost of an iteration
+   The deck that ``signoff sim signoff/asadel.toml convert --corner tt --samples 0`` writes for the worst input, 25 % of full scale, was run by hand with ``ngspice -b`` and ``rusage all``, which counts the iterations of the operating point and the transient together, two simulations at a time on the shared machine, with CPU time taken from ``/usr/bin/time``. The first circuit's deck was rebuilt from commit d7d2ab3 with the same models. Runs marked 3 us stop after the first 24 clocks of the frame.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run
+        - transistors
+        - equations
+        - iterations
+        - CPU
+        - CPU per iteration
+        - code
+      * - full frame, schematic integ1
+        - 516
+        - 2866
+        - 152,775
+        - 259.1 s
+        - 1.70 ms
+        - 1023
+      * - full frame, extracted integ1
+        - 538
+        - 2976
+        - 145,832
+        - 274.7 s
+        - 1.88 ms
+        - 913
+      * - 3 us, first circuit, schematic
+        - 432
+        - 2414
+        - 33,473
+        - 56.4 s
+        - 1.69 ms
+        -
+      * - 3 us, extracted integ1
+        - 538
+        - 2976
+        - 42,047
+        - 86.0 s
+        - 2.04 ms
+        -
+
+   In the 3 us run of the extracted deck ngspice spent 52.0 s of its 74.4 s loading the matrix, 12.6 s factoring it and 3.5 s solving it. A ``perf record`` of a 1.5 us run of the same deck put 0.06 % of the samples in the d_cosim library and 0.10 % in the digital code models that hold the bridges, against 86 % in ngspice itself and 10 % in the maths library, mostly its exponential and logarithm. The kit's transistor models set rbodymod = 1 and a drain and source sheet resistance, so each transistor adds five internal nodes, and the cost of an iteration follows the transistor count, as the table shows. The clock generator holds 242 of the 538 transistors and the sequencer's output buffers 24. The extracted integrator adds 22 transistors, 713 wiring capacitors and 110 equations, and costs 11 % more an iteration than the schematic one.
+
+   The redesign raised the iterations of the first 3 us by 26 %. 73 % of the accepted timepoints of the extracted deck lie within 5 ns after a clock edge, while the phases ripple through the clock generator. With itl4 = 50 the run took the same 42,047 iterations, so the 28 % of timepoints that were rejected all failed on truncation error, none on convergence.
+
+   The first circuit's deck took 46.5 s and 56.4 s of CPU in two runs here 15 minutes apart, 1.39 ms and 1.69 ms an iteration, against 0.59 ms recorded for it on an idle machine. ngspice prints wall time as its transient analysis time, 325 s for a full frame that used 288 s of CPU. The circuit raises the cost of an iteration by a factor of 1.2 to 1.3, and the 2.6 ms an iteration of the sign-off run comes mostly from the load on the machine.
+
+   Solver settings were tried on the 3 us extracted deck, and where the cost fell, on the full frame. The times are ngspice's transient analysis times, two runs at a time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - setting
+        - iterations
+        - transient analysis
+        - code of the full frame
+      * - as the deck stands
+        - 42,047
+        - 74.4 s
+        - 913
+      * - bypass = 1
+        - 42,424
+        - 61.0 s
+        - 925
+      * - method = gear
+        - 55,731
+        - 100.4 s
+        -
+      * - sparse solver instead of KLU
+        - 42,059
+        - 111.9 s
+        -
+      * - itl4 = 50
+        - 42,047
+        - 77.2 s
+        -
+      * - reltol = 1e-4, full frame
+        - 305,057
+        - 724.6 s
+        - 913
+
+   bypass = 1 skips the evaluation of transistors whose voltages barely moved and cut the load time by a quarter. The comparator input then drifted from the deck's by about 1.8 mV a clock from clock 7 on, the decisions parted at clock 25, and the code read 925 against 913 for the deck and for the reference at reltol = 1e-4. The deck keeps its settings. It already saves only the 28 vectors that it measures, and three more saved vectors left the iterations and the code unchanged. No setting tried keeps the code at a lower cost. What remains is a smaller netlist, where the clock generator holds 45 % of the transistors, and fewer simulations sharing the machine.
 
 Clock generator size
    The first clock generator drove every phase through its own two-inverter driver and had 328 transistors, half the converter, which set the cost of a conversion. Each gated phase now takes its complement straight from its nand and lines with the same logic share one driver, which leaves 218.

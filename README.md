@@ -78,7 +78,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 ## Conversion cost
 
-A conversion now costs far more than the 68.4 s of CPU that one frame of the first schematic took at tt on an idle machine. In the CI run above, the single frame of convert at tt (25 % of full scale, extracted first integrator) took 757 s of transient analysis with 127,859 iterations, against 116,696 iterations before, while 16 simulations shared the 8 cores. make linearity on the redesigned schematic used more than 3.5 minutes of CPU per frame and was stopped unfinished (doc/failures.rst, cost of the sweep). The iterations grew by a tenth, so the cost lies in each iteration, and its cause is not yet known. The deck keeps the trtol of 1 that ngspice sets for decks with XSPICE devices, because looser settings moved the codes (doc/failures.rst, solver tolerance of the conversion).
+One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes 145,832 iterations. In `signoff sim signoff/asadel.toml convert --corner tt --samples 0`, with its three decks side by side and other runs on the machine, it took 384 s, 2.6 ms an iteration. Run by hand from the same deck with one other simulation beside it, it used 275 s of CPU, 1.88 ms an iteration. The first circuit took 0.59 ms an iteration on an idle machine, and its own deck took 1.39 ms and 1.69 ms of CPU an iteration here, so most of the rise is the load on the machine. The rest is the size of the circuit, 538 transistors against 432, which costs 1.2 to 1.3 times as much an iteration. ngspice spends 70 % of an iteration loading the matrix, where the transistor models are evaluated, and 17 % factoring it, and less than 0.2 % in d_cosim and the bridges. No solver setting tried gave the same code at a lower cost, and the deck keeps the trtol of 1 that ngspice sets for decks with XSPICE devices, because looser settings moved the codes (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
 
 `.ci/run` on a clean clone built everything, ran the unit tests and the logic tests, and ran `signoff run signoff/asadel.toml` with its three planted faults in 51 minutes on 8 cores, against the aim of 30 minutes. That run stopped there with SIGNOFF FAIL, because the pending list of that tree was older than its figures, and the list now carries every failing row and fault of it. `signoff run signoff/asadel_integ1.toml` took 16 minutes in a separate run, mostly its four settle simulations, so a whole CI run takes about 67 minutes.
 

@@ -96,7 +96,7 @@ Cost of an iteration
         - 2.04 ms
         -
 
-   In the 3 us run of the extracted deck ngspice spent 52.0 s of its 74.4 s loading the matrix, 12.6 s factoring it and 3.5 s solving it. A ``perf record`` of a 1.5 us run of the same deck put 0.06 % of the samples in the d_cosim library and 0.10 % in the digital code models that hold the bridges, against 86 % in ngspice itself and 10 % in the maths library, mostly its exponential and logarithm. The kit's transistor models set rbodymod = 1 and a drain and source sheet resistance, so each transistor adds five internal nodes, and the cost of an iteration follows the transistor count, as the table shows. The clock generator holds 242 of the 538 transistors and the sequencer's output buffers 24. The extracted integrator adds 22 transistors, 713 wiring capacitors and 110 equations, and costs 11 % more an iteration than the schematic one.
+   In the 3 us run of the extracted deck ngspice spent 52.0 s of its 74.4 s loading the matrix, 12.6 s factoring it and 3.5 s solving it. A ``perf record`` of a 1.5 us run of the same deck put 0.06 % of the samples in the d_cosim library and 0.10 % in the digital code models that hold the bridges, against 86 % in ngspice itself and 10 % in the maths library, mostly its exponential and logarithm. The kit's transistor models set rbodymod = 1 and a drain and source sheet resistance, so each transistor adds five internal nodes, and the cost of an iteration follows the transistor count, as the table shows. The clock generator holds 242 of the 538 transistors and the sequencer's output buffers 24. The extracted integrator adds 22 transistors, 713 wiring capacitors, 110 equations and 1694 nonzeros of the matrix, and costs 11 % more an iteration than the schematic one.
 
    The redesign raised the iterations of the first 3 us by 26 %. 73 % of the accepted timepoints of the extracted deck lie within 5 ns after a clock edge, while the phases ripple through the clock generator. With itl4 = 50 the run took the same 42,047 iterations, so the 28 % of timepoints that were rejected all failed on truncation error, none on convergence.
 

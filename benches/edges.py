@@ -22,6 +22,7 @@ if not lines:
 for volts, result in zip(VOLTS, results):
     print(f"code_{round(volts * 1000)}mv = {result['code']}")
     lines.append(f"{corner} {round(volts * 1000)} {result['code']} {result['raw']}")
+RECORD.parent.mkdir(parents=True, exist_ok=True)
 RECORD.write_text("\n".join(lines) + "\n")
 
 clamped = results[2]["code"] == 4095 and results[2]["raw"] >= results[1]["raw"]

@@ -80,7 +80,7 @@ xunit_p unit_p vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 
 .control
 set num_threads=1
-save v(avdd) v(v2) v(res) v(res0) v(v1) v(v2_integ) v(tr1) v(tr2) v(md1) v(r01) v(xinteg1.br) v(vbn) v(vbp)
+save v(avdd) v(v2) v(res) v(res0) v(v1) v(v2_integ) v(tr1) v(tr2) v(az1) v(md1) v(r01) v(xinteg1.br) v(vbn) v(vbp)
 + i(vsupply) i(vsense_hold) i(vsense_bias) i(vunit_n) i(vunit_p)
 let supply_vector = @vsupply[dc]
 let half = supply_vector / 2
@@ -95,14 +95,18 @@ tran 0.5n 3320n 0 5n
 let missing = -1e30
 
 * edges that time the reads, clock k starting at 187.5 ns + k 125 ns; levels are read 0.5 ns before a switch opens
-set edges = ( tr1_6 tr1_7 tr1_8 tr1_19 tr1_24 tr2_6 tr2_7 tr2_8 md1_13 r01_13 md1_18 r01_18 md1_23 r01_23 )
+set edges = ( tr1_6 tr1_7 tr1_8 az1_18 tr1_18 tr1_19 az1_23 tr1_23 tr1_24 tr2_6 tr2_7 tr2_8 md1_13 r01_13 md1_18 r01_18 md1_23 r01_23 )
 foreach name $edges
   let $name = missing
 end
 meas tran tr1_6 when v(tr1)=$half fall=1 td=1000n
 meas tran tr1_7 when v(tr1)=$half fall=1 td=1125n
 meas tran tr1_8 when v(tr1)=$half fall=1 td=1250n
+meas tran az1_18 when v(az1)=$half fall=1 td=2467.5n
+meas tran tr1_18 when v(tr1)=$half fall=1 td=2500n
 meas tran tr1_19 when v(tr1)=$half fall=1 td=2625n
+meas tran az1_23 when v(az1)=$half fall=1 td=3092.5n
+meas tran tr1_23 when v(tr1)=$half fall=1 td=3125n
 meas tran tr1_24 when v(tr1)=$half fall=1 td=3250n
 meas tran tr2_6 when v(tr2)=$half fall=1 td=937.5n
 meas tran tr2_7 when v(tr2)=$half fall=1 td=1062.5n
@@ -128,7 +132,7 @@ foreach name $edges
   let read_$name = $name - 0.5n
 end
 
-set measures = ( v1_6 v1_7 v1_8 v1_19 v1_24 v2_6 v2_7 v2_8 )
+set measures = ( v1_6 v1_7 v1_8 v1_start18 v1_18 v1_19 v1_start23 v1_23 v1_24 v2_6 v2_7 v2_8 )
 set measures = ( $measures res_zero res0_zero res_high res0_high res_low res0_low v2_high v2_low )
 foreach name $measures
   let $name = missing
@@ -138,7 +142,11 @@ end
 meas tran v1_6 find v(v1) at=$&read_tr1_6
 meas tran v1_7 find v(v1) at=$&read_tr1_7
 meas tran v1_8 find v(v1) at=$&read_tr1_8
+meas tran v1_start18 find v(v1) at=$&read_az1_18
+meas tran v1_18 find v(v1) at=$&read_tr1_18
 meas tran v1_19 find v(v1) at=$&read_tr1_19
+meas tran v1_start23 find v(v1) at=$&read_az1_23
+meas tran v1_23 find v(v1) at=$&read_tr1_23
 meas tran v1_24 find v(v1) at=$&read_tr1_24
 meas tran v2_6 find v(v2_integ) at=$&read_tr2_6
 meas tran v2_7 find v(v2_integ) at=$&read_tr2_7
@@ -169,7 +177,7 @@ if failed > 0
 end
 
 * a figure whose divisor is zero is left unset by let, so each starts missing and is checked
-set figures = ( integ1_gain integ2_gain hold_gr hold_gain hold_cr_cs1 residue_product hold_product_error_pct )
+set figures = ( integ1_gain integ2_gain integ1_step2_gain hold_gr hold_gain hold_cr_cs1 residue_product hold_product_error_pct )
 foreach name $figures
   let $name = missing
 end
@@ -180,12 +188,21 @@ end
 let integ1_gain = ((v1_8 - v1_7) - (v1_7 - v1_6)) / (0.5 * $reference_span)
 let integ2_gain = ((v2_7 - v2_6) - (v2_8 - v2_7)) / (0.5 * (v1_6 - v1_7))
 
-* Gr from integ1's own steps in step 2: two transfers after each hold cancel the alternating DAC
-* and leave twice Cr (res - res0) on Ci, which is set against Cs1's step from the integ1 gain
+* Gr from integ1's own steps in step 2, against Cs1's DAC step in the same transfers
+* two transfers with opposite DAC follow each hold, in the other order after the low hold, so the DAC cancels
+* in the sum of each pair, and the residue and the first transfer's own step in the difference of the pairs
+* the step-1 gain is not Cs1's weight in step 2, because Cr's bottom plate floats in step 1 and the drawn
+* integrator couples the DAC swing of bsn through it into the summing node
 let held_span = v2_high - v2_low
-let hold_gr = (v1_19 - v1_24) / (integ1_gain * held_span)
+let integ1_step2_gain = (((v1_18 - v1_start18) - (v1_19 - v1_18)) + ((v1_24 - v1_23) - (v1_23 - v1_start23))) / $reference_span
+if integ1_step2_gain < 0.1
+  echo "hold bench: step 2 shows no DAC step"
+  quit 1
+end
+let hold_gr = ((v1_19 - v1_start18) - (v1_24 - v1_start23)) / (integ1_step2_gain * held_span)
 let hold_gain = ((res_high - res0_high) - (res_low - res0_low)) / held_span
 let hold_cr_cs1 = hold_gr / hold_gain
+* the code scales with Gr in step-2 DAC steps times the step-1 gains of both integrators
 let residue_product = hold_gr * integ1_gain * integ2_gain
 let hold_product_error_pct = 100 * (residue_product / 0.9 - 1)
 let hold_zero_mv = 1000 * (res_zero - res0_zero)
@@ -207,6 +224,7 @@ echo "hold_cr_cs1 = $&hold_cr_cs1"
 echo "hold_gr = $&hold_gr"
 echo "integ1_gain = $&integ1_gain"
 echo "integ2_gain = $&integ2_gain"
+echo "integ1_step2_gain = $&integ1_step2_gain"
 echo "residue_product = $&residue_product"
 echo "hold_product_error_pct = $&hold_product_error_pct"
 echo "hold_res0_v = $&hold_res0_v"

@@ -20,6 +20,7 @@ def line(intervals):
 
 
 TR1 = phases(63, 123, range(57))
+AZ1 = phases(2, 61, range(57))
 TR2 = phases(1, 61, range(57))
 MD1 = phases(1, 60, range(57))
 MD1 += [(clock(57) + 1 * NANO, clock(57) + 298 * NANO)]
@@ -37,13 +38,22 @@ def before(time):
 
 
 # levels at the reads that give these gains, each from differences so that the zeros cancel
-GAINS = dict(integ1=0.96, integ2=1.04, hold_gr=0.93, hold_gain=0.97)
+# the step-2 DAC step differs from the step-1 one, the first transfer after each hold has a step of its own,
+# and the two holds start from different levels, so that a figure taken against the wrong ones is caught
+GAINS = dict(integ1=0.96, integ1_step2=0.91, integ2=1.04, hold_gr=0.93, hold_gain=0.97)
 SPAN = REFERENCE_P - REFERENCE_N
 V2 = {2120: 1.1, 2745: 0.7}
 HELD_SPAN = V2[2120] - V2[2745]
-V1 = {6: 1.13, 7: 0.90, 19: 1.1}
+V1 = {6: 1.13, 7: 0.90}
 V1[8] = 2 * V1[7] - V1[6] + GAINS["integ1"] * 0.5 * SPAN
-V1[24] = V1[19] - GAINS["hold_gr"] * GAINS["integ1"] * HELD_SPAN
+V1_START = {18: 0.90, 23: 0.93}
+STEP2 = dict(dac=GAINS["integ1_step2"] * SPAN / 4, zero=0.004, first=0.02)
+RESIDUE = GAINS["hold_gr"] * GAINS["integ1_step2"] * HELD_SPAN / 2
+STEP2.update(high=0.55 * RESIDUE, low=0.45 * RESIDUE)
+V1[18] = V1_START[18] + STEP2["dac"] + STEP2["high"] + STEP2["zero"] + STEP2["first"]
+V1[19] = V1[18] - STEP2["dac"] + STEP2["high"] + STEP2["zero"]
+V1[23] = V1_START[23] - STEP2["dac"] - STEP2["low"] + STEP2["zero"] + STEP2["first"]
+V1[24] = V1[23] + STEP2["dac"] - STEP2["low"] + STEP2["zero"]
 V2_INTEG = {6: 0.95, 7: 1.02}
 V2_INTEG[8] = 2 * V2_INTEG[7] - V2_INTEG[6] - GAINS["integ2"] * 0.5 * (V1[6] - V1[7])
 RES = dict(zero=(0.905, 0.897), high=(1.05, 0.86))
@@ -80,6 +90,7 @@ def res_lines(settle=SETTLE, settle_zero=SETTLE_ZERO):
 def circuit(replace=None, **overrides):
     res, res0, plate = res_lines(overrides.get("settle", SETTLE), overrides.get("settle_zero", SETTLE_ZERO))
     v1 = [(*before(falls(TR1, index)), value) for index, value in V1.items()]
+    v1 += [(*before(falls(AZ1, index)), value) for index, value in V1_START.items()]
     v2_integ = [(*before(falls(TR2, index)), value) for index, value in V2_INTEG.items()]
     v2 = [((time - 5) * NANO, (time + 5) * NANO, value) for time, value in overrides.get("v2", V2).items()]
     lines = {
@@ -99,6 +110,7 @@ def circuit(replace=None, **overrides):
         "vvbp": f"vvbp vbp 0 {during(BIAS['vbp'], 1.6)}",
         "vtr1": f"vtr1 tr1 0 {line(TR1)}",
         "vtr2": f"vtr2 tr2 0 {line(TR2)}",
+        "vaz1": f"vaz1 az1 0 {line(AZ1)}",
         "vmd1": f"vmd1 md1 0 {line(MD1)}",
         "vr01": f"vr01 r01 0 {line(R01)}",
         "vv1": f"vv1 v1 0 {pwl(windows(v1, JUNK))}",
@@ -116,6 +128,7 @@ def test_gains_and_held_residue(tmp_path):
     result = run(tmp_path, "hold.sp", circuit()).passed()
     assert result["integ1_gain"] == pytest.approx(GAINS["integ1"], rel=1e-4)
     assert result["integ2_gain"] == pytest.approx(GAINS["integ2"], rel=1e-4)
+    assert result["integ1_step2_gain"] == pytest.approx(GAINS["integ1_step2"], rel=1e-4)
     assert result["hold_gr"] == pytest.approx(GAINS["hold_gr"], rel=1e-4)
     assert result["hold_gain"] == pytest.approx(GAINS["hold_gain"], rel=1e-4)
     assert result["hold_cr_cs1"] == pytest.approx(GAINS["hold_gr"] / GAINS["hold_gain"], rel=1e-4)
@@ -156,6 +169,21 @@ def test_settling_measured_from_each_plate(tmp_path):
 
 def test_switch_line_that_never_opens_fails(tmp_path):
     run(tmp_path, "hold.sp", circuit({"vr01": "vr01 r01 0 0"})).failed("edge r01_13 not found")
+
+
+def test_auto_zero_line_that_never_opens_fails(tmp_path):
+    run(tmp_path, "hold.sp", circuit({"vaz1": "vaz1 az1 0 0"})).failed("edge az1_18 not found")
+
+
+def test_step2_without_dac_steps_fails(tmp_path):
+    # the same step in every transfer of step 2 leaves no DAC step to set the residue against
+    flat = dict(V1)
+    flat[19] = flat[18] + (flat[18] - V1_START[18])
+    flat[23] = V1_START[23] + (flat[18] - V1_START[18])
+    flat[24] = flat[23] + (flat[18] - V1_START[18])
+    v1 = [(*before(falls(TR1, index)), value) for index, value in flat.items()]
+    v1 += [(*before(falls(AZ1, index)), value) for index, value in V1_START.items()]
+    run(tmp_path, "hold.sp", circuit({"vv1": f"vv1 v1 0 {pwl(windows(v1, JUNK))}"})).failed("step 2 shows no DAC step")
 
 
 def test_late_switch_edges_missing_fail(tmp_path):

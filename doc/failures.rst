@@ -181,7 +181,42 @@ DAC lines of the drawn integrator
    The extracted DAC lines dp, dpn, dn and dnn carry 60 fF to 90 fF of wiring each, where the minimum NAND gates and inverters that drive them were sized for a few fF of gates. In the clean-clone sign-off run the clkgen bench found them still on 2.04 ns at tt after in1 turned on. The gates are three times minimum now, and the clock generator's cross-coupling runs through four slow inverters instead of two. The smallest gap is then 0.80 ns at tt, 1.20 ns at ss_cold and 1.35 ns at ss_hot (signoff sim signoff/asadel.toml clkgen, extracted), at a cost of about 1.5 ns of transfer.
 
 Plate couplings
-   The first ordered tracks ran each bottom-plate track beside its top-plate track and their trunks side by side. The extraction gave 10.7 fF between the plates of each Cs1 unit, 5.5 fF for Ci and 3.0 fF to 4.1 fF for Cr, against the 2.5 fF of a unit drawn alone, so Cs1 grew by a fifth against Cr and the hold bench read Gr as 0.746 at tt (clean-clone run). With the nets of the summing node between the vrefp and vrefn shields, every unit reads 2.8 fF to 3.0 fF, and the extracted couplings give a static Cr/Cs1 of 0.989. The hold bench still reads hold_cr_cs1 = 0.914 and Gr = 0.886 at tt, against 1.022 and 0.991 on the schematic (signoff sim signoff/asadel.toml hold --corner tt, extracted and with --schematic). The cause of that difference is not yet known, and residue_scale stays in signoff/pending.
+   The first ordered tracks ran each bottom-plate track beside its top-plate track and their trunks side by side. The extraction gave 10.7 fF between the plates of each Cs1 unit, 5.5 fF for Ci and 3.0 fF to 4.1 fF for Cr, against the 2.5 fF of a unit drawn alone, so Cs1 grew by a fifth against Cr and the hold bench read Gr as 0.746 at tt (clean-clone run). With the nets of the summing node between the vrefp and vrefn shields, every unit reads 2.8 fF to 3.0 fF, and the extracted couplings give a static Cr/Cs1 of 0.989. The hold bench still read hold_cr_cs1 = 0.914 and Gr = 0.885 at tt, against 1.022 and 0.991 on the schematic (signoff sim signoff/asadel.toml hold --corner tt, extracted and with --schematic).
+
+   The run folder of that extracted run was run again in ngspice up to the end of its first transient, each time with one group of the extracted capacitors of asadel_integ1 deleted. hold_cr_cs1 and integ1_gain are the deck's own figures. The DAC gain of step 2 comes from the saved waveforms, from the same two transfers after each hold that carry the residue, with v1 read where the deck reads it.
+
+   ==============================================  =======  ===========  ===========  ===============
+   couplings deleted                               fF       hold_cr_cs1  integ1_gain  step-2 DAC gain
+   ==============================================  =======  ===========  ===========  ===============
+   none                                            0        0.914        1.009        0.941
+   every coupling of br                            73.7     0.894        0.968        0.944
+   every coupling of res and res0                  47.8     0.913        1.010        0.942
+   v1 to the summing-node nets and g               40.2     0.917        1.136        1.060
+   every coupling of md1, md1b, r01 and r01b       54.0     0.913        1.009        0.941
+   every coupling of the DAC lines and gate nodes  284.5    0.911        1.011        0.942
+   bsp and bsn to the summing-node nets and g      17.2     1.017        0.918        0.855
+   br to bsp and bsn                               16.4     0.966        0.954        0.942
+   bsp, bsn and br to g                            1.45     0.936        0.989        0.923
+   ==============================================  =======  ===========  ===========  ===============
+
+   Deleting the 16.4 fF between br and the Cs1 bottom plates lowers integ1_gain by 5.4 % and leaves the DAC step of step 2 and the residue's own step where they were. br floats through step 1, and the bsn track beside it carries the DAC swing through Cr into the summing node, so the step-1 gain grows and Cs1's weight in step 2 does not. The bench set Gr against the step-1 gain and therefore read hold_cr_cs1 low. The 1.45 fF from the bottom plates to g act as about 4 fF of Cs1 in step 2 and make Cs1 2 % heavier against Cr. The other groups move both steps alike.
+
+   The code scales with Gr counted in DAC steps of step 2 and with the step-1 gains of both integrators. The hold bench now sets Gr against the DAC step of the step-2 transfers that carry the residue (integ1_step2_gain) and keeps the step-1 gains in the product. At tt it gives the figures below (signoff sim signoff/asadel.toml hold --corner tt, extracted and with --schematic).
+
+   ======================  =========  =========
+   figure                  extracted  schematic
+   ======================  =========  =========
+   integ1_gain             1.009      0.990
+   integ1_step2_gain       0.943      0.983
+   integ2_gain             0.925      0.928
+   hold_gr                 0.950      0.998
+   hold_cr_cs1             0.981      1.029
+   hold_product_error_pct  -1.45      +1.81
+   ======================  =========  =========
+
+   residue_scale is met at tt with the drawn integrator, and the schematic lies 1.8 % above the range. The product counts on the step-1 gain that the floating br adds, so a shield between the br and bsn tracks would take about 5 % from it. Of the remaining 5 % between the extracted and the schematic hold_cr_cs1, the couplings to g and the static ratio account for about 3.5 %, and the rest has a cause not yet known. The other corners have not been run with the revised bench.
+
+   The deck reads v1 0.5 ns before tr1 falls, inside a transient that starts when p2 falls about 0.7 ns earlier and reaches about 75 mV on the schematic in clock 6. Read 2 ns before the edge, the waveforms of the reruns without deletions, extracted and from the schematic's run folder, give integ1 gains 3.7 % lower and integ2 gains 3.8 % higher, and a product error of -2.7 % extracted and +0.8 % on the schematic. The cause of the transient, and which read the code follows, are not yet known.
 
 Bias kicks
    The extraction gave 5.1 fF from dac_n to vbp and 4.9 fF to vbn, whose gate tracks ran side by side. In the hold bench res and res0 moved together by up to 3 mV some 13 ns after each decision edge and recovered over tens of ns, and hold_settle read 0.99 % at tt. With shields in every channel and res and res0 beside avss, those couplings are below 0.2 fF and hold_settle reads 0.74 % at tt (hold bench, extracted). The rest of the miss has a cause not yet known.

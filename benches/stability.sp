@@ -62,11 +62,14 @@ cw_v2 v2 0 20f
 * operating point: a 1 TH inductor from a servo holds each inverter input, open for AC
 * the servo puts the output on its target in transfer and the input on the output otherwise
 * it is held within the rails, since an input above the supply opens the reset switch's pfet and gives a false solution
+* in transfer the input is the output plus 1000 times its error, which leaves the output within 0.3 mV of its target
+* a servo that added the error to the input itself left a singular operating point wherever the inverter saturates,
+* and gmin and source stepping then failed at ss_hot and ff_hot
 * the summing nodes and the adder's top plates float on capacitors, so inductors give them their levels
 vtarget1 target1 0 {(vrefp + vrefn)/2}
 vtarget2 target2 0 {(vrefp + vrefn)/2}
-bservo1 servo1 0 v = min(max(v(v1) + {servo1}*(v(xinteg1.g) - v(v1) + 100*(v(v1) - v(target1))), 0), {vdd})
-bservo2 servo2 0 v = min(max(v(v2) + {servo2}*(v(xinteg2.g) - v(v2) + 100*(v(v2) - v(target2))), 0), {vdd})
+bservo1 servo1 0 v = min(max(v(v1) + {servo1}*1000*(v(v1) - v(target1)), 0), {vdd})
+bservo2 servo2 0 v = min(max(v(v2) + {servo2}*1000*(v(v2) - v(target2)), 0), {vdd})
 rservo1 servo1 servo1_coil {1m + force1*1e15}
 lservo1 servo1_coil xinteg1.g 1T
 rservo2 servo2 servo2_coil {1m + force2*1e15}

@@ -1,12 +1,12 @@
 # devices of asadel_integ1, one a line
 # W is the total width, split evenly over the fingers, and place is the row, filled from the left
 set devices {
-    xmn1      nfet_01v8_lvt  0.5   1.5   1  n  v1    g      sn
-    xmn2      nfet_01v8_lvt  0.5   1.5   1  n  v1    g      sn
-    xmn3      nfet_01v8_lvt  0.5   1.5   1  n  v1    g      sn
-    xmn4      nfet_01v8_lvt  0.5   1.5   1  n  v1    g      sn
-    xmn5      nfet_01v8_lvt  0.5   1.5   1  n  v1    g      sn
-    xmn6      nfet_01v8_lvt  0.5   1.5   1  n  v1    g      sn
+    xmn1      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
+    xmn2      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
+    xmn3      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
+    xmn4      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
+    xmn5      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
+    xmn6      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
     xr1n      nfet_01v8_lvt  0.42  0.15  1  n  g     rs1    v1
     xa1n      nfet_01v8_lvt  0.42  0.15  1  n  ci    az1    g
     xt1n      nfet_01v8_lvt  0.42  0.15  1  n  ci    tr1    x
@@ -41,14 +41,15 @@ set devices {
     xnna      nfet_01v8      0.42  0.15  1  n  dnn   tr1    dnm
     xnnb      nfet_01v8      0.42  0.15  1  n  dnm   dac_n  avss
     xnin      nfet_01v8      0.42  0.15  1  n  dn    dnn    avss
-    xsn       nfet_01v8      24    1     12 n  sn    vbn    avss
+    xsn       nfet_01v8      3     1     4  n  sn    g      avss
+    xdn       nfet_01v8      0.42  1     1  n  avss  vbn    avss
 
-    xmp1      pfet_01v8_lvt  2     1.5   1  p  v1    g      sp
-    xmp2      pfet_01v8_lvt  2     1.5   1  p  v1    g      sp
-    xmp3      pfet_01v8_lvt  2     1.5   1  p  v1    g      sp
-    xmp4      pfet_01v8_lvt  2     1.5   1  p  v1    g      sp
-    xmp5      pfet_01v8_lvt  2     1.5   1  p  v1    g      sp
-    xmp6      pfet_01v8_lvt  2     1.5   1  p  v1    g      sp
+    xmp1      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
+    xmp2      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
+    xmp3      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
+    xmp4      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
+    xmp5      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
+    xmp6      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
     xr1p      pfet_01v8_lvt  0.84  0.35  1  p  g     rs1b   v1
     xa1p      pfet_01v8_lvt  0.84  0.35  1  p  ci    az1b   g
     xt1p      pfet_01v8_lvt  0.84  0.35  1  p  ci    tr1b   x

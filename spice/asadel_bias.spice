@@ -15,10 +15,11 @@ xdecouple_m1 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ two units with
 xdecouple_m2 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * replica of the integrators' inverters
-* one unit of the six in integ1 and three in integ2, input on output, so trip is their trip point
-xreplica_n trip trip rsn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ the unit nfet of both integrators
-xreplica_p trip trip rsp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the unit pfet of both integrators
-xreplica_sn rsn vbn avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two nfet units, integ1's twelve over six
+* one unit of the six in integ1 and three in integ2 with its share of their bottom nfet, input on output,
+* so trip is their trip point
+xreplica_n trip trip rsn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the unit's lvt nfet, top of the self-cascode
+xreplica_p trip trip rsp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the unit pfet of both integrators
+xreplica_sn rsn trip avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the unit's share of the bottom device, integ1's over six
 xreplica_sp rsp vbp_integ avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two pfet units, integ1's twelve over six
 
 * servo of the replica's trip point onto vmid

@@ -1,24 +1,27 @@
 .subckt asadel_integ1 avdd avss vin res res0 vrefp vrefn v1 vbn vbp dac_p dac_n
 + az1 az1b rs1 rs1b tr1 tr1b in1 in1b md1 md1b r01 r01b
 
-* current-starved lvt inverter, six units of the replica in asadel_bias
-* l = 1.5 for a peak gain near 100 with gate capacitance well below Cx's, and the pfet four times the nfet,
-* so that the servo of vbp can bring the trip point to vmid at tt, ss_hot and ff_hot
-xmn1 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ the replica's xreplica_n, one of six, near weak inversion for gm/ID about 20 at 5 uA
-xmn2 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
-xmn3 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
-xmn4 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
-xmn5 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
-xmn6 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
-xmp1 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the replica's xreplica_p, one of six
-xmp2 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp1
-xmp3 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp1
-xmp4 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp1
-xmp5 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp1
-xmp6 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp1
-* starving devices, sized with the inverter, so they sit in triode at the quiescent current and only limit a large transfer
-xsn sn vbn avss avss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twelve nfet units on vbn, six times the replica's
-xsp sp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ twelve pfet units on the servoed vbp, six times the replica's
+* inverter of six units of the replica in asadel_bias
+* each unit is an lvt nfet and an lvt pfet on g, and the six nfets stand on one standard nfet, also on g
+* the two nfets form a self-cascode, which widens the 35 dB window toward both rails
+xmn1 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the replica's xreplica_n, one of six, W/L six times its share of the bottom device, so it holds sn low and raises the output resistance
+xmn2 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xmn3 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xmn4 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xmn5 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xmn6 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xmp1 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the replica's xreplica_p, one of six, half again the first width, which lifts the trip point at ss_hot, where the servo has the pull-ups fully on
+xmp2 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp1
+xmp3 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp1
+xmp4 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp1
+xmp5 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp1
+xmp6 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp1
+* bottom of the nfet self-cascode and the starving pfet
+xsn sn g avss avss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bottom of the self-cascode, 0.5/1 a unit as the replica's xreplica_sn, standard threshold for a lower window edge at the hot corners
+xsp sp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ twelve pfet units on the servoed vbp, six times the replica's, in triode at the quiescent current
+* vbn feeds no device of the amplifier, and the drawn layout places a pin only on a device terminal,
+* so a minimum gate on vbn keeps its pin
+xdn avss vbn avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a small load on vbn
 
 * integrating capacitor Ci, 8 units, top plate on the switched side
 xci1 ci v1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 0.4 pF, kT/C budget of the plan

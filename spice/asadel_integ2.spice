@@ -1,14 +1,14 @@
 .subckt asadel_integ2 avdd avss v1 vrefp vrefn v2 vbn vbp
 + az2 az2b rs2 rs2b tr2 tr2b sm2 sm2b p1 p1b
 
-* current-starved lvt inverter, three units of the replica in asadel_bias, half of integ1's for half its capacitors
-xmn1 v2 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ the replica's xreplica_n, one of three, near weak inversion for gm/ID about 20
-xmn2 v2 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
-xmn3 v2 g sn avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ as xmn1
-xmp1 v2 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the replica's xreplica_p, one of three
-xmp2 v2 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp1
-xmp3 v2 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmp1
-xsn sn vbn avss avss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ six nfet units on vbn, three times the replica's
+* inverter of three units of the replica in asadel_bias, half of integ1's for half its capacitors
+xmn1 v2 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the replica's xreplica_n, one of three, as integ1's
+xmn2 v2 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xmn3 v2 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xmp1 v2 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the replica's xreplica_p, one of three, as integ1's
+xmp2 v2 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp1
+xmp3 v2 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp1
+xsn sn g avss avss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ bottom of the self-cascode, three units of the replica's xreplica_sn
 xsp sp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six pfet units on the servoed vbp, three times the replica's
 
 * integrating capacitor Ci, 4 units

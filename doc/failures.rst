@@ -30,8 +30,35 @@ Servo on the pull-downs
 Wide inverter pfets
    Inverter pfets of W = 4 um and L = 2 um raised the settling error at tt to 1.7 %. The inverters are now built of units with pfets of W = 2 um and L = 1.5 um.
 
-Window at ff_hot
-   A DC sweep of the biased inverter peaks at a gain of 57 at ff_hot, with the trip point 150 mV above vmid, so no 35 dB window holds v1 and function reads 10.3 LSB at ff_hot (convert, schematic). Three attempts are recorded. The final design gives 10.3 LSB with an offset of 18.3 mV. A servo floor of a quarter unit gives 8.54 LSB but settle at ff_hot fails at 0.161 %. Inverters of L = 2 um give 5.41 LSB but an offset of 20.8 mV. Settling at ff_hot needs strong pull-ups while the window needs more gain at 105 C, so the row needs an amplifier with more gain at ff_hot rather than other sizes. function stays in signoff/pending.
+Windows at the hot corners
+   The first amplifier, lvt units of 0.5/1.5 and 2/1.5 over nfet starving devices on vbn, gave 35 dB windows that missed the swings by 70.8 mV at tt, 207.0 mV at ss_hot and 243.9 mV at ff_hot for integ1 and by 110.1 mV at ss_hot and 222.7 mV at ff_hot for integ2 (stability, schematic), and function read 10.3 LSB at ff_hot (convert, schematic). Its inverters ran in strong inversion, with gm/ID near 5 at tt and 3 at ff_hot, and the gain peaked at 35.4 dB at ff_hot, where the lvt pfet's threshold is 0.17 V (DC operating points with the bias, design runs). Two attempts with the first bias are recorded from before. A servo floor of a quarter unit gave 8.54 LSB at ff_hot with settle at 0.161 %, and inverters of L = 2 um gave 5.41 LSB with an offset of 20.8 mV.
+
+   Each attempt below ran ``signoff sim signoff/asadel.toml stability --corner CORNER --schematic`` at ss_hot and ff_hot, and ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic`` where its windows improved. The table gives each window margin and the transfer's unity-gain frequency of integ1.
+
+   =====  ==============================================  ===============  ===============  =============  ==========================
+   try    amplifier and servo                             integ1 ss_hot,   integ2 ss_hot,   unity gain     settle
+                                                          ff_hot (mV)      ff_hot (mV)      (MHz)
+   =====  ==============================================  ===============  ===============  =============  ==========================
+   1      nfet_01v8 0.7/3, pfet 6/1.5, starving pfet      -10.2, +39.6     +86.0, +62.0     9.7, 11.2      2.76 % ss_hot,
+          48/4, floor 0.42/8, control 0.42/4                                                               2.35 % ff_hot
+   2      nfet_01v8 4/0.5 over nfet_01v8 2/2, pfet        -7.0, +197.1     +89.5, +219.6    17.7, 20.2     0.51 % ss_hot,
+          10/1, starving pfet 192/4, as 1                                                                  0.22 % ff_hot
+   3      lvt 2/0.5 over nfet_01v8 0.75/1 in each         -128.4, +151.4   -31.1, +172.6    28.4, 31.0     0.177 % ff_hot,
+          unit, pfet 2/1.5, servo as 1                                                                     0.028 % tt
+   4      as 3, starving pfet 24/1, floor 0.42/4,         not run,         not run,         30.6 ff_hot    0.319 % ff_hot
+          control 0.42/2                                  +170.9           +187.7
+   5      as 3 with the first servo                       -128.9, -81.1    -31.3, +15.0     29.3, 54.5     not run
+   6      as 5, pfet 3/1.5                                -91.1, -20.9     +6.1, +19.4      30.5, 53.1     0.0525 % ss_cold
+   7      lvt 2/0.5 over one nfet_01v8 of 0.6/1 a         -65.4, -1.7      +32.4, +16.2     33.2, 65.3     0.0542 % ss_cold,
+          unit, pfet 4/1.5, first servo                                                                    0.0198 % tt
+   8      as 7, pfet 5/1.5, floor 0.8/1                   -49.1, -11.8     +48.7, +8.2      31.9, 59.5     0.0613 % ss_cold
+   9      lvt 1.5/0.5 over one nfet_01v8 of 0.5/1 a       -80.6, -9.6      +17.0, +12.7     30.9, 61.4     0.0474 % ss_cold
+          unit, pfet 3/1.5, first servo
+   =====  ==============================================  ===============  ===============  =============  ==========================
+
+   Limiting the pull-up current with the servo (tries 1 to 4) opened the window at ff_hot but took most of the pfet's transconductance out of the loop, and the unity-gain frequency fell to 10 MHz to 20 MHz. With it near 30 MHz, tries 3 and 4 still missed settle at ff_hot by an error of alike size in both polarities that was still closing 55 ns into the transfer. Try 4 read v1 0.84 mV from its final value at 55 ns and moved less than 0.01 mV between 345 ns and 395 ns. The cause of that slow part is not yet known. Try 6 placed a cascode node in each unit, and make layout stopped on that net, which has no track in the drawn layout. Tries 7 to 9 share one bottom device on sn instead, and leave vbn on no device of the amplifier, so make layout then stopped on vbn until a minimum gate on vbn kept its pin. The self-cascode slows settling at ss_cold, from 0.0165 % with the first amplifier to between 0.0474 % and 0.0613 %, more as the pfet widens, although the unity-gain frequency there is 30.5 MHz in try 7 (stability, ss_cold). The cause is not yet known.
+
+   The design carries try 9. It meets settle, settle_450, settle_largest, integ1_zero, stability and startup at all four corners, integ1's window at tt and ss_cold and integ2's at every corner (figures in integrators.rst). integ1's window still misses by 80.6 mV at ss_hot and 9.6 mV at ff_hot, and integ2_zero misses at ss_hot and ff_hot as it did with the first amplifier. The window and function rows stay in signoff/pending.
 
 Drift after trim
    Over supply and temperature at tt, integ1's offset per cycle moves 7.9 mV against the 1.4 mV that the drift budget allows (offset deck, schematic). At 1.62 V and -40 C the servo reaches its strong limit and at 1.98 V it rests on its floor, so the trip point leaves vmid by -124 mV to +139 mV. A further -2 mV to -4 mV at -40 C at either supply has a cause not yet known. trimmed_error reads 1.61 % of full scale at tt, 1.40 % at ss_cold and 1.70 % at ff_hot against 0.5 % and stays in signoff/pending.
@@ -97,7 +124,7 @@ Converter with the drawn integrator
    In the clean-clone sign-off run with the extracted first integrator, the clkgen bench found the DAC lines of integ1 on for 2.04 ns at tt after in1 turned on, against a gap of 0.72 ns on the schematic. The same run gave a Gr of 0.746 at tt against 0.958, hold_settle of 1.06 % at tt and offsets up to 40 mV at the corners. The causes are not yet known, and the rows stand in signoff/pending.
 
 Stability operating point
-   With the servoed bias, the stability deck finds no operating point at ss_hot and ff_hot (gmin and source stepping fail in the clean-clone run), so it prints no phase margin there. The cause is not yet known.
+   With the servoed bias, the stability deck found no operating point at ss_hot and ff_hot (gmin and source stepping failed, schematic and extracted). The deck's servo set the inverter input to the input itself plus 100 times the output's error, so its equation depended on the input only through the inverter's output, and the matrix was singular wherever the inverter saturated. A hand run of the ff_hot operating point with that servo failed after gmin, source and transient stepping, and with the input set to the output plus 1000 times its error it converged in 2.5 s. The deck now uses that servo, which leaves the output within 0.3 mV of its target. With the first amplifier, ``signoff sim signoff/asadel.toml stability --corner CORNER --schematic`` then gave a phase margin of 84.3 deg at ss_hot and 91.9 deg at ff_hot.
 
 Benches
 -------

@@ -19,9 +19,11 @@ The first integrator also holds the DAC and the residue input. Cs1 samples vin i
 Amplifier
 ---------
 
-Each inverter is built from units of an nfet_01v8_lvt of 0.5/1.5 and a pfet_01v8_lvt of 2/1.5, the unit that asadel_bias copies in its replica. integ1 has six units and integ2 three. L = 1.5 um keeps the gate capacitance well below Cx and gives a peak gain of 80 at tt, 99 at ss_cold, 76 at ss_hot and 57 at ff_hot (a DC sweep of the inverter with the bias, a design run rather than a bench), and the pfet four times as wide as the nfet lets the bias servo bring the trip point to vmid at tt, 1.8 V and 27 C. Each unit has two bias units of starving devices on each side, the nfets on vbn and the pfets on vbp_integ from the servo. At the quiescent current the starving devices sit in triode, so they only limit the current of a large transfer.
+Each inverter is built from units that asadel_bias copies in its replica. A unit is an nfet_01v8_lvt of 1.5/0.5 and a pfet_01v8_lvt of 3/1.5, both on g. The lvt nfets of all units stand on one nfet_01v8 whose gate is also g, 0.5/1 for each unit, so integ1 has six units over a bottom nfet of 3/1 and integ2 three over 1.5/1. The two nfets form a self-cascode. The standard-threshold bottom device sets the current near the edge of saturation, and the wide lvt device above it holds its drain low and raises the output resistance of the pull-down. The pull-ups have two bias units of starving pfets each, on vbp_integ from the servo, in triode at the quiescent current. vbn feeds no device of the amplifier, and a minimum gate on vbn keeps integ1's vbn pin on a device for the drawn layout.
 
-The trip point decides how much of each phase's swing the high-gain window holds. In auto-zero the output sits about the trip point and in transfer about vmid. The offset per cycle also grows with the distance of the trip point from vmid, as the offset deck below shows at 105 C.
+The high-gain window is where the gain from g to the output stays at 35 dB or more. Its upper end lies where the pull-up pfet leaves saturation, about one pfet threshold above g, and its lower end where the pull-down does, about one nfet threshold below g. The lvt pfet's threshold falls from 0.64 V at ss_cold to 0.17 V at ff_hot (a DC operating point of a single device, a design run), so at the hot corners the window's upper end is set by where the servo puts the trip point and by how fast the gain falls as the pfet approaches triode. The self-cascode and the standard-threshold bottom device move the lower end down and raise the gain over the whole window, and the wider pfet lifts the trip point at ss_hot, where the servo has every pull-up fully on.
+
+The trip point also decides how much of each phase's swing the window holds. In auto-zero the output sits about the trip point and in transfer about vmid. The offset per cycle also grows with the distance of the trip point from vmid, as the offset deck below shows at 105 C.
 
 Switches
 --------
@@ -45,7 +47,7 @@ Ci                        8 units, 0.4 pF     4 units, 0.2 pF
 Cx                        8 units, 0.4 pF     4 units, 0.2 pF
 Cr                        4 units, 0.2 pF     none
 inverter units            6                   3
-starving nfet on vbn      24/1                12/1
+bottom nfet on g          3/1                 1.5/1
 starving pfet on vbp      48/1                24/1
 transfer phase            phase 2             phase 1
 ========================  ==================  ==================
@@ -62,7 +64,7 @@ v1                          in or out  output of integ1, input of integ2
 v2                          output     output of integ2
 res, res0                   input      hold outputs for the residue and for vmid (integ1)
 vrefp, vrefn                input      references, 1.4 V and 0.4 V
-vbn                         input      nfet starving gate, vbn of asadel_bias
+vbn                         input      vbn of asadel_bias, on a minimum gate only
 vbp                         input      pfet starving gate, vbp_integ of asadel_bias
 dac_p, dac_n                input      decision latch (integ1)
 az, rs, tr and their b      input      auto-zero, reset and transfer phases
@@ -73,18 +75,34 @@ sm2, p1 and their b         input      sampling and return phases (integ2)
 Figures
 -------
 
-Every figure below is from the schematic. The settle bench (benches/settle.sp) runs integ1 with the clock generator, the bias, integ2 as its load and the adder, steps v1 by about 400 mV and 450 mV, and compares the output 55 ns into the transfer with the final value of a run whose transfer is stretched to 400 ns. It also reads each integrator's zero against vmid after a reset and one transfer at vin = vmid. Each figure comes from ``signoff sim signoff/asadel.toml settle --corner CORNER``.
+Every figure below is from the schematic. The settle bench (benches/settle.sp) runs integ1 with the clock generator, the bias, integ2 as its load and the adder, steps v1 by 400 mV, by 450 mV and by 450 mV plus the gap from the trip point to vmid in both polarities, and compares the output 55 ns into the transfer with the final value of a run whose transfer is stretched to 400 ns. It also reads each integrator's zero against vmid after a reset and one transfer at vin = vmid. Each row comes from ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic``.
 
-=======  ========  ===============  ===============  ===========  ===========
-corner   transfer  error at 400 mV  error at 450 mV  integ1 zero  integ2 zero
-=======  ========  ===============  ===============  ===========  ===========
-tt       62.3 ns   0.017 %          0.014 %          -0.4 mV      -8.3 mV
-ss_cold  62.2 ns   0.020 %          0.021 %          0.5 mV       -10.0 mV
-ss_hot   62.1 ns   0.0023 %         0.0021 %         31.7 mV      -24.2 mV
-ff_hot   62.4 ns   0.012 %          0.0084 %         41.0 mV      38.5 mV
-=======  ========  ===============  ===============  ===========  ===========
+=======  ========  ===============  ===============  ============  ===========  ===========
+corner   transfer  error at 400 mV  error at 450 mV  largest step  integ1 zero  integ2 zero
+=======  ========  ===============  ===============  ============  ===========  ===========
+tt       61.4 ns   0.023 %          0.013 %          0.0067 %      -6.0 mV      -9.4 mV
+ss_cold  60.9 ns   0.047 %          0.038 %          0.019 %       -6.5 mV      -1.2 mV
+ss_hot   60.6 ns   0.012 %          0.010 %          0.0084 %      -9.6 mV      -25.8 mV
+ff_hot   61.5 ns   0.0061 %         0.032 %          0.037 %       9.8 mV       38.0 mV
+=======  ========  ===============  ===============  ============  ===========  ===========
 
-The offset deck (benches/integ_offset.sp) resets both integrators, runs twelve cycles with the decisions -1, +1, +1, -1 repeated at vin = vmid, and fits each integrator's step against its input by least squares. The slope is the transfer gain, ideally 0.5, and the intercept the offset per cycle. The trip point is the inverter input at the end of the reset. Each row comes from ``signoff sim signoff/asadel.toml integ_offset --corner CORNER``, with ``--at vdd=V --at temp=T`` where the table names other conditions.
+integ2's zero misses its 10 mV at ss_hot and ff_hot by about the same amount with the first amplifier (-26.2 mV and 38.5 mV), for a reason not yet known.
+
+The stability deck (benches/stability.sp) sweeps each inverter's input in its transfer configuration and reports the run of output levels, about the gain peak, where the gain from g to the output is 35 dB or more. The margin is the distance by which that window covers the swing, v1 from -292 mV to +320 mV and v2 from -269 mV to +223 mV about vmid. The deck also breaks each loop at the inverter and gives the unity-gain frequency and phase margin in transfer, auto-zero and reset. Each row comes from ``signoff sim signoff/asadel.toml stability --corner CORNER --schematic``.
+
+=======  ==========  ===================  ============  ============  ==============  ============
+corner   peak gain   integ1 window        integ1        integ2        integ1          worst phase
+                                          margin        margin        transfer unity  margin
+=======  ==========  ===================  ============  ============  ==============  ============
+tt       46.0 dB     -496.7 to +383.5 mV  +63.5 mV      +165.8 mV     49.9 MHz        85.4 deg
+ss_cold  48.1 dB     -688.6 to +440.1 mV  +120.1 mV     +221.0 mV     28.4 MHz        76.3 deg
+ss_hot   45.0 dB     -506.2 to +239.4 mV  -80.6 mV      +17.0 mV      30.9 MHz        80.6 deg
+ff_hot   42.9 dB     -282.4 to +320.5 mV  -9.6 mV       +12.7 mV      61.4 MHz        89.6 deg
+=======  ==========  ===================  ============  ============  ==============  ============
+
+With the first amplifier the integ1 margins were -70.8 mV at tt, -207.0 mV at ss_hot and -243.9 mV at ff_hot, and the integ2 margins +27.0 mV, -110.1 mV and -222.7 mV. integ1's window still misses at ss_hot, where its upper end stops 81 mV short, and at ff_hot, where its lower end stops 10 mV short (doc/failures.rst, windows at the hot corners).
+
+The figures from here on were measured with the first amplifier, lvt units of 0.5/1.5 and 2/1.5 over nfet starving devices on vbn, except where a row names the present one. The offset deck (benches/integ_offset.sp) resets both integrators, runs twelve cycles with the decisions -1, +1, +1, -1 repeated at vin = vmid, and fits each integrator's step against its input by least squares. The slope is the transfer gain, ideally 0.5, and the intercept the offset per cycle. The trip point is the inverter input at the end of the reset. Each row comes from ``signoff sim signoff/asadel.toml integ_offset --corner CORNER``, with ``--at vdd=V --at temp=T`` where the table names other conditions.
 
 =======================  =========  ========  ================  ========  ================
 conditions               trip       integ1    integ1 offset     integ2    integ2 offset
@@ -117,4 +135,4 @@ At ff_hot the linearity is missed at the 45.25 % input. A DC sweep of integ1's i
 
 The trim bench (``ASADEL_JOBS=3 signoff sim signoff/asadel.toml trim --corner CORNER``) gives a worst error after trim of 1.61 % FS at tt, 1.40 % FS at ss_cold and 1.70 % FS at ff_hot, each at 1.98 V and 105 C, against 0.5 % FS.
 
-The supply currents at tt from the offset deck are 34.9 uA for integ1 and 17.5 uA for integ2, against budgets of 60 uA and 40 uA.
+The supply currents at tt from the offset deck were 34.9 uA for integ1 and 17.5 uA for integ2 with the first amplifier, against budgets of 60 uA and 40 uA. With the present one the same deck gives 38.7 uA and 19.0 uA, a trip point of +36.7 mV, transfer gains of 0.481 and 0.482, and offsets per cycle of 1.21 mV for integ1 and -1.00 mV for integ2 (``signoff sim signoff/asadel.toml integ_offset --corner tt --schematic``).

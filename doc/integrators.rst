@@ -21,7 +21,7 @@ Amplifier
 
 Each inverter is built from units that asadel_bias copies in its replica. A unit is an nfet_01v8_lvt of 1.5/0.5 and a pfet_01v8_lvt of 3/1.5, both on g. The lvt nfets of all units stand on one nfet_01v8 whose gate is also g, 0.5/1 for each unit, so integ1 has six units over a bottom nfet of 3/1 and integ2 three over 1.5/1. The two nfets form a self-cascode. The standard-threshold bottom device sets the current near the edge of saturation, and the wide lvt device above it holds its drain low and raises the output resistance of the pull-down. The pull-ups have two bias units of starving pfets each, on vbp_integ from the servo, in triode at the quiescent current. vbn feeds no device of the amplifier, and a minimum gate on vbn keeps integ1's vbn pin on a device for the drawn layout.
 
-The high-gain window is where the gain from g to the output stays at 35 dB or more. Its upper end lies where the pull-up pfet leaves saturation, about one pfet threshold above g, and its lower end where the pull-down does, about one nfet threshold below g. The lvt pfet's threshold falls from 0.64 V at ss_cold to 0.17 V at ff_hot (a DC operating point of a single device, a design run), so at the hot corners the window's upper end is set by where the servo puts the trip point and by how fast the gain falls as the pfet approaches triode. The self-cascode and the standard-threshold bottom device move the lower end down and raise the gain over the whole window, and the wider pfet lifts the trip point at ss_hot, where the servo has every pull-up fully on.
+The high-gain window is where the gain from g to the output stays at 35 dB or more. Toward avdd it ends where the pull-up pfet nears triode, and toward avss where the pull-down does. With the first amplifier at ss_hot, at an output of vmid + 320 mV, the pfet had 0.39 V across it against a saturation voltage of 0.35 V, its output conductance was 6.6 times that at vmid, and the gain there was 16 (DC operating point with the bias, a design run). The lvt pfet's threshold falls from 0.64 V at ss_cold to 0.17 V at ff_hot (a single device at 0.3 V, a design run), so at the hot corners the pfet leaves saturation close above the trip point. The self-cascode and the standard-threshold bottom device move the window's lower end down and raise the gain over the whole window, and the wider pfet lifts the trip point at ss_hot, where the servo has every pull-up fully on.
 
 The trip point also decides how much of each phase's swing the window holds. In auto-zero the output sits about the trip point and in transfer about vmid. The offset per cycle also grows with the distance of the trip point from vmid, as the offset deck below shows at 105 C.
 

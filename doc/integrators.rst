@@ -23,6 +23,8 @@ Each inverter is built from units that asadel_bias copies in its replica. A unit
 
 The high-gain window is where the gain from g to the output stays at 35 dB or more. Toward avdd it ends where the pull-up pfet nears triode, and toward avss where the pull-down does. With the first amplifier at ss_hot, at an output of vmid + 320 mV, the pfet had 0.39 V across it against a saturation voltage of 0.35 V, its output conductance was 6.6 times that at vmid, and the gain there was 16 (DC operating point with the bias, a design run). The lvt pfet's threshold falls from 0.64 V at ss_cold to 0.17 V at ff_hot (a single device at 0.3 V, a design run), so at the hot corners the pfet leaves saturation close above the trip point. The self-cascode and the standard-threshold bottom device move the window's lower end down and raise the gain over the whole window, and the wider pfet lifts the trip point at ss_hot, where the servo has every pull-up fully on.
 
+With the output at vmid, integ1's six units draw 38.6 uA at tt, 10.5 uA at ss_cold, 24.6 uA at ss_hot and 71.7 uA at ff_hot. The bottom device then sits 0.15 V to 0.39 V above avss, at or just below the edge of saturation, and gm/ID is 4.7 for the bottom device and 5.7 for the pfets at tt, 11.6 and 11.1 at ss_cold, 4.7 and 6.0 at ss_hot, and 2.6 and 3.9 at ff_hot (DC operating point with the bias, a design run).
+
 The trip point also decides how much of each phase's swing the window holds. In auto-zero the output sits about the trip point and in transfer about vmid. The offset per cycle also grows with the distance of the trip point from vmid, as the offset deck below shows at 105 C.
 
 Switches
@@ -131,7 +133,18 @@ ss_hot   1.00 mV      0.043 %     1.36 LSB       96.3 uA
 ff_hot   18.33 mV     0.125 %     10.30 LSB      169.8 uA
 =======  ===========  ==========  =============  ==============
 
-At ff_hot the linearity is missed at the 45.25 % input. A DC sweep of integ1's inverter with the bias at ff_hot (a design run, not a bench) gave a peak gain of 57 with the trip point 150 mV above vmid, so the 35 dB window of the plan does not exist there. With the servo's floor at a quarter unit the ff_hot linearity was 8.54 LSB but the settle error there 0.16 %, and with L = 2 inverters it was 5.41 LSB with an offset of 20.8 mV.
+At ff_hot the first amplifier missed the linearity at the 45.25 % input, where its 35 dB window did not hold v1.
+
+With the present amplifier, ``ASADEL_JOBS=1 signoff sim signoff/asadel.toml convert --corner CORNER --schematic --samples 0`` gives
+
+=======  ===========  ==========  =============  ==============  ======
+corner   offset       gain error  linearity      supply current  frames
+=======  ===========  ==========  =============  ==============  ======
+tt       1.16 mV      0.125 %     2.70 LSB       117.4 uA        5 LSB
+ff_hot   17.87 mV     -0.092 %    3.88 LSB       188.9 uA        -4 LSB
+=======  ===========  ==========  =============  ==============  ======
+
+The linearity at ff_hot improves from 10.30 LSB to 3.88 LSB, but at tt it worsens from 1.09 LSB to 2.70 LSB, past the 2 LSB of function_tt, with the 54.75 % code 2.7 LSB above the line through the outer codes. The cause is not yet known. The trip point, now 37 mV above vmid at tt, and the transfer gains of 0.481 and 0.482 against 0.479 and 0.480 are the changes measured so far (integ_offset, tt, schematic).
 
 The trim bench (``ASADEL_JOBS=3 signoff sim signoff/asadel.toml trim --corner CORNER``) gives a worst error after trim of 1.61 % FS at tt, 1.40 % FS at ss_cold and 1.70 % FS at ff_hot, each at 1.98 V and 105 C, against 0.5 % FS.
 

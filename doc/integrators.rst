@@ -19,7 +19,7 @@ The first integrator also holds the DAC and the residue input. Cs1 samples vin i
 Amplifier
 ---------
 
-Each inverter is built from units that asadel_bias copies in its replica. A unit is an nfet_01v8_lvt of 1.5/0.5 and a pfet_01v8_lvt of 3/1.5, both on g. The lvt nfets of all units stand on one nfet_01v8 whose gate is also g, 0.5/1 for each unit, so integ1 has six units over a bottom nfet of 3/1 and integ2 three over 1.5/1. The two nfets form a self-cascode. The standard-threshold bottom device sets the current near the edge of saturation, and the wide lvt device above it holds its drain low and raises the output resistance of the pull-down. The pull-ups have two bias units of starving pfets each, on vbp_integ from the servo, in triode at the quiescent current. vbn feeds no device of the amplifier, and a minimum gate on vbn keeps integ1's vbn pin on a device for the drawn layout.
+Each inverter is built from units that asadel_bias copies in its replica. A unit is an nfet_01v8_lvt of 1.5/0.5 and a pfet_01v8_lvt of 3/1.5, both on g. The lvt nfets of all units stand on one nfet_01v8 whose gate is also g, 0.5/1 for each unit, so integ1 has six units over a bottom nfet of 3/1 and integ2 three over 1.5/1. The two nfets form a self-cascode. The standard-threshold bottom device sets the current near the edge of saturation, and the wide lvt device above it holds its drain low and raises the output resistance of the pull-down. The pull-ups have two bias units of starving pfets each, on vbp_integ from the servo, in triode at the quiescent current. The amplifier takes no nfet bias line, so neither integrator has a vbn port.
 
 The high-gain window is where the gain from g to the output stays at 35 dB or more. Toward avdd it ends where the pull-up pfet nears triode, and toward avss where the pull-down does. With the first amplifier at ss_hot, at an output of vmid + 320 mV, the pfet had 0.39 V across it against a saturation voltage of 0.35 V, its output conductance was 6.6 times that at vmid, and the gain there was 16 (DC operating point with the bias, a design run). The lvt pfet's threshold falls from 0.64 V at ss_cold to 0.17 V at ff_hot (a single device at 0.3 V, a design run), so at the hot corners the pfet leaves saturation close above the trip point. The self-cascode and the standard-threshold bottom device move the window's lower end down and raise the gain over the whole window, and the wider pfet lifts the trip point at ss_hot, where the servo has every pull-up fully on.
 
@@ -66,7 +66,6 @@ v1                          in or out  output of integ1, input of integ2
 v2                          output     output of integ2
 res, res0                   input      hold outputs for the residue and for vmid (integ1)
 vrefp, vrefn                input      references, 1.4 V and 0.4 V
-vbn                         input      vbn of asadel_bias, on a minimum gate only
 vbp                         input      pfet starving gate, vbp_integ of asadel_bias
 dac_p, dac_n                input      decision latch (integ1)
 az, rs, tr and their b      input      auto-zero, reset and transfer phases

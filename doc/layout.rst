@@ -23,7 +23,7 @@ Tracks and trunks follow one order. The switched nets come first, then the suppl
 group              nets, in order
 =================  =============================================================================
 switched           dac_p dpm dpn dp tr1 tr1b az1 az1b rs1 rs1b in1 in1b md1 md1b r01 r01b dn dnn dnm dac_n
-supplies, bias     avdd vbp sp sn vbn
+supplies, bias     avdd vbp sp sn
 driven plates      vin v1 bsp bsn br
 summing node       vrefp tsp trp cxp g cxn trn tsn vrefn ci x
 quiet              avss res res0

@@ -42,7 +42,6 @@ set devices {
     xnnb      nfet_01v8      1.26  0.15  1  n  dnm   dac_n  avss
     xnin      nfet_01v8      1.26  0.15  1  n  dn    dnn    avss
     xsn       nfet_01v8      3     1     4  n  sn    g      avss
-    xdn       nfet_01v8      0.42  1     1  n  avss  vbn    avss
 
     xmp1      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
     xmp2      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
@@ -106,7 +105,7 @@ set core {
     {cxn ci  crp crn ci  cxp}
 }
 
-set ports {avdd avss vin res res0 vrefp vrefn v1 vbn vbp dac_p dac_n
+set ports {avdd avss vin res res0 vrefp vrefn v1 vbp dac_p dac_n
     az1 az1b rs1 rs1b tr1 tr1b in1 in1b md1 md1b r01 r01b}
 
 # order of tracks and trunks
@@ -116,14 +115,14 @@ set ports {avdd avss vin res res0 vrefp vrefn v1 vbn vbp dac_p dac_n
 # come last, beside ground, away from vin and v1
 set order {
     dac_p dpm dpn dp tr1 tr1b az1 az1b rs1 rs1b in1 in1b md1 md1b r01 r01b dn dnn dnm dac_n
-    avdd vbp sp sn vbn vin v1 bsp bsn br
+    avdd vbp sp sn vin v1 bsp bsn br
     vrefp tsp trp cxp g cxn trn tsn vrefn ci x avss res res0
 }
 
 # static nets laid along every channel as shields, so that no switched track runs beside a bias line
 # or a net that joins the summing node
-# a gate channel takes avdd alone, between the switched gates and the bias lines, because every fF from g
-# to a static net slows the transfer, and g, filled first, then has only the bias line beside it
+# a gate channel takes avdd alone, between the switched gates and the rest, because every fF from g
+# to a static net slows the transfer
 set shields {avdd vrefp vrefn avss}
 
 # geometry in um

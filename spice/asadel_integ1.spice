@@ -1,4 +1,4 @@
-.subckt asadel_integ1 avdd avss vin res res0 vrefp vrefn v1 vbn vbp dac_p dac_n
+.subckt asadel_integ1 avdd avss vin res res0 vrefp vrefn v1 vbp dac_p dac_n
 + az1 az1b rs1 rs1b tr1 tr1b in1 in1b md1 md1b r01 r01b
 
 * inverter of six units of the replica in asadel_bias
@@ -19,9 +19,6 @@ xmp6 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 
 * bottom of the nfet self-cascode and the starving pfet
 xsn sn g avss avss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bottom of the self-cascode, 0.5/1 a unit as the replica's xreplica_sn, standard threshold for a lower window edge at the hot corners
 xsp sp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ twelve pfet units on the servoed vbp, six times the replica's, in triode at the quiescent current
-* vbn feeds no device of the amplifier, and the drawn layout places a pin only on a device terminal,
-* so a minimum gate on vbn keeps its pin
-xdn avss vbn avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a small load on vbn
 
 * integrating capacitor Ci, 8 units, top plate on the switched side
 xci1 ci v1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 0.4 pF, kT/C budget of the plan

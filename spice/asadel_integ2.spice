@@ -1,4 +1,4 @@
-.subckt asadel_integ2 avdd avss v1 vrefp vrefn v2 vbn vbp
+.subckt asadel_integ2 avdd avss v1 vrefp vrefn v2 vbp
 + az2 az2b rs2 rs2b tr2 tr2b sm2 sm2b p1 p1b
 
 * inverter of three units of the replica in asadel_bias, half of integ1's for half its capacitors

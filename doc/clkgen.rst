@@ -6,7 +6,7 @@ Design
 
 asadel_clkgen turns the 8 MHz clock into two non-overlapping phases, one in each half of the clock, and gates them with the sequencer's controls into the switch phases of every block. The phases are the timing of doc/timing.rst, which names each switch phase and its logic.
 
-Two cross-coupled nor gates, each held off by the other side's late phase, make the halves. The late phase reaches the other nor through two inverters of L = 1.1 um, about 1 ns at tt, because a gated line and the DAC gate that integ1 builds from tr1 turn off up to four loaded stages after their raw phase, and every such line must be off before a line of the other phase turns on. Three inverters after each nor set the gap between the phases, the next two give the early phase and its complement, and four more give the late phase, so an early phase falls about two gate delays before its late phase. Each gated phase is a nand of a raw phase and a retimed control, which drives the complement line, and an inverter for the true line.
+Two cross-coupled nor gates, each held off by the other side's late phase, make the halves. The late phase reaches the other nor through four inverters of L = 1.1 um, about 2 ns at tt, because a gated line and the DAC gate that integ1 builds from tr1 turn off up to four loaded stages after their raw phase, and every such line must be off before a line of the other phase turns on. In the drawn integ1 the DAC lines carry 60 fF to 90 fF of wiring each, which two such inverters did not cover. Three inverters after each nor set the gap between the phases, the next two give the early phase and its complement, and four more give the late phase, so an early phase falls about two gate delays before its late phase. Each gated phase is a nand of a raw phase and a retimed control, which drives the complement line, and an inverter for the true line.
 
 Auto-zero and transfer of each integrator share the top plates of Ci, Cx and Cs, so each pair excludes the other in the gates themselves. The auto-zero gate is an and-or-invert whose or input is the true transfer line, so auto-zero starts only after the transfer's true line, the last of its pair to fall, has fallen. The transfer gate is a three-input nand whose third input is the complement auto-zero line, so a transfer starts only after that line, the last of its pair to rise, has risen. The gaps then hold whatever the corner or the load on either line. The other pairs, such as the sampling and DAC switches on a bottom plate of Cs1, run on opposite raw phases and are kept apart by the delayed cross-coupling.
 
@@ -26,7 +26,7 @@ integ1 transfer (settle, transfer_ns)      62.2 ns  62.2 ns  62.0 ns  62.3 ns
 comparator window (comparator, window_ns)  22.6 ns  31.7 ns  42.3 ns  19.5 ns
 =========================================  =======  =======  =======  =======
 
-The rows transfer and window of signoff/asadel.toml hold the transfer to 55 ns and the window to 8 ns at least. With the gating, settle gives transfers of 62.3 ns, 62.2 ns, 62.1 ns and 62.4 ns at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/asadel.toml settle --corner CORNER``, schematic).
+The rows transfer and window of signoff/asadel.toml hold the transfer to 55 ns and the window to 8 ns at least. The figures in this section predate the four-inverter cross-coupling, which shortens the transfer by about 1.5 ns (59.4 ns at ss_cold, settle bench, extracted integ1). With the gating, settle gives transfers of 62.3 ns, 62.2 ns, 62.1 ns and 62.4 ns at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/asadel.toml settle --corner CORNER``, schematic).
 
 The offset deck (``signoff sim signoff/asadel.toml integ_offset --corner CORNER``, schematic) measures the gaps between auto-zero and transfer of each integrator in clock 18, between the crossings of the true lines through half the supply. A negative gap is an overlap.
 

@@ -202,7 +202,13 @@ Unequal plate tracks
    The tracks of the n halves of Cs1, Cr and Cx were shorter than those of their p halves, up to 59.8 fF against 54.1 fF. They now start at their partner's trunk, and integ1's offset per cycle reads -7.15 mV and the converter's offset at tt -17.4 mV with the extracted integrator, against -0.011 mV on the schematic. The cause of the rest of the offset, and of the extracted transfer gain of 0.534 against 0.480, is not yet known.
 
 Extracted settling at the slow corners
-   The extracted integrator settles to 0.205 % at ss_cold and 0.0971 % at ss_hot against 0.05 %, while the schematic gives 0.0028 % and 0.0073 % (signoff run signoff/asadel_integ1.toml). On the first drawn version, removing the extracted capacitance of the Cs1 and Cr top-plate tracks alone brought ss_hot to 0.011 %, so those tracks set the miss, but the mechanism is not yet known. asadel_integ1:spec:settle stays in signoff/pending.
+   With the drawn integrator the settle bench misses at ss_cold, while the schematic meets it there (0.0025 % with the first amplifier, 0.047 % with the self-cascode, signoff sim signoff/asadel.toml settle --corner ss_cold --schematic). Deleting groups of extracted capacitors by hand from the netlist of one run (first amplifier, fall of 400 mV, extracted, 1.13 %) showed where it comes from. Without the couplings of g to static nets the error fell to 0.14 %, without those of the summing-node nets to static nets to 0.37 %, and without those of sn and sp or of v1 to 0.84 % and 0.78 %. The error depends on the capacitance of g and of the plates and on the width of the transfer switches, but the mechanism is not yet known. Three attempts are recorded, each extracted at ss_cold.
+
+   #. Gate channels with the avdd shield alone, so that g has no reference shield beside it, took the coupling of g to static nets from 39 fF to 34 fF and the error from 1.13 % to 0.99 %.
+   #. The self-cascode amplifier gives 0.84 %, with 0.015 % at tt and 0.027 % at ss_hot.
+   #. Transfer switches of Ci and Cx twice as wide, with their dummies, gave 0.28 % at ss_cold but 0.172 % at ss_hot and 0.031 % at tt. Four times as wide, with the plate switches of Cs1 and Cr doubled, gave 0.89 % at ss_cold. The error does not fall steadily with the switch resistance, so the switches stay as they were.
+
+   settle, settle_450, settle_largest and asadel_integ1:spec:settle stay in signoff/pending.
 
 DAC lines of the drawn integrator
    The extracted DAC lines dp, dpn, dn and dnn carry 60 fF to 90 fF of wiring each, where the minimum NAND gates and inverters that drive them were sized for a few fF of gates. In the clean-clone sign-off run the clkgen bench found them still on 2.04 ns at tt after in1 turned on. The gates are three times minimum now, and the clock generator's cross-coupling runs through four slow inverters instead of two. The smallest gap is then 0.80 ns at tt, 1.20 ns at ss_cold and 1.35 ns at ss_hot (signoff sim signoff/asadel.toml clkgen, extracted), at a cost of about 1.5 ns of transfer.

@@ -4,7 +4,7 @@ Drawn first integrator
 Design
 ------
 
-The first integrator asadel_integ1 is the one drawn block of the converter. The Magic script layout/asadel_integ1.tcl builds it in batch from the kit's device generators, the sky130 procedures that the kit's magicrc loads, and draws every wire itself with plain paint and contacts. It writes build/layout/asadel_integ1.gds and a .mag view of each cell beside it. The cell measures 150.4 um by 180.3 um, which signoff reports as 27,107 um2, and holds the 70 transistors of spice/asadel_integ1.spice, the 12 of its gate subcircuits and 48 capacitor units.
+The first integrator asadel_integ1 is the one drawn block of the converter. The Magic script layout/asadel_integ1.tcl builds it in batch from the kit's device generators, the sky130 procedures that the kit's magicrc loads, and draws every wire itself with plain paint and contacts. It writes build/layout/asadel_integ1.gds and a .mag view of each cell beside it. The cell measures 149.0 um by 172.8 um, which signoff reports as 25,738 um2, and holds the 70 transistors of spice/asadel_integ1.spice, the 12 of its gate subcircuits and 48 capacitor units.
 
 .. image:: asadel_integ1_layout.png
 
@@ -31,7 +31,7 @@ quiet              avss res res0
 
 Every channel also carries avdd, vrefp, vrefn and avss as shields along its whole width, so that no switched track runs beside a bias line and no driven plate beside a net of the summing node. A driven net beside a top-plate net adds to the capacitor it couples into, and a switched line beside a bias line kicks the bias. The halves of Cx, Cs1 and Cr sit mirrored about g, so that each p side has the same neighbours as its n side, and the tracks of a pair, with the vrefp and vrefn shields beside them, start at the outer trunk of the pair and end together.
 
-The static wiring of a top plate matters because it is charged to the plate's reference in auto-zero and joins the summing node, which sits at vmid, in transfer. A difference between the p and n halves is an offset of the integrator in every cycle. With the tracks as above, the extraction still gave the p halves 5.1 fF more to static nets than the n halves, and each tsn track therefore runs 18.5 um further beside its vrefn shield, the length at which the halves read 75.1 fF each.
+The static wiring of a top plate matters because it is charged to the plate's reference in auto-zero and joins the summing node, which sits at vmid, in transfer. A difference between the p and n halves is an offset of the integrator in every cycle. With the tracks as above, the extraction still gave the p halves 5.1 fF more to static nets than the n halves, and each tsn track therefore runs 18.5 um further beside its vrefn shield. The halves then read 73.8 fF and 73.7 fF.
 
 Capacitor array
 ---------------
@@ -64,15 +64,15 @@ Checks
 
 signoff/asadel_integ1.toml is the configuration of kind analog. It includes the locked signoff/asadel_integ1.limits.toml, lists asadel_integ1 with its GDS and parasitics = "c", and takes the other blocks that the settle bench instantiates as schematics through spice.include. signoff/asadel.toml gives asadel_integ1 the same layout key, so every bench of the converter simulates the extracted integrator. The estimated wire capacitors of the schematic were removed when the layout came.
 
-The figures below come from ``signoff run signoff/asadel_integ1.toml --only drc,lvs,pex``, extracted layout.
+The figures below come from ``signoff run signoff/asadel_integ1.toml`` on this design, extracted layout.
 
 ==============================  ==================================================================
 check                           result
 ==============================  ==================================================================
 drc                             no violation in the kit's KLayout deck or in Magic's full rules
-lvs                             106 devices and 24 ports match, after parallel devices are merged
-pex                             1581 fF of wiring capacitance, capacitance only
-area                            27,107 um2
+lvs                             102 devices and 23 ports match, after parallel devices are merged
+pex                             1470 fF of wiring capacitance, capacitance only
+area                            25,738 um2
 ==============================  ==================================================================
 
 The wiring capacitance of the charge nodes, summed over every coupling, is given below from the same extraction. Of these, 2.5 fF between the plates and 1.7 fF from the bottom plate to the substrate belong to each MIM unit itself, as a Magic extraction of one unit drawn alone (ext2spice with cthresh 0) gave. Between the plates of a unit the extraction now gives 2.8 fF to 3.0 fF for every capacitor, so the ratios of Cs1, Cr and Ci hold, where the alphabetical and the first ordered tracks gave up to 10.7 fF a unit of Cs1 and 3.0 fF a unit of Cr.
@@ -80,58 +80,43 @@ The wiring capacitance of the charge nodes, summed over every coupling, is given
 =====  =======  =====  =======  =====  =======
 net    fF       net    fF       net    fF
 =====  =======  =====  =======  =====  =======
-v1     143      g      118      x      40
-ci     88       cxp    89       cxn    89
-tsp    68       tsn    76       bsp    89
-trp    58       trn    58       bsn    87
-br     74
+v1     145      g      120      x      39
+ci     86       cxp    88       cxn    87
+tsp    67       tsn    75       bsp    88
+trp    57       trn    57       bsn    86
+br     73
 =====  =======  =====  =======  =====  =======
 
 Settling
 --------
 
-The settle row on the extracted layout comes from the run above, and the schematic without wire estimates from ``signoff sim signoff/asadel_integ1.toml settle --corner CORNER --schematic``.
+The settle row on the extracted layout comes from ``signoff run signoff/asadel_integ1.toml`` on this design, and the schematic figures from ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic`` with the self-cascode amplifier.
 
 =========  ==================  ===================
 corner     extracted error %   schematic error %
 =========  ==================  ===================
-tt         0.0145              0.0140
-ss_hot     0.0971              0.00727
-ff_hot     0.0413              0.0172
-ss_cold    0.205               0.00275
+tt         0.0165              0.023
+ss_cold    0.840               0.047
+ss_hot     0.0266              0.012
+ff_hot     0.0329              0.0061
 =========  ==================  ===================
 
-The limit is 0.05 %. The schematic meets it at every corner, and the extracted layout misses it at ss_hot and ss_cold, which stand in signoff/pending. Before the two changes of the next section, the same run gave 0.0282 % at tt, 0.129 % at ss_hot, 0.0527 % at ff_hot and 0.461 % at ss_cold. The cause of the extracted misses is not yet known. In the same runs at tt the extracted integrator has a transfer gain of 0.531 against 0.481 on the schematic.
+The limit is 0.05 %. The extracted layout misses it at ss_cold, which stands in signoff/pending with the attempts of doc/failures.rst (extracted settling at the slow corners).
 
 Offset
 ------
 
-Compared with the schematic, the extracted integrator moves the zero of the converter. The table gives the convert figures at tt for the first drawn version of this table of devices, which already had the gate channels filled from the charge nodes outward, and for the schematic without wire estimates. The convert bench itself stops on this tree, because it reads its worst inner input from doc/records/linearity_tt.txt, which only the linearity bench writes and which is not present. The figures were therefore made by the functions of python/asadel that the bench calls, with the header and netlist that ``signoff sim signoff/asadel.toml convert --corner tt --samples 0`` (with ``--schematic`` for the schematic) prepared, on the inputs 5 %, 95 % then 5 % again, 45.25 % and 54.75 %. Linearity is therefore taken over the two inner inputs only.
+``signoff sim signoff/asadel.toml integ_offset --corner tt`` prints the offset per cycle and the transfer gain of each integrator. With the first amplifier the schematic gave an integ1 offset of +0.78 mV per cycle and a gain of 0.480. On the layout, in order:
 
-==================  ==========================  ==========================  ==========================
-figure              first drawn version         final layout                schematic
-==================  ==========================  ==========================  ==========================
-code_500            100                         116                         205
-code_4525           1750                        1767                        1857
-code_5475           2140                        2156                        2247
-code_9500           3793                        3809                        3896
-offset_mv           -20.504                     -17.384                     -0.011
-gain_error_pct      0.1790                      0.1790                      0.1248
-linearity_lsb       1.592                       1.408                       1.697
-frames_lsb          2                           2                           4
-supply_ua           116.53                      116.52                      111.81
-==================  ==========================  ==========================  ==========================
+#. Filling the gate channels from g outward took the coupling of g to the switched nets from 10.8 fF to 1.3 fF, and integ_offset gave -8.81 mV per cycle.
+#. Tracks of the n halves that start as far left as those of the p halves gave -7.15 mV.
+#. With the summing-node nets between the reference shields, the p halves of the plate pairs came out 5.1 fF heavier to static nets than the n halves, and integ_offset gave -8.90 mV. The longer tsn track that evens them gives -2.83 mV and a gain of 0.484.
 
-``signoff sim signoff/asadel.toml integ_offset --corner tt`` prints the offset per cycle and the transfer gain of each integrator. The attempts so far on the layout, each against the schematic's integ1 offset of +0.82 mV per cycle and gain of 0.480:
-
-#. Filling the gate channels from the charge nodes outward took the coupling of g to the switched nets from 10.8 fF to 1.3 fF in the extraction, and made it equal for the two DAC lines dpn and dnn (0.17 fF each, against 1.39 fF and 0.86 fF before). With it, integ_offset gave an integ1 offset of -8.81 mV per cycle and a gain of 0.534, and the converter the figures of the first drawn version above.
-#. The tracks of the n half of tsp and tsn, trp and trn, and cxp and cxn run as far left as those of the p half, whose trunk lies further out. That brought the wiring capacitance of the halves from 59.8 fF and 54.1 fF, 51.9 fF and 48.6 fF, and 76.8 fF and 75.2 fF to 59.9 fF and 58.2 fF, 52.2 fF and 51.0 fF, and 77.2 fF and 77.5 fF. integ_offset then gave an integ1 offset of -7.15 mV per cycle and a gain of 0.534, and the converter the final column above. With both changes the settle bench at tt gave an integ1 zero of -12.9 mV, against -9.83 mV before them, both from signoff run signoff/asadel_integ1.toml.
-
-The rest of the offset, and the gain of 0.534 where the schematic has 0.480, have a cause not yet known. The convert bench at ss_cold and ff_hot was not run with the drawn integrator.
+The converter's offset at tt moved with it, from -21.7 mV to -8.2 mV (``signoff sim signoff/asadel.toml convert --corner tt --samples 0``, extracted, first amplifier). The rest of the difference from the schematic has a cause not yet known.
 
 Planted faults
 --------------
 
 tests/faults/integ1_layout_ci_on_cx.patch draws one Ci unit of the upper half as a unit of Cx on the vrefp side, and the reflection repeats it, so Ci has six units. ``make layout`` rebuilds it, and the faults check of ``signoff run signoff/asadel_integ1.toml`` finds it in lvs.
 
-tests/faults/integ1_starved_at_unit.patch sizes the starving devices at one bias unit instead of twelve, in the schematic and in the device table alike, since the converter simulates the layout. The patched copy builds, passes DRC and matches in LVS. Its [[fault]] in signoff/asadel.toml aims at the settle row. On a patched copy, ``signoff sim signoff/asadel.toml settle --corner tt`` gave an error of 37.4 % and a transfer gain of 0.295, extracted layout.
+tests/faults/integ1_starved_at_unit.patch sizes the pfet starving device at one bias unit instead of twelve, in the schematic and in the device table alike, since the converter simulates the layout. The patched copy builds, passes DRC and matches in LVS. Its [[fault]] in signoff/asadel.toml aims at the settle row. On a patched copy, ``signoff sim signoff/asadel.toml settle --corner tt`` gave an error of 4.04 %, extracted layout, where the unpatched layout gives 0.0165 %.

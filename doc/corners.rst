@@ -1,0 +1,52 @@
+Crossed corners
+===============
+
+Design
+------
+
+The locked corners tie slow silicon to low supply and fast silicon to high supply, and tie the resistor and capacitor corners to the transistor corner. signoff/crossed/asadel_crossed.toml runs the short decks of the converter at the crossings that the specification's ranges also allow. It has the benches settle, comparator, hold, clkgen, stability and startup, the own rows of those benches with the limits of signoff/asadel.toml, and the first integrator extracted from its layout as in the converter's configuration. It is not part of CI. ``make crossed`` runs it once with ``signoff run``.
+
+==========================  =======  =======  ======  ===========
+corner                      process  supply   temp    passives
+==========================  =======  =======  ======  ===========
+ss_fast_cold                ss       1.98 V   -40 C   high
+ff_slow_hot                 ff       1.62 V   105 C   low
+ff_cold                     ff       1.98 V   -40 C   low
+ss_cold_passives_low        ss       1.62 V   -40 C   low
+ff_hot_passives_high        ff       1.98 V   105 C   high
+==========================  =======  =======  ======  ===========
+
+Results
+-------
+
+The figures come from one ``make crossed`` on the design of this tree, with the first integrator extracted and every other block as its schematic. Ten other simulations shared the eight cores for most of the run, and the settle and startup decks at ff_cold did not finish within signoff's 30 minutes, so they have no figure. A bold figure misses its limit.
+
+====================  ==============  ============  ===========  =========  ============  ============
+row                   limit           ss_fast_cold  ff_slow_hot  ff_cold    ss_cold       ff_hot
+                                                                            passives low  passives high
+====================  ==============  ============  ===========  =========  ============  ============
+settle                at most 0.05 %  0.0158        **0.0699**   none       **0.336**     0.0391
+settle_450            at most 0.05 %  0.0167        **0.0675**   none       **0.321**     0.0404
+settle_largest        at most 0.05 %  0.0169        **0.0675**   none       **0.327**     0.0449
+transfer              at least 55 ns  60.8          60.0         61.1       59.5          60.6
+integ1_zero           within 10 mV    **-11.0**     **-37.6**    **-15.9**  -7.46         **+15.7**
+integ2_zero           within 10 mV    **-14.0**     **-45.3**    **-19.6**  -0.86         **+29.2**
+decision              at most 8 ns    2.11          2.76         **none**   2.84          2.27
+window                at least 8 ns   22.5          27.5         13.6       28.0          26.7
+hold_settle           at most 0.5 %   **0.749**     0.216        0.0174     **1.40**      0.0978
+hold_settle_zero      at most 0.5 %   0.296         **1.14**     0.00316    0.00924       0.0104
+hold_droop            within 1 mV     -0.029        **-47.0**    0.026      -0.042        0.024
+residue_scale         -3 % to 0 %     **+0.94**     **-7.66**    -0.75      **-3.77**     **+0.19**
+phase_gap             at least 0.2 ns 0.462         1.10         0.303      1.22          0.770
+stability             at least 60 deg 83.6          85.3         89.4       63.4          88.9
+integ1_window         at least 0 mV   252           **-195**     181        128           **-14.2**
+integ2_window         at least 0 mV   278           **-99.0**    209        221           12.7
+startup               at most 5 us    0             0            none       0             0
+====================  ==============  ============  ===========  =========  ============  ============
+
+What failed
+-----------
+
+Fast silicon at 1.62 V and 105 C is the hardest crossing. Both amplifier windows miss there by about as much as at ss_hot before the self-cascode, the integrators' zeros reach -38 mV and -45 mV, the hold droops by 47 mV over step 2, and the residue scale falls 7.7 % short. The first integrator also settles to 0.070 % there. At slow silicon with low passives the extracted integrator settles to 0.336 %, the same miss as at ss_cold, and the hold's residue follower settles to 1.40 %. At ff_cold the comparator deck printed no decision time, because its measure found no decision. The causes of the misses at the crossings are not yet known, except that the settling at slow silicon is the ss_cold miss of doc/failures.rst (extracted settling at the slow corners).
+
+None of the crossings is mended yet, so no row of this configuration is a row of the converter's configuration, and every miss stands in signoff/pending under crossed_corners. The locked corners stay as they are.

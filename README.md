@@ -74,7 +74,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 | `make test` | unit tests, then `signoff run` on every configuration |
 | `make linearity` | converts 1 % steps from 5 % to 95 % at tt and records the codes in `doc/records/linearity_tt.txt` (outside CI) |
 | `make edges` | converts 0.5 V, 1.3 V and 1.32 V at tt and ff_hot and records the codes in `doc/records/edges.txt` (outside CI) |
-| `make crossed` | runs the short decks at the crossed corners of `signoff/crossed/asadel_crossed.toml` (outside CI) |
+| `make crossed` | runs the short decks at the crossed corners of `signoff/crossed/asadel_crossed.toml` (outside CI), with the results in `doc/corners.rst` |
 
 ## Conversion cost
 
@@ -93,6 +93,6 @@ One frame of the worst input at tt (25 % of full scale, extracted first integrat
 | `python/asadel/` | the production trim procedure, the conversion runner and the figures of the convert and trim benches |
 | `signoff/` | the sign-off configurations, the locked specification limits, the crossed-corner configuration and the pending list |
 | `tests/` | unit tests, known-answer tests that run each deck's own measurements on ideal sources, the sequencer testbench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the reference pages of the blocks, the layout, timing, design review and design failures, and recorded sweeps in `doc/records/` |
+| `doc/` | the reference pages of the blocks, the layout, timing, the crossed corners, design review and design failures, and recorded runs in `doc/records/` |
 
 The plan's source documents are the thesis "Study and design of high-resolution ADCs for imaging" (chapters 4 and 5) and the paper "A pseudo-12-bit successive approximation ADC for CMOS image sensors".

@@ -168,6 +168,12 @@ Cost of an iteration
 Clock generator size
    The first clock generator drove every phase through its own two-inverter driver and had 328 transistors, half the converter, which set the cost of a conversion. Each gated phase now takes its complement straight from its nand and lines with the same logic share one driver, which leaves 218.
 
+Decision time at ff_hot
+   The comparator bench gave a decision time of 21.6 ns at ff_hot in the sign-off run of this tree, against 8 ns and against 2.26 ns in the clean-clone run before the self-cascode amplifier and the four-inverter cross-coupling. The other corners read 2.40 ns to 3.96 ns. The cause is not yet known, and decision stands in signoff/pending.
+
+Conversions under load
+   In the sign-off run of this tree the convert bench did not finish within signoff's 40 minutes at any corner, while make crossed and hand runs kept 20 to 50 simulations on the eight cores. Its mismatch samples at tt finished, with offsets of 3.89 mV to 4.70 mV. The rows of the nominal conversions therefore have no extracted figure of this design.
+
 Hold
 ----
 

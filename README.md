@@ -21,42 +21,39 @@ clk --[clkgen]<-- reset_int, step2, hold_en, run
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this design (`signoff run signoff/asadel.toml`), with the first integrator extracted from its layout and every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. The limits are the specification's, except for the own rows, which hold design checks of this configuration. Rows that are not met stand in `signoff/pending` with their reasons. A bold figure misses its limit.
+The figures below come from one `signoff run signoff/asadel.toml` on the design of this tree, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. In that run the conversions of the convert bench did not finish within signoff's 40 minutes while the crossed-corner run shared the machine, so the nominal convert rows have no extracted figure of this design. Only its mismatch samples at tt finished. On the schematic of the self-cascode amplifier, convert gave an offset of 1.16 mV and 17.9 mV, a linearity of 2.70 LSB and 3.88 LSB, frames of 5 LSB and -4 LSB and a supply current of 117 uA and 189 uA at tt and ff_hot (`signoff sim signoff/asadel.toml convert --corner CORNER --schematic --samples 0`). The limits are the specification's, except for the own rows, which hold design checks of this configuration. Rows that are not met stand in `signoff/pending` with their reasons. A bold figure misses its limit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| settle | at most 0.05 % | 0.0155 % | **0.203 %** | **0.0985 %** | 0.0249 % | settle |
-| settle_450 (own) | at most 0.05 % | 0.0125 % | **0.312 %** | **0.0975 %** | 0.0276 % | settle |
-| settle_largest (own) | at most 0.05 % | 0.0124 % | **0.488 %** | **0.0868 %** | 0.0478 % | settle |
-| transfer (own) | at least 55 ns | 61.5 ns | 61.0 ns | 60.9 ns | 61.6 ns | settle |
-| integ1_zero (own) | within 10 mV | **-13.0 mV** | **-12.4 mV** | **-28.7 mV** | **+17.0 mV** | settle |
-| integ2_zero (own) | within 10 mV | -9.6 mV | -1.7 mV | **-27.2 mV** | **+38.0 mV** | settle |
-| decision | at most 8 ns | 2.41 ns | 2.87 ns | 3.88 ns | 2.26 ns | comparator |
-| window (own) | at least 8 ns | 23.6 ns | 33.0 ns | 43.7 ns | 20.2 ns | comparator |
-| offset | within 20 mV | -17.6 mV | **-40.0 mV** | **-27.9 mV** | **+30.3 mV** | convert |
-| gain | within 4 % | 0.07 % | -0.96 % | 0.37 % | -0.55 % | convert |
-| offset_mismatch, 5 samples at tt | within 20 mV | -17.8 mV to -15.3 mV | | | | convert |
-| gain_mismatch, 5 samples at tt | within 4 % | -0.28 % to 0.12 % | | | | convert |
-| supply_current | at most 360 uA | 117.1 uA | | | | convert |
-| function_tt | at most 2 LSB | 1.80 LSB | | | | convert |
-| function | at most 2 LSB | 1.80 LSB | **24.3 LSB** | **12.7 LSB** | **15.5 LSB** | convert |
-| frames (own) | within 1 LSB | **2 LSB** | 0 LSB | **12 LSB** | **-24 LSB** | convert |
-| trimmed_error | at most 0.5 % FS | **4.77 %** | **3.88 %** | | **5.50 %** | trim |
-| stability | at least 60 deg | 87.3 deg | 75.8 deg | **none** | **none** | stability |
-| integ1_window (own) | at least 0 mV | **-68.1 mV** | 9.8 mV | **-204.7 mV** | **-244.9 mV** | stability |
-| integ2_window (own) | at least 0 mV | 27.0 mV | 108.4 mV | **-110.1 mV** | **-222.7 mV** | stability |
-| startup | at most 5 us | 0 us | 0 us | 0.125 us | 0 us | startup |
-| phase_gap (own) | at least 0.2 ns | **-2.04 ns** | **-3.43 ns** | **-3.06 ns** | **-1.55 ns** | clkgen |
-| hold_settle (own) | at most 0.5 % | **1.06 %** | **1.11 %** | **0.68 %** | 0.48 % | hold |
-| hold_settle_zero (own) | at most 0.5 % | 0.25 % | 0.20 % | 0.20 % | 0.002 % | hold |
-| hold_droop (own) | within 1 mV | 0.94 mV | 0.70 mV | 0.93 mV | **1.24 mV** | hold |
-| residue_scale (own) | -3 % to 0 % | **-12.6 %** | **-11.4 %** | **-15.6 %** | **-17.1 %** | hold |
+| settle | at most 0.05 % | 0.0165 % | **0.841 %** | 0.0265 % | 0.0329 % | settle |
+| settle_450 (own) | at most 0.05 % | 0.0150 % | **0.787 %** | 0.0263 % | 0.0379 % | settle |
+| settle_largest (own) | at most 0.05 % | 0.0136 % | **0.791 %** | 0.0294 % | 0.0492 % | settle |
+| transfer (own) | at least 55 ns | 60.2 ns | 59.4 ns | 59.0 ns | 60.6 ns | settle |
+| integ1_zero (own) | within 10 mV | **-10.2 mV** | -6.02 mV | -2.80 mV | **+19.8 mV** | settle |
+| integ2_zero (own) | within 10 mV | -9.40 mV | -0.80 mV | **-26.6 mV** | **+37.5 mV** | settle |
+| decision | at most 8 ns | 2.40 ns | 2.93 ns | 3.96 ns | **21.6 ns** | comparator |
+| window (own) | at least 8 ns | 24.9 ns | 34.8 ns | 45.4 ns | 21.1 ns | comparator |
+| offset | within 20 mV | not measured | | | | convert |
+| gain | within 4 % | not measured | | | | convert |
+| supply_current | at most 360 uA | not measured | | | | convert |
+| function_tt, function | at most 2 LSB | not measured | | | | convert |
+| frames (own) | within 1 LSB | not measured | | | | convert |
+| offset_mismatch, 5 samples at tt | within 20 mV | 3.89 mV to 4.70 mV | | | | convert |
+| gain_mismatch, 5 samples at tt | within 4 % | -0.93 % to 0.23 % | | | | convert |
+| trimmed_error | at most 0.5 % FS | **4.61 %** | **4.11 %** | | **5.47 %** | trim |
+| stability | at least 60 deg | 85.0 deg | 65.8 deg | 79.3 deg | 89.1 deg | stability |
+| integ1_window (own) | at least 0 mV | 71.4 mV | 128 mV | **-73.6 mV** | **-14.2 mV** | stability |
+| integ2_window (own) | at least 0 mV | 166 mV | 221 mV | 17.0 mV | 12.7 mV | stability |
+| startup | at most 5 us | 0 us | 0 us | 0.25 us | 0 us | startup |
+| phase_gap (own) | at least 0.2 ns | 0.770 ns | 0.463 ns | 1.46 ns | 0.761 ns | clkgen |
+| hold_settle (own) | at most 0.5 % | **0.746 %** | **1.31 %** | **0.86 %** | 0.089 % | hold |
+| hold_settle_zero (own) | at most 0.5 % | 0.236 % | 0.0059 % | 0.0027 % | 0.013 % | hold |
+| hold_droop (own) | within 1 mV | -0.002 mV | -0.094 mV | 0.095 mV | 0.030 mV | hold |
+| residue_scale (own) | -3 % to 0 % | -0.59 % | -1.17 % | **-4.37 %** | **-3.58 %** | hold |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | logic |
-| sndr, dnl, model_agreement, flow rows | | not built | | | | |
+| sndr, model_agreement, flow rows | | not built | | | | |
 
-At ss_cold both 5 % codes clip at 0, so frames reads 0 there without meaning. The stability deck finds no operating point at ss_hot and ff_hot with the servoed bias, so it prints no phase margin there. startup reads 0 where every node is within 5 mV of its final value at the end of the 1 us ramp.
-
-The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml` (extracted, 24,250 um2, 1293 fF of wiring), and its settle row misses at ss_cold (0.203 %) and ss_hot, with four values from 0.0153 % to 0.203 %. On the schematic without wire estimates the same bench meets settle at every corner. The converter meets its main function at tt with the extracted integrator and misses it at the other corners. The schematic alone met function at tt, ss_cold and ss_hot (1.09 LSB, 1.09 LSB and 1.36 LSB, `signoff sim ... convert`), so the drawn integrator is the largest open item, followed by the amplifier window at the hot corners and the drift after trim (doc/failures.rst).
+startup reads 0 where every node is within 5 mV of its final value at the end of the 1 us ramp. The extracted first integrator settles at ss_cold to 0.84 %, where its schematic gives 0.047 %, and doc/failures.rst gives the experiments and attempts. The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml` (extracted, 25,738 um2, 1470 fF of wiring), whose settle row misses only at ss_cold. The short decks at the crossed corners are in doc/corners.rst, and the codes of make edges in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot.
 
 ## Building and testing
 
@@ -80,7 +77,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes 145,832 iterations. In `signoff sim signoff/asadel.toml convert --corner tt --samples 0`, with its three decks side by side and other runs on the machine, it took 384 s, 2.6 ms an iteration. Run by hand from the same deck with one other simulation beside it, it used 275 s of CPU, 1.88 ms an iteration. The first circuit took 0.59 ms an iteration on an idle machine, and its own deck took 1.39 ms and 1.69 ms of CPU an iteration here, so most of the rise is the load on the machine. The rest is the size of the circuit, 538 transistors against 432, which costs 1.2 to 1.3 times as much an iteration. ngspice spends 70 % of an iteration loading the matrix, where the transistor models are evaluated, and 17 % factoring it, and less than 0.2 % in d_cosim and the bridges. No solver setting tried gave the same code at a lower cost, and the deck keeps the trtol of 1 that ngspice sets for decks with XSPICE devices, because looser settings moved the codes (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
 
-`.ci/run` on a clean clone built everything, ran the unit tests and the logic tests, and ran `signoff run signoff/asadel.toml` with its three planted faults in 51 minutes on 8 cores, against the aim of 30 minutes. That run stopped there with SIGNOFF FAIL, because the pending list of that tree was older than its figures, and the list now carries every failing row and fault of it. `signoff run signoff/asadel_integ1.toml` took 16 minutes in a separate run, mostly its four settle simulations, so a whole CI run takes about 67 minutes.
+The last `.ci/run` on a clean clone that finished passed in 2734 s, 46 minutes on 8 cores, on the design before the shielded layout and the self-cascode amplifier, against the aim of 30 minutes. On this tree `signoff run signoff/asadel.toml` ran for more than 95 minutes while `make crossed` and hand conversions shared the machine, and its conversions timed out. `.ci/run` has not run on a clean clone of this tree.
 
 ## Files
 

@@ -21,7 +21,7 @@ clk --[clkgen]<-- reset_int, step2, hold_en, run
 
 ## Results
 
-The figures below come from one `signoff run signoff/asadel.toml` on the design of this tree, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. In that run the conversions of the convert bench did not finish within signoff's 40 minutes while the crossed-corner run shared the machine, so the nominal convert rows have no extracted figure of this design. Only its mismatch samples at tt finished. On the schematic of the self-cascode amplifier, convert gave an offset of 1.16 mV and 17.9 mV, a linearity of 2.70 LSB and 3.88 LSB, frames of 5 LSB and -4 LSB and a supply current of 117 uA and 189 uA at tt and ff_hot (`signoff sim signoff/asadel.toml convert --corner CORNER --schematic --samples 0`). The limits are the specification's, except for the own rows, which hold design checks of this configuration. Rows that are not met stand in `signoff/pending` with their reasons. A bold figure misses its limit.
+The figures below come from one `signoff run signoff/asadel.toml` on the design of this tree, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. In that run the conversions of the convert bench did not finish within signoff's 40 minutes while the crossed-corner run shared the machine, and only its mismatch samples at tt finished. The nominal convert rows therefore come from `signoff sim signoff/asadel.toml convert --corner CORNER` on the same tree, extracted.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -33,11 +33,12 @@ The figures below come from one `signoff run signoff/asadel.toml` on the design 
 | integ2_zero (own) | within 10 mV | -9.40 mV | -0.80 mV | **-26.6 mV** | **+37.5 mV** | settle |
 | decision | at most 8 ns | 2.40 ns | 2.93 ns | 3.96 ns | **21.6 ns** | comparator |
 | window (own) | at least 8 ns | 24.9 ns | 34.8 ns | 45.4 ns | 21.1 ns | comparator |
-| offset | within 20 mV | not measured | | | | convert |
-| gain | within 4 % | not measured | | | | convert |
-| supply_current | at most 360 uA | not measured | | | | convert |
-| function_tt, function | at most 2 LSB | not measured | | | | convert |
-| frames (own) | within 1 LSB | not measured | | | | convert |
+| offset | within 20 mV | 3.88 mV | **-26.7 mV** | -9.87 mV | **+58.1 mV** | convert |
+| gain | within 4 % | 0.15 % | -0.12 % | 0.48 % | -2.24 % | convert |
+| supply_current | at most 360 uA | 121 uA | | | | convert |
+| function_tt | at most 2 LSB | **3.14 LSB** | | | | convert |
+| function | at most 2 LSB | **3.14 LSB** | **5.33 LSB** | **22.9 LSB** | **28.2 LSB** | convert |
+| frames (own) | within 1 LSB | **3 LSB** | -1 LSB | **12 LSB** | **-25 LSB** | convert |
 | offset_mismatch, 5 samples at tt | within 20 mV | 3.89 mV to 4.70 mV | | | | convert |
 | gain_mismatch, 5 samples at tt | within 4 % | -0.93 % to 0.23 % | | | | convert |
 | trimmed_error | at most 0.5 % FS | **4.61 %** | **4.11 %** | | **5.47 %** | trim |

@@ -172,7 +172,7 @@ Decision time at ff_hot
    The comparator bench gave a decision time of 21.6 ns at ff_hot in the sign-off run of this tree, against 8 ns and against 2.26 ns in the clean-clone run before the self-cascode amplifier and the four-inverter cross-coupling. The other corners read 2.40 ns to 3.96 ns. The cause is not yet known, and decision stands in signoff/pending.
 
 Conversions under load
-   In the sign-off run of this tree the convert bench did not finish within signoff's 40 minutes at any corner, while make crossed and hand runs kept 20 to 50 simulations on the eight cores. Its mismatch samples at tt finished, with offsets of 3.89 mV to 4.70 mV. The rows of the nominal conversions therefore have no extracted figure of this design.
+   In the sign-off run of this tree the convert bench did not finish within signoff's 40 minutes at any corner, while make crossed and hand runs kept 20 to 50 simulations on the eight cores. Its mismatch samples at tt finished, with offsets of 3.89 mV to 4.70 mV. The nominal conversions were then run by hand with signoff sim signoff/asadel.toml convert --corner CORNER on the same tree, extracted, and signoff/pending and the README take their figures.
 
 Hold
 ----

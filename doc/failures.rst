@@ -275,6 +275,9 @@ Decks at 1.8 V
 Measures that shadow their nodes
    The first deck of back-to-back frames named each measure after the bridge node that it read. The first frame's measure replaced the node's vector, and the second frame's measures failed as out of interval. The bridge nodes carry the suffix _out now.
 
+Edge record folder
+   The first run of make edges converted every input at tt and then stopped with a missing-file error, because benches/edges.py wrote doc/records/edges.txt without creating doc/records. The bench creates the folder now, and the record holds both corners.
+
 Droop at the default tolerance
    The hold bench first changed reltol between a stop and a resume of one transient, which ngspice does not apply. It now runs two transients, the gains at reltol = 1e-4 and the droop and settling at the default.
 

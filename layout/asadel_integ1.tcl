@@ -121,8 +121,8 @@ set order {
 
 # static nets laid along every channel as shields, so that no switched track runs beside a bias line
 # or a net that joins the summing node
-# a gate channel takes avdd alone, between the switched gates and the rest, because every fF from g
-# to a static net slows the transfer
+# a gate channel takes avdd alone, between the switched gates and the rest, because the coupling of g
+# to static nets raised the extracted settling error at ss_cold
 set shields {avdd vrefp vrefn avss}
 
 # geometry in um

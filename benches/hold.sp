@@ -265,6 +265,10 @@ let early_res = md1_rise_57 + 59n
 let early_res0 = r01_rise_57 + 59n
 let before_res = md1_rise_57 - 0.2n
 let before_res0 = r01_rise_57 - 0.2n
+* the settled levels are read 5 ns before the long phases end, because Cr's top plates open on az1 about
+* 0.5 ns to 0.8 ns before md1 and r01 fall and kick res and res0 by up to 2.5 mV through Cr
+let settled_res = md1_57 - 5n
+let settled_res0 = r01_57 - 5n
 
 set measures = ( res_start res0_start res_end res0_end )
 set measures = ( $measures plate_before_res res_early res_settled plate_before_zero res0_early res0_settled )
@@ -279,13 +283,13 @@ meas tran res0_start find v(res0) at=$&read_r01_25
 meas tran res_end find v(res) at=$&read_md1_56
 meas tran res0_end find v(res0) at=$&read_r01_56
 
-* long phases, 59 ns after the switch closes and at their end, the plate being Cr's bottom plate
+* long phases, 59 ns after the switch closes and near their end, the plate being Cr's bottom plate
 meas tran plate_before_res find v(xinteg1.br) at=$&before_res
 meas tran res_early find v(res) at=$&early_res
-meas tran res_settled find v(res) at=$&read_md1_57
+meas tran res_settled find v(res) at=$&settled_res
 meas tran plate_before_zero find v(xinteg1.br) at=$&before_res0
 meas tran res0_early find v(res0) at=$&early_res0
-meas tran res0_settled find v(res0) at=$&read_r01_57
+meas tran res0_settled find v(res0) at=$&settled_res0
 
 * supply and bias over the droop clocks
 meas tran supply_level avg v(avdd) from=3375n to=7312n

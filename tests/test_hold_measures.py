@@ -37,6 +37,11 @@ def before(time):
     return (time - 1.5 * NANO, time - 0.3 * NANO)
 
 
+def settled(time):
+    # a window around the deck's settled read 5 ns before the end of a long phase
+    return (time - 6 * NANO, time - 4 * NANO)
+
+
 # levels at the reads that give these gains, each from differences so that the zeros cancel
 # the step-2 DAC step differs from the step-1 one, the first transfer after each hold has a step of its own,
 # and the two holds start from different levels, so that a figure taken against the wrong ones is caught
@@ -61,6 +66,8 @@ RES["low"] = (0.74, 0.74 - (RES["high"][0] - RES["high"][1]) + GAINS["hold_gain"
 DROOP = dict(start=(1.25, 0.9), end=(1.2488, 0.9003))
 SETTLE = dict(plate=0.6, early=1.29755, settled=1.3)
 SETTLE_ZERO = dict(plate=1.25, early=0.9028, settled=0.9)
+# the top plates open just before the long phases end and kick res and res0, which the settled reads must miss
+KICK = 0.02
 WINDOW = (3370 * NANO, 7320 * NANO)
 CURRENTS = dict(extra=62e-6, hold=30e-6, bias=25e-6, unit_n=4.1e-6, unit_p=3.9e-6)
 BIAS = dict(vbn=0.55, vbp=1.12)
@@ -78,8 +85,10 @@ def res_lines(settle=SETTLE, settle_zero=SETTLE_ZERO):
     for index, name in ((25, "start"), (56, "end")):
         res.append((*before(falls(MD1, index)), DROOP[name][0]))
         res0.append((*before(falls(R01, index)), DROOP[name][1]))
-    res.append((*before(falls(MD1, 57)), settle["settled"]))
-    res0.append((*before(falls(R01, 57)), settle_zero["settled"]))
+    res.append((*settled(falls(MD1, 57)), settle["settled"]))
+    res0.append((*settled(falls(R01, 57)), settle_zero["settled"]))
+    res.append((*before(falls(MD1, 57)), settle["settled"] + KICK))
+    res0.append((*before(falls(R01, 57)), settle_zero["settled"] - KICK))
     res.append((MD1[57][0] + 58 * NANO, MD1[57][0] + 60 * NANO, settle["early"]))
     res0.append((R01[57][0] + 58 * NANO, R01[57][0] + 60 * NANO, settle_zero["early"]))
     plate.append((MD1[57][0] - 1.2 * NANO, MD1[57][0] - 0.15 * NANO, settle["plate"]))

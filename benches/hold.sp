@@ -80,7 +80,7 @@ xunit_p unit_p vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 
 .control
 set num_threads=1
-save v(avdd) v(v2) v(res) v(res0) v(v1) v(v2_integ) v(tr1) v(tr2) v(az1) v(md1) v(r01) v(xinteg1.br) v(vbn) v(vbp)
+save v(avdd) v(v2) v(res) v(res0) v(v1) v(v2_integ) v(az1) v(az2) v(md1) v(r01) v(xinteg1.br) v(vbn) v(vbp)
 + i(vsupply) i(vsense_hold) i(vsense_bias) i(vunit_n) i(vunit_p)
 let supply_vector = @vsupply[dc]
 let half = supply_vector / 2
@@ -95,22 +95,24 @@ tran 0.5n 3320n 0 5n
 let missing = -1e30
 
 * edges that time the reads, clock k starting at 187.5 ns + k 125 ns; levels are read 0.5 ns before a switch opens
-set edges = ( tr1_6 tr1_7 tr1_8 az1_18 tr1_18 tr1_19 az1_23 tr1_23 tr1_24 tr2_6 tr2_7 tr2_8 md1_13 r01_13 md1_18 r01_18 md1_23 r01_23 )
+* v1 is read before az2 falls and v2_integ before az1 falls, where integ2 and the hold take them, because v1 is kicked
+* by some 20 mV from the fall of p2 on, before tr1 opens
+set edges = ( az2_6 az2_7 az2_8 az1_18 az2_18 az2_19 az1_23 az2_23 az2_24 az1_6 az1_7 az1_8 md1_13 r01_13 md1_18 r01_18 md1_23 r01_23 )
 foreach name $edges
   let $name = missing
 end
-meas tran tr1_6 when v(tr1)=$half fall=1 td=1000n
-meas tran tr1_7 when v(tr1)=$half fall=1 td=1125n
-meas tran tr1_8 when v(tr1)=$half fall=1 td=1250n
+meas tran az2_6 when v(az2)=$half fall=1 td=1020n
+meas tran az2_7 when v(az2)=$half fall=1 td=1145n
+meas tran az2_8 when v(az2)=$half fall=1 td=1270n
 meas tran az1_18 when v(az1)=$half fall=1 td=2467.5n
-meas tran tr1_18 when v(tr1)=$half fall=1 td=2500n
-meas tran tr1_19 when v(tr1)=$half fall=1 td=2625n
+meas tran az2_18 when v(az2)=$half fall=1 td=2520n
+meas tran az2_19 when v(az2)=$half fall=1 td=2645n
 meas tran az1_23 when v(az1)=$half fall=1 td=3092.5n
-meas tran tr1_23 when v(tr1)=$half fall=1 td=3125n
-meas tran tr1_24 when v(tr1)=$half fall=1 td=3250n
-meas tran tr2_6 when v(tr2)=$half fall=1 td=937.5n
-meas tran tr2_7 when v(tr2)=$half fall=1 td=1062.5n
-meas tran tr2_8 when v(tr2)=$half fall=1 td=1187.5n
+meas tran az2_23 when v(az2)=$half fall=1 td=3145n
+meas tran az2_24 when v(az2)=$half fall=1 td=3270n
+meas tran az1_6 when v(az1)=$half fall=1 td=957.5n
+meas tran az1_7 when v(az1)=$half fall=1 td=1082.5n
+meas tran az1_8 when v(az1)=$half fall=1 td=1207.5n
 meas tran md1_13 when v(md1)=$half fall=1 td=1812.5n
 meas tran r01_13 when v(r01)=$half fall=1 td=1875n
 meas tran md1_18 when v(md1)=$half fall=1 td=2437.5n
@@ -139,18 +141,18 @@ foreach name $measures
 end
 
 * integrator outputs at the end of their transfers
-meas tran v1_6 find v(v1) at=$&read_tr1_6
-meas tran v1_7 find v(v1) at=$&read_tr1_7
-meas tran v1_8 find v(v1) at=$&read_tr1_8
+meas tran v1_6 find v(v1) at=$&read_az2_6
+meas tran v1_7 find v(v1) at=$&read_az2_7
+meas tran v1_8 find v(v1) at=$&read_az2_8
 meas tran v1_start18 find v(v1) at=$&read_az1_18
-meas tran v1_18 find v(v1) at=$&read_tr1_18
-meas tran v1_19 find v(v1) at=$&read_tr1_19
+meas tran v1_18 find v(v1) at=$&read_az2_18
+meas tran v1_19 find v(v1) at=$&read_az2_19
 meas tran v1_start23 find v(v1) at=$&read_az1_23
-meas tran v1_23 find v(v1) at=$&read_tr1_23
-meas tran v1_24 find v(v1) at=$&read_tr1_24
-meas tran v2_6 find v(v2_integ) at=$&read_tr2_6
-meas tran v2_7 find v(v2_integ) at=$&read_tr2_7
-meas tran v2_8 find v(v2_integ) at=$&read_tr2_8
+meas tran v1_23 find v(v1) at=$&read_az2_23
+meas tran v1_24 find v(v1) at=$&read_az2_24
+meas tran v2_6 find v(v2_integ) at=$&read_az1_6
+meas tran v2_7 find v(v2_integ) at=$&read_az1_7
+meas tran v2_8 find v(v2_integ) at=$&read_az1_8
 
 * held residue and zero in the first step 2 clock after each hold, res on Cr in phase 1 and res0 in phase 2
 meas tran res_zero find v(res) at=$&read_md1_13

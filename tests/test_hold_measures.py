@@ -21,7 +21,8 @@ def line(intervals):
 
 TR1 = phases(63, 123, range(57))
 AZ1 = phases(2, 61, range(57))
-TR2 = phases(1, 61, range(57))
+AZ2 = phases(64, 121.5, range(57))
+TR2 = phases(1, 62.5, range(57))
 MD1 = phases(1, 60, range(57))
 MD1 += [(clock(57) + 1 * NANO, clock(57) + 298 * NANO)]
 R01 = phases(64, 122, range(57))
@@ -66,7 +67,8 @@ RES["low"] = (0.74, 0.74 - (RES["high"][0] - RES["high"][1]) + GAINS["hold_gain"
 DROOP = dict(start=(1.25, 0.9), end=(1.2488, 0.9003))
 SETTLE = dict(plate=0.6, early=1.29755, settled=1.3)
 SETTLE_ZERO = dict(plate=1.25, early=0.9028, settled=0.9)
-# the top plates open just before the long phases end and kick res and res0, which the settled reads must miss
+# the top plates open just before the long phases end and kick res and res0, and v1 and v2_integ are kicked
+# in proportion to their level before their transfer switches open, which the reads must miss
 KICK = 0.02
 WINDOW = (3370 * NANO, 7320 * NANO)
 CURRENTS = dict(extra=62e-6, hold=30e-6, bias=25e-6, unit_n=4.1e-6, unit_p=3.9e-6)
@@ -98,9 +100,11 @@ def res_lines(settle=SETTLE, settle_zero=SETTLE_ZERO):
 
 def circuit(replace=None, **overrides):
     res, res0, plate = res_lines(overrides.get("settle", SETTLE), overrides.get("settle_zero", SETTLE_ZERO))
-    v1 = [(*before(falls(TR1, index)), value) for index, value in V1.items()]
+    v1 = [(*before(falls(AZ2, index)), value) for index, value in V1.items()]
     v1 += [(*before(falls(AZ1, index)), value) for index, value in V1_START.items()]
-    v2_integ = [(*before(falls(TR2, index)), value) for index, value in V2_INTEG.items()]
+    v1 += [(*before(falls(TR1, index)), value * (1 + KICK)) for index, value in V1.items()]
+    v2_integ = [(*before(falls(AZ1, index)), value) for index, value in V2_INTEG.items()]
+    v2_integ += [(*before(falls(TR2, index)), value * (1 + KICK)) for index, value in V2_INTEG.items()]
     v2 = [((time - 5) * NANO, (time + 5) * NANO, value) for time, value in overrides.get("v2", V2).items()]
     lines = {
         "vsupply": "vsupply avdd 0 {vdd}",
@@ -120,6 +124,7 @@ def circuit(replace=None, **overrides):
         "vtr1": f"vtr1 tr1 0 {line(TR1)}",
         "vtr2": f"vtr2 tr2 0 {line(TR2)}",
         "vaz1": f"vaz1 az1 0 {line(AZ1)}",
+        "vaz2": f"vaz2 az2 0 {line(AZ2)}",
         "vmd1": f"vmd1 md1 0 {line(MD1)}",
         "vr01": f"vr01 r01 0 {line(R01)}",
         "vv1": f"vv1 v1 0 {pwl(windows(v1, JUNK))}",
@@ -184,13 +189,17 @@ def test_auto_zero_line_that_never_opens_fails(tmp_path):
     run(tmp_path, "hold.sp", circuit({"vaz1": "vaz1 az1 0 0"})).failed("edge az1_18 not found")
 
 
+def test_second_auto_zero_line_that_never_opens_fails(tmp_path):
+    run(tmp_path, "hold.sp", circuit({"vaz2": "vaz2 az2 0 0"})).failed("edge az2_6 not found")
+
+
 def test_step2_without_dac_steps_fails(tmp_path):
     # the same step in every transfer of step 2 leaves no DAC step to set the residue against
     flat = dict(V1)
     flat[19] = flat[18] + (flat[18] - V1_START[18])
     flat[23] = V1_START[23] + (flat[18] - V1_START[18])
     flat[24] = flat[23] + (flat[18] - V1_START[18])
-    v1 = [(*before(falls(TR1, index)), value) for index, value in flat.items()]
+    v1 = [(*before(falls(AZ2, index)), value) for index, value in flat.items()]
     v1 += [(*before(falls(AZ1, index)), value) for index, value in V1_START.items()]
     run(tmp_path, "hold.sp", circuit({"vv1": f"vv1 v1 0 {pwl(windows(v1, JUNK))}"})).failed("step 2 shows no DAC step")
 

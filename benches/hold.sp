@@ -267,8 +267,8 @@ let early_res = md1_rise_57 + 59n
 let early_res0 = r01_rise_57 + 59n
 let before_res = md1_rise_57 - 0.2n
 let before_res0 = r01_rise_57 - 0.2n
-* the settled levels are read 5 ns before the long phases end, because Cr's top plates open on az1 about
-* 0.5 ns to 0.8 ns before md1 and r01 fall and kick res and res0 by up to 2.5 mV through Cr
+* the settled levels are read 5 ns before the long phases end, because Cr's top plates open on az1
+* 0.25 ns to 0.8 ns before md1 and r01 fall and kick res and res0 by up to 2.5 mV through Cr
 let settled_res = md1_57 - 5n
 let settled_res0 = r01_57 - 5n
 

@@ -281,6 +281,12 @@ Edge record folder
 Droop at the default tolerance
    The hold bench first changed reltol between a stop and a resume of one transient, which ngspice does not apply. It now runs two transients, the gains at reltol = 1e-4 and the droop and settling at the default.
 
+Follower level read inside the plate kick
+   The hold bench read the settled res and res0 0.5 ns before md1 and r01 fall at the end of the long phases of clock 57. Cr's top plates open on az1 0.25 ns to 0.8 ns before those edges, and the opening kicks res and res0 through Cr, by 1.5 mV at tt and 2.4 mV at ss_cold. hold_settle read 0.746 % at tt, 1.31 % at ss_cold and 0.86 % at ss_hot in the sign-off run of this tree, while res was within 0.032 % of its final level 59 ns after Cr joined it at tt, ss_cold, ss_hot and ff_hot. Those levels come from copies of the run folders of ``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted, cut to the long clock and run by hand in ngspice. The charge on Cr is fixed when az1 opens, so the kick never reaches the residue. The bench now reads the settled levels 5 ns before the long phases end, and its figures are in hold.rst. With the follower source at a tenth of its width, the cut deck still reads 2.49 % at tt.
+
+Integrator outputs read inside the kick of p2
+   The hold bench read v1 0.5 ns before tr1 falls and v2_integ 0.5 ns before tr2 falls. In the cut first transient of the tt run folder (extracted), integ2's top plates open on az2 1.2 ns before tr1 falls, and from the fall of p2 0.2 ns later v1 is kicked by 23 mV. integ1_gain therefore read 3.6 % high and integ2_gain 3.7 % low, which cancel in the product, and hold_gr read 1.1 % high, which does not. The bench now reads v1 0.5 ns before az2 falls, where integ2 takes it, and v2_integ 0.5 ns before az1 falls, within 0.1 ns of the fall of hde, where the hold takes it. With the hold of that tree, residue_scale moved from -0.59 % to -1.67 % at tt, from -1.17 % to -2.45 % at ss_cold, from -4.37 % to -4.94 % at ss_hot and from -3.58 % to -3.86 % at ff_hot (``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted).
+
 
 Settle reference
    The settle bench first read its final value at the edge that ends the stretched transfer and picked up a 24 mV kick. It now reads 5 ns before that edge. Its measures were also lost between analyses, because each transient starts a new plot, so values that later lines use are carried in variables.

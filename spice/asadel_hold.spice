@@ -8,10 +8,15 @@ xlate_b_n held_late_b held_late avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 xlate_b_p held_late_b held_late avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * residue sampling
-xresidue_n1 v2 hd held avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum lvt, at most 45 kOhm with the pfet at ss_cold
-xresidue_p1 v2 hdb held avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ lvt at minimum length, carries v2 above 0.7 V
-xresidue_n2 v2 hd held avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one pair per half, as on the zero side
-xresidue_p2 v2 hdb held avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* each pfet gate is two lvt pfets in series whose middle rests on vrefn in the hold, because a single one with its gate
+* on avdd leaks v2 onto the plate at 1.62 V and 105 C
+xresidue_n1 v2 hd held avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum lvt, at most 46 kOhm with the pfet pair at ss_cold
+xresidue_outer1 v2 hdb residue_guard avdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ with the inner pfet in series it conducts as one lvt pfet of 0.84/0.35
+xresidue_inner1 residue_guard hdb held avdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ half the outer width, because its channel charge on the plate raises g, by 1.5 % at tt at this width
+xresidue_n2 v2 hd held avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one set per half, as on the zero side
+xresidue_outer2 v2 hdb residue_guard avdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xresidue_inner2 residue_guard hdb held avdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xresidue_guard residue_guard held_late vrefn avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, takes the leak of the outer pfets to vrefn
 xresidue_join held held_late held avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy of the zero join, takes the same channel charge
 
 * residue capacitor
@@ -35,10 +40,14 @@ xresidue_connect_n held held_late residue_gate avss sky130_fd_pr__nfet_01v8_lvt 
 xresidue_connect_p held held_late_b residue_gate avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * zero sampling
-xzero_high_n vrefp hd zero_high avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same pair as each residue half
-xzero_high_p vrefp hdb zero_high avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xzero_high_n vrefp hd zero_high avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same set as each residue half
+xzero_high_outer vrefp hdb zero_high_guard avdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xzero_high_inner zero_high_guard hdb zero_high avdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xzero_high_guard zero_high_guard held_late vrefn avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the gate of the outer pfet is only 0.22 V above vrefp at 1.62 V
 xzero_low_n vrefn hd zero avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xzero_low_p vrefn hdb zero avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xzero_low_outer vrefn hdb zero_low_guard avdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xzero_low_inner zero_low_guard hdb zero avdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xzero_low_guard zero_low_guard held_late vrefn avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xzero_join zero_high held_late zero avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, both halves are near the held zero when it closes
 
 * zero capacitor
@@ -70,11 +79,14 @@ xsource_zero res0 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48
 cwire_held_late held_late avss 2f
 cwire_held_late_b held_late_b avss 2f
 cwire_held held avss 4f
+cwire_residue_guard residue_guard avss 2f
 cwire_residue_gate residue_gate avss 3f
 cwire_residue_fixed residue_fixed avss 4f
 cwire_residue_shift residue_shift avss 6f
 cwire_zero zero avss 2f
 cwire_zero_high zero_high avss 2f
+cwire_zero_high_guard zero_high_guard avss 2f
+cwire_zero_low_guard zero_low_guard avss 2f
 cwire_zero_gate zero_gate avss 3f
 cwire_zero_fixed zero_fixed avss 4f
 cwire_zero_shift zero_shift avss 6f

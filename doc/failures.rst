@@ -192,6 +192,33 @@ Follower length
 Hold edge order
    The clock generator's complement of hd rises one gate delay before hd falls, so switches driven by hdb closed while the top-plate gates still conducted, and g fell to 0.947 with a 6.8 mV zero at ff_hot. The hold switches run from a local inversion of hd.
 
+Leak of the top-plate pfets
+   At ff silicon, 1.62 V and 105 C the hold drooped by -47.0 mV over step 2 (``make crossed``, ff_slow_hot, extracted). A copy of that run folder, cut to clock 35 and run by hand in ngspice, showed the held zero rising by 14.0 mV a microsecond and the held residue by 2.3 mV, with v2 parked at 1.3 V. A DC deck at that corner gives 4.1 nA through the zero's lvt pfet from vrefp, whose gate on avdd is only 0.22 V above its source, and 0.31 nA through each residue pfet from v2, which fits both rates on 0.3 pF. Three attempts were made.
+
+   #. Standard-threshold pfets on the zero side alone left the residue's leak, +2.2 mV over 8 clocks in the cut deck.
+   #. Standard-threshold pfets on both sides gave +0.004 mV over 8 clocks in the cut deck, but a DC deck at ss_cold gives the residue gate 6.6 MOhm at v2 = 0.95 V, where neither the lvt nfet nor the standard pfet conducts, against 46 kOhm with the lvt pfet. It was not kept.
+   #. Each pfet of 0.84/0.35 became two lvt pfets of 1.68/0.35 in series, whose middle rests on vrefn through a minimum nfet in the hold. The pair gives at most 46.6 kOhm at ss_cold in the DC deck, and hold_droop read +0.0065 mV at ff_slow_hot (``signoff sim signoff/crossed/asadel_crossed.toml hold --corner ff_slow_hot``, extracted). The wider inner pfet leaves more channel charge on the plate and raised g by 2.1 % at tt, so residue_scale read +0.39 % there, past its upper limit of 0.
+
+   The design carries the series pair with an inner pfet of 1.26/0.35 and an outer one of 2.52/0.35, which conducts as the single pfet did (46.3 kOhm at most at ss_cold). hold_droop reads +0.0067 mV at ff_slow_hot, and at most 0.27 mV at the four corners of the converter (figures in hold.rst).
+
+Residue scale over the corners
+   residue_scale missed at ss_hot and ff_hot. The table gives its factors from the hold bench with its corrected reads, first with the single top-plate pfets and then with the series pairs of the design (``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted).
+
+   =======  ==============  ======  =======  ======================  =================
+   corner   top-plate pfet  g       Cr/Cs1   integ1 times integ2     residue_scale
+   =======  ==============  ======  =======  ======================  =================
+   tt       single          0.9696  0.9711   0.9399                  -1.67 %
+   ss_cold  single          0.9685  0.9400   0.9644                  -2.45 %
+   ss_hot   single          0.9700  0.9679   0.9112                  **-4.94 %**
+   ff_hot   single          0.9649  1.0265   0.8736                  **-3.86 %**
+   tt       series pair     0.9846  0.9712   0.9400                  -0.12 %
+   ss_cold  series pair     0.9779  0.9402   0.9644                  -1.48 %
+   ss_hot   series pair     0.9832  0.9683   0.9163                  **-3.07 %**
+   ff_hot   series pair     0.9850  1.0274   0.8736                  -1.77 %
+   =======  ==============  ======  =======  ======================  =================
+
+   The follower gain moves by 0.5 % over the corners. With the single pfets, the two integrators' gains lower the product by 3.1 % from tt to ss_hot and by 7.1 % from tt to ff_hot, where Cr/Cs1 makes up most of it. A change of g that is alike at every corner moves every row alike, and the bench puts tt 2.95 % above ss_hot with the series pairs, so only 0.05 % of the range is left for the hold to fit both. The series pairs raise g by 1.4 % to 2.1 % and bring ff_hot into the range. ss_hot stays 0.07 % below it, and the rest of the spread is the integrators'. integ1_gain at ss_hot read 0.9654 with the series pairs against 0.9597 with the single pfets, although the hold does not act on integ1 in clocks 6 to 8. The cause of that difference is not yet known.
+
 Layout
 ------
 
@@ -255,10 +282,10 @@ Plate couplings
 
    residue_scale is met at tt with the drawn integrator, and the schematic lies 1.8 % above the range. The product counts on the step-1 gain that the floating br adds, so a shield between the br and bsn tracks would take about 5 % from it. Of the remaining 5 % between the extracted and the schematic hold_cr_cs1, the couplings to g and the static ratio account for about 3.5 %, and the rest has a cause not yet known. The other corners have not been run with the revised bench.
 
-   The deck reads v1 0.5 ns before tr1 falls, inside a transient that starts when p2 falls about 0.7 ns earlier and reaches about 75 mV on the schematic in clock 6. Read 2 ns before the edge, the waveforms of the reruns without deletions, extracted and from the schematic's run folder, give integ1 gains 3.7 % lower and integ2 gains 3.8 % higher, and a product error of -2.7 % extracted and +0.8 % on the schematic. The cause of the transient, and which read the code follows, are not yet known.
+   The deck reads v1 0.5 ns before tr1 falls, inside a transient that starts when p2 falls about 0.7 ns earlier and reaches about 75 mV on the schematic in clock 6. Read 2 ns before the edge, the waveforms of the reruns without deletions, extracted and from the schematic's run folder, give integ1 gains 3.7 % lower and integ2 gains 3.8 % higher, and a product error of -2.7 % extracted and +0.8 % on the schematic. integ2 takes v1 when az2 opens, before the transient, and the bench reads v1 there now (integrator outputs read inside the kick of p2). The cause of the transient is not yet known.
 
 Bias kicks
-   The extraction gave 5.1 fF from dac_n to vbp and 4.9 fF to vbn, whose gate tracks ran side by side. In the hold bench res and res0 moved together by up to 3 mV some 13 ns after each decision edge and recovered over tens of ns, and hold_settle read 0.99 % at tt. With shields in every channel and res and res0 beside avss, those couplings are below 0.2 fF and hold_settle reads 0.74 % at tt (hold bench, extracted). The rest of the miss has a cause not yet known.
+   The extraction gave 5.1 fF from dac_n to vbp and 4.9 fF to vbn, whose gate tracks ran side by side. In the hold bench res and res0 moved together by up to 3 mV some 13 ns after each decision edge and recovered over tens of ns, and hold_settle read 0.99 % at tt. With shields in every channel and res and res0 beside avss, those couplings are below 0.2 fF and hold_settle reads 0.74 % at tt (hold bench, extracted). The rest of the miss was the bench's read inside the plate kick (follower level read inside the plate kick).
 
 Half-plate offset
    The static wiring of a top plate is charged to vrefp or vrefn in auto-zero and moves to vmid in transfer, so a difference between the p and n halves is an offset in every cycle. The extraction gave the p halves 5.1 fF more than the n halves, and integ_offset read an integ1 offset of -8.90 mV a cycle at tt. The same deck on the same netlist with those couplings deleted by hand gave -3.71 mV. A longer tsn track now evens the halves at 75.1 fF, and integ_offset gives -2.83 mV a cycle and a gain of 0.484 at tt (extracted), against +0.78 mV and 0.480 on the schematic. With the couplings of the DAC lines to the summing-node nets also deleted by hand the deck gave -5.56 mV, so those add about +1.9 mV. The cause of the rest is not yet known.
@@ -282,7 +309,7 @@ Droop at the default tolerance
    The hold bench first changed reltol between a stop and a resume of one transient, which ngspice does not apply. It now runs two transients, the gains at reltol = 1e-4 and the droop and settling at the default.
 
 Follower level read inside the plate kick
-   The hold bench read the settled res and res0 0.5 ns before md1 and r01 fall at the end of the long phases of clock 57. Cr's top plates open on az1 0.25 ns to 0.8 ns before those edges, and the opening kicks res and res0 through Cr, by 1.5 mV at tt and 2.4 mV at ss_cold. hold_settle read 0.746 % at tt, 1.31 % at ss_cold and 0.86 % at ss_hot in the sign-off run of this tree, while res was within 0.032 % of its final level 59 ns after Cr joined it at tt, ss_cold, ss_hot and ff_hot. Those levels come from copies of the run folders of ``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted, cut to the long clock and run by hand in ngspice. The charge on Cr is fixed when az1 opens, so the kick never reaches the residue. The bench now reads the settled levels 5 ns before the long phases end, and its figures are in hold.rst. With the follower source at a tenth of its width, the cut deck still reads 2.49 % at tt.
+   The hold bench read the settled res and res0 0.5 ns before md1 and r01 fall at the end of the long phases of clock 57. Cr's top plates open on az1 0.25 ns to 0.8 ns before those edges, and the opening kicks res and res0 through Cr, by 1.5 mV at tt and 2.4 mV at ss_cold. hold_settle read 0.746 % at tt, 1.31 % at ss_cold and 0.86 % at ss_hot in the sign-off run of this tree, while res was within 0.032 % of its final level 59 ns after Cr joined it at tt, ss_cold, ss_hot and ff_hot. Those levels come from copies of the run folders of ``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted, cut to the long clock and run by hand in ngspice. The charge on Cr is fixed when az1 opens, so the kick never reaches the residue. The bench now reads the settled levels 5 ns before the long phases end, and its figures are in hold.rst. On a copy patched with tests/faults/hold_follower_source_tenth.patch, ``signoff sim signoff/asadel.toml hold --corner tt`` still reads 2.47 %, extracted.
 
 Integrator outputs read inside the kick of p2
    The hold bench read v1 0.5 ns before tr1 falls and v2_integ 0.5 ns before tr2 falls. In the cut first transient of the tt run folder (extracted), integ2's top plates open on az2 1.2 ns before tr1 falls, and from the fall of p2 0.2 ns later v1 is kicked by 23 mV. integ1_gain therefore read 3.6 % high and integ2_gain 3.7 % low, which cancel in the product, and hold_gr read 1.1 % high, which does not. The bench now reads v1 0.5 ns before az2 falls, where integ2 takes it, and v2_integ 0.5 ns before az1 falls, within 0.1 ns of the fall of hde, where the hold takes it. With the hold of that tree, residue_scale moved from -0.59 % to -1.67 % at tt, from -1.17 % to -2.45 % at ss_cold, from -4.37 % to -4.94 % at ss_hot and from -3.58 % to -3.86 % at ff_hot (``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted).

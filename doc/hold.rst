@@ -6,7 +6,7 @@ Design
 
 asadel_hold keeps the residue v2[32] of the first step through the whole of step 2 and presents it to the first integrator as two follower outputs. The output res is a copy of the held v2 and res0 is a copy of a held vmid, built in the same way. The residue capacitor Cr of the first integrator samples res in phase 1 and res0 in phase 2, so the residue enters as the difference res - res0 and the level shift of the followers cancels.
 
-The residue side holds v2 on six 50 fF units with a common top plate, which two transmission gates connect to v2 while hd is high. All bottom plates sit on vrefp during the sample. For the hold three of them move to vrefn and the other three stay on vrefp, so the held level is v2 lowered by about 0.49 V. This shift keeps the pfet followers inside the supply at ss_cold and their outputs off ground at ff_hot.
+The residue side holds v2 on six 50 fF units with a common top plate, which two transmission gates connect to v2 while hd is high. The pfet side of each gate is two lvt pfets in series. In the hold their middle node rests on vrefn, so the inner pfet stays at least 0.7 V off even with v2 near vrefp at 1.62 V. All bottom plates sit on vrefp during the sample. For the hold three of them move to vrefn and the other three stay on vrefp, so the held level is v2 lowered by about 0.49 V. This shift keeps the pfet followers inside the supply at ss_cold and their outputs off ground at ff_hot.
 
 The zero side has the same six units in two halves. The top plates of one half are sampled to vrefp and sit on the moving bottom plate, the other half is sampled to vrefn on the fixed plate, and a switch joins the halves for the hold. The joined node then holds vmid lowered by the same shift. Each switch of the zero side matches one on the residue side, and a dummy of the join switch sits on the residue top plate, so both sides take the same charge from their switches. The two sides have separate bottom plates, because a shared plate floats during the hold edge and would carry charge from the residue switches into the zero.
 
@@ -56,8 +56,10 @@ devices                      size                         reason
 ===========================  ===========================  ==================================================================
 residue capacitor            6 units, 0.3 pF              three units on the moving plate give half the reference as shift
 zero capacitor               2 halves of 3 units          same size and switching as the residue side
-top-plate gates              nfet_01v8_lvt 0.42/0.15      at most 45 kOhm with the pfet at ss_cold, small channel charge
-                             pfet_01v8_lvt 0.84/0.35
+top-plate gates              nfet_01v8_lvt 0.42/0.15      at most 46 kOhm with the pfets at ss_cold, small channel charge
+                             pfet_01v8_lvt 2.52/0.35      outer pfet, in series conducts as one pfet of 0.84/0.35
+                             pfet_01v8_lvt 1.26/0.35      inner pfet, its channel charge on the plate raises g by 1.5 % at tt
+guard switches               nfet_01v8 0.42/0.15          hold the middle of each pfet pair on vrefn and take the outer leak
 bottom-plate sample          pfet_01v8 1/0.15 on hdeb     open on the first edge of the hold
 shifted plate hold           nfet_01v8 0.42/1             moves the plate by 1 V within 20 ns and limits the overlap current
 fixed plate hold             pfet_01v8 1/0.15             returns the fixed plate to vrefp
@@ -72,22 +74,20 @@ follower sources             pfet_01v8 12/2 on vbp        about 11 uA each, with
 Figures
 -------
 
-The figures below come from the schematic netlists spice/asadel_hold.spice and spice/asadel_bias.spice in benches/hold.sp, run with ngspice-45 and the sky130A models. The ss corners use the high resistor and capacitor corners and ff uses the low ones. The bench drives v2 through 5 kOhm, holds 0.9 V, 1.1 V and 0.7 V in turn and loads the outputs with a switched Cr of four units. The gain comes from the holds at 1.1 V and 0.7 V, the zero from the hold at 0.9 V, and the droop from the hold at 0.7 V while v2 sits at 1.3 V. Settling is the error of each output 59 ns after Cr connects, as a share of the step, against its value after 300 ns.
+The figures below come from benches/hold.sp with the first integrator extracted from its layout and every other block as its schematic, run with ``signoff sim signoff/asadel.toml hold --corner CORNER`` and, for ff_slow_hot, ``signoff sim signoff/crossed/asadel_crossed.toml hold --corner ff_slow_hot``. The bench runs the clock generator, the bias, both integrators and the adder around the hold. v2 is driven through 5 kOhm and held at 0.9 V, 1.1 V and 0.7 V in turn. The gain comes from the holds at 1.1 V and 0.7 V, the zero from the hold at 0.9 V, and the droop from 32 clocks of the hold at 0.7 V while v2 sits at 1.3 V. Settling is the error of each output 59 ns after Cr joins it, as a share of the step, against its level 5 ns before the end of a 300 ns phase.
 
-=========  =======  =======  ========  =========  ==========  =============  ==========
-corner     supply   temp     zero      gain g     droop       settling       res0
-=========  =======  =======  ========  =========  ==========  =============  ==========
-tt         1.8 V    27 C     0.45 mV   0.9684     0.03 mV     below 0.01 %   0.93 V
-ss_cold    1.62 V   -40 C    0.42 mV   0.9676     0.00 mV     below 0.01 %   1.12 V
-ss_hot     1.62 V   105 C    1.14 mV   0.9688     -0.17 mV    below 0.01 %   0.88 V
-ff_hot     1.98 V   105 C    1.16 mV   0.9634     0.02 mV     below 0.01 %   0.72 V
-tt         1.8 V    -40 C    -0.08 mV  0.9693     0.02 mV     below 0.01 %   1.04 V
-tt         1.8 V    105 C    1.05 mV   0.9672     -0.01 mV    below 0.01 %   0.80 V
-=========  =======  =======  ========  =========  ==========  =============  ==========
+===========  =======  =======  ========  ======  ========  ========  ========  =======
+corner       supply   temp     zero      g       droop     settling  settling  res0
+                                                           res       res0
+===========  =======  =======  ========  ======  ========  ========  ========  =======
+tt           1.8 V    27 C     -0.08 mV  0.9846  0.00 mV   0.0050 %  0.0086 %  0.91 V
+ss_cold      1.62 V   -40 C    2.42 mV   0.9779  -0.06 mV  0.039 %   0.016 %   1.10 V
+ss_hot       1.62 V   105 C    2.45 mV   0.9832  0.27 mV   0.047 %   0.0087 %  0.87 V
+ff_hot       1.98 V   105 C    4.08 mV   0.9850  0.03 mV   0.0035 %  0.0090 %  0.71 V
+ff_slow_hot  1.62 V   105 C    5.96 mV   0.9830  0.01 mV   0.0026 %  0.020 %   0.71 V
+===========  =======  =======  ========  ======  ========  ========  ========  =======
 
-At tt with the supply at 1.62 V and 1.98 V the gain is 0.9675 and 0.9685. The hold draws 20.4 uA to 23.1 uA, against its budget of 30 uA.
-
-The bench drives the four hold phases as ideal complements. A separate deck drove the hold from asadel_clkgen with 20 fF on each phase line, where hdb leads hd by 0.2 ns to 0.4 ns. It gave a gain of 0.9710 at tt, 0.9690 at ss_cold, 0.9707 at ss_hot and 0.9653 at ff_hot, with the zero within 1.4 mV. Over both sets of runs g lies between 0.963 and 0.971, so the sequencer should assume Gr = 0.971. Device mismatch is not yet included in that spread.
+The hold draws 13.5 uA to 20.1 uA, against its budget of 30 uA. Device mismatch is not yet included in these figures.
 
 Range
 -----
@@ -103,4 +103,4 @@ ss_hot     0.50 mV            1.56 mV        -0.60 mV
 ff_hot     0.13 mV            1.80 mV        -0.21 mV
 =========  =================  =============  =============
 
-At tt the followers stay within 1.3 mV of the line over the whole range. At ss_cold the residue follower reaches the knee of its current source above vmid + 0.30 V, and the error grows to 1.9 mV at +0.33 V. At ff_hot the held level nears ground at vmid - 0.42 V, where the top-plate gates start to leak. A hold of 0.58 V with v2 at 1.22 V droops by 0.38 mV over step 2, and a hold of 0.48 V with v2 at 1.32 V by 3.9 mV.
+These figures were taken with a single lvt pfet of 0.84/0.35 in each top-plate gate and have not been taken again with the series pfets, whose larger channel charge raises g. At tt the followers stay within 1.3 mV of the line over the whole range. At ss_cold the residue follower reaches the knee of its current source above vmid + 0.30 V, and the error grows to 1.9 mV at +0.33 V. At ff_hot the held level nears ground at vmid - 0.42 V, where the top-plate gates start to leak. A hold of 0.58 V with v2 at 1.22 V droops by 0.38 mV over step 2, and a hold of 0.48 V with v2 at 1.32 V by 3.9 mV.

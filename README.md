@@ -21,7 +21,7 @@ clk --[clkgen]<-- reset_int, step2, hold_en, run
 
 ## Results
 
-The figures below come from one `signoff run signoff/asadel.toml` on the design of this tree, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. In that run the conversions of the convert bench did not finish within signoff's 40 minutes while the crossed-corner run shared the machine, and only its mismatch samples at tt finished. The nominal convert rows therefore come from `signoff sim signoff/asadel.toml convert --corner CORNER` on the same tree, extracted.
+The figures below come from one `signoff run signoff/asadel.toml` on the design of this tree, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. In that run the conversions of the convert bench did not finish within signoff's 40 minutes while the crossed-corner run shared the machine, and only its mismatch samples at tt finished. The nominal convert rows therefore come from `signoff sim signoff/asadel.toml convert --corner CORNER` on the same tree, extracted. The hold rows come from `signoff sim signoff/asadel.toml hold --corner CORNER`, extracted, on the present hold with its series top-plate pfets and the bench's corrected reads, while the rows of the other benches were taken with the earlier hold.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -47,10 +47,10 @@ The figures below come from one `signoff run signoff/asadel.toml` on the design 
 | integ2_window (own) | at least 0 mV | 166 mV | 221 mV | 17.0 mV | 12.7 mV | stability |
 | startup | at most 5 us | 0 us | 0 us | 0.25 us | 0 us | startup |
 | phase_gap (own) | at least 0.2 ns | 0.770 ns | 0.463 ns | 1.46 ns | 0.761 ns | clkgen |
-| hold_settle (own) | at most 0.5 % | **0.746 %** | **1.31 %** | **0.86 %** | 0.089 % | hold |
-| hold_settle_zero (own) | at most 0.5 % | 0.236 % | 0.0059 % | 0.0027 % | 0.013 % | hold |
-| hold_droop (own) | within 1 mV | -0.002 mV | -0.094 mV | 0.095 mV | 0.030 mV | hold |
-| residue_scale (own) | -3 % to 0 % | -0.59 % | -1.17 % | **-4.37 %** | **-3.58 %** | hold |
+| hold_settle (own) | at most 0.5 % | 0.0050 % | 0.039 % | 0.047 % | 0.0035 % | hold |
+| hold_settle_zero (own) | at most 0.5 % | 0.0086 % | 0.016 % | 0.0087 % | 0.0090 % | hold |
+| hold_droop (own) | within 1 mV | -0.0004 mV | -0.059 mV | 0.269 mV | 0.031 mV | hold |
+| residue_scale (own) | -3 % to 0 % | -0.12 % | -1.48 % | **-3.07 %** | -1.77 % | hold |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | | logic |
 | sndr, model_agreement, flow rows | | not built | | | | |
 

@@ -193,7 +193,7 @@ Hold edge order
    The clock generator's complement of hd rises one gate delay before hd falls, so switches driven by hdb closed while the top-plate gates still conducted, and g fell to 0.947 with a 6.8 mV zero at ff_hot. The hold switches run from a local inversion of hd.
 
 Leak of the top-plate pfets
-   At ff silicon, 1.62 V and 105 C the hold drooped by -47.0 mV over step 2 (``make crossed``, ff_slow_hot, extracted). A copy of that run folder, cut to clock 35 and run by hand in ngspice, showed the held zero rising by 14.0 mV a microsecond and the held residue by 2.3 mV, with v2 parked at 1.3 V. A DC deck at that corner gives 4.1 nA through the zero's lvt pfet from vrefp, whose gate on avdd is only 0.22 V above its source, and 0.31 nA through each residue pfet from v2, which fits both rates on 0.3 pF. Three attempts were made.
+   At ff silicon, 1.62 V and 105 C hold_droop read -47.0 mV over step 2 (``make crossed``, ff_slow_hot, extracted). A copy of that run folder, cut after 4.46 us and run by hand in ngspice, showed the held zero rising by 14.0 mV a microsecond and the held residue by 2.3 mV, with v2 parked at 1.3 V. A DC deck of the single devices, run by hand in ngspice at that corner, gives 4.1 nA through the zero's lvt pfet from vrefp, whose gate on avdd is only 0.22 V above its source, and 0.31 nA through each residue pfet from v2, which fits both rates on 0.3 pF. Three attempts were made.
 
    #. Standard-threshold pfets on the zero side alone left the residue's leak, +2.2 mV over 8 clocks in the cut deck.
    #. Standard-threshold pfets on both sides gave +0.004 mV over 8 clocks in the cut deck, but a DC deck at ss_cold gives the residue gate 6.6 MOhm at v2 = 0.95 V, where neither the lvt nfet nor the standard pfet conducts, against 46 kOhm with the lvt pfet. It was not kept.
@@ -217,7 +217,7 @@ Residue scale over the corners
    ff_hot   series pair     0.9850  1.0274   0.8736                  -1.77 %
    =======  ==============  ======  =======  ======================  =================
 
-   The follower gain moves by 0.5 % over the corners. With the single pfets, the two integrators' gains lower the product by 3.1 % from tt to ss_hot and by 7.1 % from tt to ff_hot, where Cr/Cs1 makes up most of it. A change of g that is alike at every corner moves every row alike, and the bench puts tt 2.95 % above ss_hot with the series pairs, so only 0.05 % of the range is left for the hold to fit both. The series pairs raise g by 1.4 % to 2.1 % and bring ff_hot into the range. ss_hot stays 0.07 % below it, and the rest of the spread is the integrators'. integ1_gain at ss_hot read 0.9654 with the series pairs against 0.9597 with the single pfets, although the hold does not act on integ1 in clocks 6 to 8. The cause of that difference is not yet known.
+   With the single pfets, the follower gain moves by 0.5 % over the corners, while the two integrators' gains lower the product by 3.1 % from tt to ss_hot and by 7.1 % from tt to ff_hot, where Cr/Cs1 makes up most of it. A change of g that is alike at every corner moves every row alike, and the bench puts tt 2.95 % above ss_hot with the series pairs, so only 0.05 % of the range is left for the hold to fit both. The series pairs raise g by 1.4 % to 2.1 % and bring ff_hot into the range. ss_hot stays 0.07 % below it, and the rest of the spread is the integrators'. integ1_gain at ss_hot read 0.9654 with the series pairs against 0.9597 with the single pfets, although the hold does not act on integ1 in clocks 6 to 8. The cause of that difference is not yet known.
 
 Layout
 ------
@@ -309,10 +309,10 @@ Droop at the default tolerance
    The hold bench first changed reltol between a stop and a resume of one transient, which ngspice does not apply. It now runs two transients, the gains at reltol = 1e-4 and the droop and settling at the default.
 
 Follower level read inside the plate kick
-   The hold bench read the settled res and res0 0.5 ns before md1 and r01 fall at the end of the long phases of clock 57. Cr's top plates open on az1 0.25 ns to 0.8 ns before those edges, and the opening kicks res and res0 through Cr, by 1.5 mV at tt and 2.4 mV at ss_cold. hold_settle read 0.746 % at tt, 1.31 % at ss_cold and 0.86 % at ss_hot in the sign-off run of this tree, while res was within 0.032 % of its final level 59 ns after Cr joined it at tt, ss_cold, ss_hot and ff_hot. Those levels come from copies of the run folders of ``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted, cut to the long clock and run by hand in ngspice. The charge on Cr is fixed when az1 opens, so the kick never reaches the residue. The bench now reads the settled levels 5 ns before the long phases end, and its figures are in hold.rst. On a copy patched with tests/faults/hold_follower_source_tenth.patch, ``signoff sim signoff/asadel.toml hold --corner tt`` still reads 2.47 %, extracted.
+   The hold bench read the settled res and res0 0.5 ns before md1 and r01 fall at the end of the long phases of clock 57. In that clock Cr's top plates open on az1 0.25 ns to 0.8 ns before those edges, and the opening kicks res and res0 through Cr, by 1.5 mV at tt and 2.4 mV at ss_cold. hold_settle read 0.746 % at tt, 1.31 % at ss_cold and 0.86 % at ss_hot in the sign-off run of this tree, while res was within 0.032 % of its final level 59 ns after Cr joined it at tt, ss_cold, ss_hot and ff_hot. Those levels come from copies of the run folders of ``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted, cut to the long clock and run by hand in ngspice. The charge on Cr is fixed when its top plates open, so the kick never reaches the residue. The bench now reads the settled levels 5 ns before the long phases end, and its figures are in hold.rst. On a copy patched with tests/faults/hold_follower_source_tenth.patch, ``signoff sim signoff/asadel.toml hold --corner tt`` still reads 2.47 %, extracted.
 
 Integrator outputs read inside the kick of p2
-   The hold bench read v1 0.5 ns before tr1 falls and v2_integ 0.5 ns before tr2 falls. In the cut first transient of the tt run folder (extracted), integ2's top plates open on az2 1.2 ns before tr1 falls, and from the fall of p2 0.2 ns later v1 is kicked by 23 mV. integ1_gain therefore read 3.6 % high and integ2_gain 3.7 % low, which cancel in the product, and hold_gr read 1.1 % high, which does not. The bench now reads v1 0.5 ns before az2 falls, where integ2 takes it, and v2_integ 0.5 ns before az1 falls, within 0.1 ns of the fall of hde, where the hold takes it. With the hold of that tree, residue_scale moved from -0.59 % to -1.67 % at tt, from -1.17 % to -2.45 % at ss_cold, from -4.37 % to -4.94 % at ss_hot and from -3.58 % to -3.86 % at ff_hot (``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted).
+   The hold bench read v1 0.5 ns before tr1 falls and v2_integ 0.5 ns before tr2 falls. In the cut first transient of the tt run folder (extracted), integ2's top plates open on az2 1.2 ns before tr1 falls, and from the fall of p2 0.2 ns later v1 is kicked by 23 mV. integ1_gain therefore read 3.7 % high and integ2_gain 3.6 % low, which cancel in the product, and hold_gr read 1.1 % high, which does not. The bench now reads v1 0.5 ns before az2 falls, where integ2 takes it, and v2_integ 0.5 ns before az1 falls, within 0.1 ns of the fall of hde, where the hold takes it. With the hold of that tree, residue_scale moved from -0.59 % to -1.67 % at tt, from -1.17 % to -2.45 % at ss_cold, from -4.37 % to -4.94 % at ss_hot and from -3.58 % to -3.86 % at ff_hot (``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted).
 
 
 Settle reference

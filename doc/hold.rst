@@ -17,13 +17,13 @@ Operation
 
 The hold phases come from asadel_clkgen and are high only in phase 1 of clock 37, as set out in timing.rst. While hd is high the residue top plate tracks v2 through integ2's 32nd transfer, the zero halves charge to vrefp and vrefn, and both follower gates rest on vrefn.
 
-The sample ends in three steps. The bottom-plate switches open on hdeb, the first edge of the hold, which fixes the charge on each capacitor. The top-plate gates then open on hdb and hd. Last, the hold switches move the shifted plates to vrefn, return the fixed plates to vrefp, join the zero halves and connect the follower gates. The clock generator raises hdb one gate delay before hd falls, so the hold switches run from a local inversion of hd, which rises only after the top-plate gates are off. From then until the end of clock 75 both top plates float and the followers drive the load of Cr.
+The sample ends in three steps. The bottom-plate switches open on hdeb, the first edge of the hold, which fixes the charge on each capacitor. The top-plate gates then open on hdb and hd. Last, the hold switches move the shifted plates to vrefn, return the fixed plates to vrefp, join the zero halves, connect the follower gates and put the middle of each pfet pair on vrefn. The clock generator raises hdb one gate delay before hd falls, so the hold switches run from a local inversion of hd, which rises only after the top-plate gates are off. From then until the end of clock 75 both top plates float and the followers drive the load of Cr.
 
 The follower outputs are nearly linear in the held levels, so
 
     res - res0 = g (v2 - vmid)
 
-with g the follower gain together with the charge sharing at the gate. The scale of the residue in the first integrator is Gr = (Cr/Cs1) g, which is g because Cr equals Cs1.
+with g the follower gain together with the charge sharing at the gate and the channel charge that the inner pfets leave on the top plate. The scale of the residue in the first integrator is Gr = (Cr/Cs1) g, which is g because Cr equals Cs1.
 
 At the start of clock 37 the top plate returns to about the previous value of v2, so integ2 starts its last transfer with 0.3 pF charged to that value on its output.
 

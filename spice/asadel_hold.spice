@@ -43,7 +43,7 @@ xresidue_connect_p held held_late_b residue_gate avdd sky130_fd_pr__pfet_01v8_lv
 xzero_high_n vrefp hd zero_high avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same set as each residue half
 xzero_high_outer vrefp hdb zero_high_guard avdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62
 xzero_high_inner zero_high_guard hdb zero_high avdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xzero_high_guard zero_high_guard held_late vrefn avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the gate of the outer pfet is only 0.22 V above vrefp at 1.62 V
+xzero_high_guard zero_high_guard held_late vrefn avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum as on the residue side, the outer gate sits only 0.22 V above vrefp at 1.62 V
 xzero_low_n vrefn hd zero avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xzero_low_outer vrefn hdb zero_low_guard avdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62
 xzero_low_inner zero_low_guard hdb zero avdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1

@@ -49,6 +49,6 @@ What failed
 
 Fast silicon at 1.62 V and 105 C is the hardest crossing. Both amplifier windows miss there by about as much as at ss_hot before the self-cascode, the integrators' zeros reach -38 mV and -45 mV, the hold droops by 47 mV over step 2, and the residue scale falls 7.7 % short. The first integrator also settles to 0.070 % there. At slow silicon with low passives the extracted integrator settles to 0.336 %, the same miss as at ss_cold, and the hold's residue follower settles to 1.40 %. At ff_cold the comparator deck printed no decision time, because its measure found no decision. The causes of the misses at the crossings are not yet known, except that the settling at slow silicon is the ss_cold miss of doc/failures.rst (extracted settling at the slow corners).
 
-The droop at ff_slow_hot was the leak of the hold's top-plate pfets, whose gates on avdd sit only 0.22 V above vrefp at 1.62 V (doc/failures.rst, leak of the top-plate pfets). With the series pfets of the present hold, ``signoff sim signoff/crossed/asadel_crossed.toml hold --corner ff_slow_hot`` reads a droop of +0.0067 mV, hold_settle 0.0026 %, hold_settle_zero 0.020 % and residue_scale -5.03 %, first integrator extracted. The hold bench also read its settled follower levels inside the kick of the top plates until then, which is where the hold_settle figures of the table come from, and the other crossings have not been run again since.
+The droop at ff_slow_hot was the leak of the hold's top-plate pfets, whose gates on avdd sit only 0.22 V above vrefp at 1.62 V (doc/failures.rst, leak of the top-plate pfets). With the series pfets of the present hold, ``signoff sim signoff/crossed/asadel_crossed.toml hold --corner ff_slow_hot`` reads a droop of +0.0067 mV, hold_settle 0.0026 %, hold_settle_zero 0.020 % and residue_scale -5.03 %, first integrator extracted. The hold bench also read its settled follower levels inside the kick of the top plates until then, which is where the hold_settle misses of the table come from. With the present hold and bench the same command reads hold_settle 0.0032 % and residue_scale +0.63 % at ss_fast_cold, and hold_settle 0.0033 % and residue_scale -2.81 % at ss_cold_passives_low, so of the hold's rows only the residue scale still misses at ff_slow_hot and ss_fast_cold. The other benches have not been run again at the crossings.
 
 No other crossing is mended yet, so no row of this configuration is a row of the converter's configuration, and every miss stands in signoff/pending under crossed_corners. The locked corners stay as they are.

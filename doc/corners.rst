@@ -21,28 +21,28 @@ Results
 
 The figures come from one ``make crossed`` on the design of this tree, with the first integrator extracted and every other block as its schematic. Ten other simulations shared the eight cores for most of the run, and the settle and startup decks at ff_cold did not finish within signoff's 30 minutes, so they have no figure. A bold figure misses its limit.
 
-====================  ==============  ============  ===========  =========  ============  ============
-row                   limit           ss_fast_cold  ff_slow_hot  ff_cold    ss_cold       ff_hot
-                                                                            passives low  passives high
-====================  ==============  ============  ===========  =========  ============  ============
-settle                at most 0.05 %  0.0158        **0.0699**   none       **0.336**     0.0391
-settle_450            at most 0.05 %  0.0167        **0.0675**   none       **0.321**     0.0404
-settle_largest        at most 0.05 %  0.0169        **0.0675**   none       **0.327**     0.0449
-transfer              at least 55 ns  60.8          60.0         61.1       59.5          60.6
-integ1_zero           within 10 mV    **-11.0**     **-37.6**    **-15.9**  -7.46         **+15.7**
-integ2_zero           within 10 mV    **-14.0**     **-45.3**    **-19.6**  -0.86         **+29.2**
-decision              at most 8 ns    2.11          2.76         **none**   2.84          2.27
-window                at least 8 ns   22.5          27.5         13.6       28.0          26.7
-hold_settle           at most 0.5 %   **0.749**     0.216        0.0174     **1.40**      0.0978
-hold_settle_zero      at most 0.5 %   0.296         **1.14**     0.00316    0.00924       0.0104
-hold_droop            within 1 mV     -0.029        **-47.0**    0.026      -0.042        0.024
-residue_scale         -3 % to 0 %     **+0.94**     **-7.66**    -0.75      **-3.77**     **+0.19**
-phase_gap             at least 0.2 ns 0.462         1.10         0.303      1.22          0.770
-stability             at least 60 deg 83.6          85.3         89.4       63.4          88.9
-integ1_window         at least 0 mV   252           **-195**     181        128           **-14.2**
-integ2_window         at least 0 mV   278           **-99.0**    209        221           12.7
-startup               at most 5 us    0             0            none       0             0
-====================  ==============  ============  ===========  =========  ============  ============
+====================  ===============  ============  ===========  =========  ============  ============
+row                   limit            ss_fast_cold  ff_slow_hot  ff_cold    ss_cold       ff_hot
+                                                                             passives low  passives high
+====================  ===============  ============  ===========  =========  ============  ============
+settle                at most 0.05 %   0.0158        **0.0699**   none       **0.336**     0.0391
+settle_450            at most 0.05 %   0.0167        **0.0675**   none       **0.321**     0.0404
+settle_largest        at most 0.05 %   0.0169        **0.0675**   none       **0.327**     0.0449
+transfer              at least 55 ns   60.8          60.0         61.1       59.5          60.6
+integ1_zero           within 10 mV     **-11.0**     **-37.6**    **-15.9**  -7.46         **+15.7**
+integ2_zero           within 10 mV     **-14.0**     **-45.3**    **-19.6**  -0.86         **+29.2**
+decision              at most 8 ns     2.11          2.76         **none**   2.84          2.27
+window                at least 8 ns    22.5          27.5         13.6       28.0          26.7
+hold_settle           at most 0.5 %    **0.749**     0.216        0.0174     **1.40**      0.0978
+hold_settle_zero      at most 0.5 %    0.296         **1.14**     0.00316    0.00924       0.0104
+hold_droop            within 1 mV      -0.029        **-47.0**    0.026      -0.042        0.024
+residue_scale         -3 % to 0 %      **+0.94**     **-7.66**    -0.75      **-3.77**     **+0.19**
+phase_gap             at least 0.2 ns  0.462         1.10         0.303      1.22          0.770
+stability             at least 60 deg  83.6          85.3         89.4       63.4          88.9
+integ1_window         at least 0 mV    252           **-195**     181        128           **-14.2**
+integ2_window         at least 0 mV    278           **-99.0**    209        221           12.7
+startup               at most 5 us     0             0            none       0             0
+====================  ===============  ============  ===========  =========  ============  ============
 
 What failed
 -----------

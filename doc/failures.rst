@@ -219,6 +219,14 @@ Residue scale over the corners
 
    With the single pfets, the follower gain moves by 0.5 % over the corners, while the two integrators' gains lower the product by 3.1 % from tt to ss_hot and by 7.1 % from tt to ff_hot, where Cr/Cs1 makes up most of it. A change of g that is alike at every corner moves every row alike, and the bench puts tt 2.95 % above ss_hot with the series pairs, so only 0.05 % of the range is left for the hold to fit both. The series pairs raise g by 1.4 % to 2.1 % and bring ff_hot into the range. ss_hot stays 0.07 % below it, and the rest of the spread is the integrators'. integ1_gain at ss_hot read 0.9654 with the series pairs against 0.9597 with the single pfets, although the hold does not act on integ1 in clocks 6 to 8. The cause of that difference is not yet known.
 
+   Three widths of the inner pfet were tried, each with an outer pfet that keeps the pair at the conductance of one pfet of 0.84/0.35 (``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted).
+
+   #. Inner and outer pfets of 1.68/0.35 gave +0.39 % at tt, -1.19 % at ss_cold, -2.64 % at ss_hot and -1.17 % at ff_hot, which loses tt.
+   #. An inner pfet of 1.26/0.35 with an outer one of 2.52/0.35 gave the figures of the table.
+   #. An inner pfet of 1.34/0.35 with an outer one of 2.25/0.35 gave -0.045 % at tt and -3.006 % at ss_hot.
+
+   No width meets tt and ss_hot together with any margin, so the design keeps the inner pfet of 1.26/0.35, which leaves tt 0.12 % inside the range, and residue_scale stays in signoff/pending at ss_hot.
+
 Layout
 ------
 

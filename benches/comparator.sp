@@ -30,16 +30,6 @@ rv2 vmid_pin v2 5k
 rres vmid_pin res 5k
 rres0 vmid_pin res0 5k
 
-* time step guard
-* breakpoints every 0.2 ns for 10 ns from each deciding clk edge, since a longer step stalls the latch at its balance point
-vguard guard 0 pwl(
-+ 0n 0 0.2n 0 0.4n 0 0.6n 0 0.8n 0 1n 0 1.2n 0 1.4n 0 1.6n 0 1.8n 0 2n 0 2.2n 0 2.4n 0
-+ 2.6n 0 2.8n 0 3n 0 3.2n 0 3.4n 0 3.6n 0 3.8n 0 4n 0 4.2n 0 4.4n 0 4.6n 0 4.8n 0 5n 0
-+ 5.2n 0 5.4n 0 5.6n 0 5.8n 0 6n 0 6.2n 0 6.4n 0 6.6n 0 6.8n 0 7n 0 7.2n 0 7.4n 0 7.6n 0
-+ 7.8n 0 8n 0 8.2n 0 8.4n 0 8.6n 0 8.8n 0 9n 0 9.2n 0 9.4n 0 9.6n 0 9.8n 0 10n 0 125n 0
-+ ) td=135n r=0
-rguard guard 0 1k
-
 * the adder takes C1 onto v1 with tr1, as in the core
 xclkgen clkdd avss clk reset_int step2 hold_en run
 + p1 p1b p1e p1eb p2 p2b p2e p2eb p1d p1db
@@ -61,12 +51,14 @@ save v(avdd) v(p2b) v(p1d) v(y) v(ycm) v(bit) v(dac_p) v(dac_n) i(vdd)
 
 * kept results, made before the first run so that destroy leaves them
 * the clock starts in phase 2 so that the sequencer latches of the clock generator start known
-* the first clock clears the adder, the second decides on its phase 2 sample
+* the first clock clears the adder, and every figure comes from the decision of the third clock
+* at ss_hot the second clock's y - ycm still lay 1.1 mV from the third's at the same vin
 let tperiod = 125n
 let tshort = 10n + 1.5*tperiod - 0.5n
 let tlong = 10n + 2.5*tperiod - 0.5n
 let tsupply = 10n + tperiod
 let tsupply_end = 10n + 2*tperiod
+let missing = -1e30
 let half = 0
 let low = -0.1
 let high = 0.1
@@ -93,15 +85,26 @@ let expected = 0
 let supply_level = -1
 let supply_mean_v = -1
 
+* a step ceiling of 0.2 ns and reltol 1e-5 over every run
+* with longer steps the latch stalled at its balance point, or flipped when p1d reset y after it had decided
+* looser settings moved the trip point at ff_hot by up to 1.1 mV on y - ycm, as much as the overdrive
+set step_ceiling = 0.2n
+option reltol=1e-5
+
 * trip point
 * vin offsets from vmid, the first two runs also give the gain from vin to y - ycm
 while step < 10
   let middle = (low + high)/2
   alter voffset dc = $&middle
-  tran 1n $&tshort
+  tran 1n $&tlong 0 $step_ceiling
   let half = v(avdd)[0]/2
   if step < 2
-    meas tran fire_edge when v(p2b)=$&half rise=2 > /dev/null
+    let fire_edge = missing
+    meas tran fire_edge when v(p2b)=$&half rise=3 > /dev/null
+    if fire_edge = missing
+      echo "comparator bench: no third fire edge"
+      quit 1
+    end
     let sample_time = fire_edge - 0.3n
     let ydiff = v(y) - v(ycm)
     meas tran ydiff_sample find ydiff at=$&sample_time > /dev/null
@@ -121,13 +124,26 @@ while step < 10
   let step = step + 1
 end
 let trip = (low + high)/2
+if gain <= 0
+  echo "comparator bench: y - ycm does not rise with vin"
+  quit 1
+end
+if abs(trip) > 0.099
+  echo "comparator bench: no trip point inside the search range"
+  quit 1
+end
 
 * zero input
 * two decisions at the trip point, each checked at the end of its phase 1
 * the supply is taken over the clock between them
 alter voffset dc = $&trip
-tran 1n $&tlong
-meas tran fire_edge when v(p2b)=$&half rise=2 > /dev/null
+tran 1n $&tlong 0 $step_ceiling
+let fire_edge = missing
+meas tran fire_edge when v(p2b)=$&half rise=3 > /dev/null
+if fire_edge = missing
+  echo "comparator bench: no third fire edge"
+  quit 1
+end
 let sample_time = fire_edge - 0.3n
 let ydiff = v(y) - v(ycm)
 meas tran ydiff_sample find ydiff at=$&sample_time > /dev/null
@@ -147,28 +163,33 @@ let supply_level = supply_mean_v
 destroy all
 
 * decisions 1 mV either side of the trip point, each from the opposite bit
+* a decision counts only if bit last crosses between fire and p1d and ends the clock on the right side
 while side > -2
   let overdrive = trip + side*1m/gain
   let preset_level = -0.2*side
   alter voffset dc = $&overdrive
   alter vpreset dc = $&preset_level
-  tran 1n $&tlong
+  tran 1n $&tlong 0 $step_ceiling
+  let fire_rise = missing
+  let p1d_rise = missing
+  let bit_cross = missing
+  meas tran fire_rise when v(p2b)=$&half rise=3 > /dev/null
+  meas tran p1d_rise when v(p1d)=$&half rise=3 > /dev/null
+  if fire_rise = missing or p1d_rise = missing
+    echo "comparator bench: no third fire or p1d edge"
+    quit 1
+  end
+  meas tran bit_cross when v(bit)=$&half cross=last > /dev/null
   let last = length(v(bit)) - 1
   let expected = (side + 1)/2*v(avdd)[0]
-  if abs(v(bit)[last] - expected) < half
-    meas tran fire_rise when v(p2b)=$&half rise=3 > /dev/null
-    meas tran bit_cross when v(bit)=$&half cross=last > /dev/null
-    meas tran p1d_rise when v(p1d)=$&half rise=last > /dev/null
+  if bit_cross < fire_rise or bit_cross > p1d_rise or abs(v(bit)[last] - expected) > half
+    let failed = 1
+  else
     if bit_cross - fire_rise > worst
       let worst = bit_cross - fire_rise
     end
-    if bit_cross < fire_rise
-      let failed = 1
-    end
-    let window = p1d_rise - fire_rise
-  else
-    let failed = 1
   end
+  let window = p1d_rise - fire_rise
   destroy all
   let side = side - 2
 end

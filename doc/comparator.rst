@@ -42,17 +42,21 @@ output inverters  1/0.15 and 0.42/0.15 nfets with twice the pfet  dac_n, dac_p a
 Figures
 -------
 
-The comparator bench (benches/comparator.sp) runs the clock generator, the adder and the comparator with vin swept about vmid. A bisection finds the trip point, which gives the offset at y - ycm, then two decisions at 1 mV of overdrive on y - ycm, each from the opposite previous decision, give the decision time from the rise of fire to the crossing of bit. It also prints the window from fire to the rise of p1d, when the adder next disturbs y, and checks at the trip point that dac_p and dac_n are one-hot.
+The comparator bench (benches/comparator.sp) runs the clock generator, the adder and the comparator with vin swept about vmid. The first clock clears the adder, and every figure comes from the decision of the third clock. A bisection on that decision finds the trip point, which gives the offset at y - ycm. Two decisions at 1 mV of overdrive on y - ycm, each from the opposite previous decision, then give the decision time from the rise of fire to the last crossing of bit. A decision counts only if bit crosses before p1d rises and ends the clock on the right side. The bench also prints the window from fire to the rise of p1d, when the adder next disturbs y, and checks at the trip point that dac_p and dac_n are one-hot.
 
-The figures below are from the sign-off run (``signoff run signoff/asadel.toml``, comparator bench, schematic). The offset is y - ycm at the trip point, so it includes the switch charge of the adder, and the supply current is that of the adder and the comparator together. dac_p and dac_n were one-hot at the trip point at every corner.
+The bench runs with a step ceiling of 0.2 ns and reltol 1e-5. Looser settings moved the trip point at ff_hot by more than the overdrive, and longer steps flipped the latch when p1d reset y (doc/failures.rst, decision time at ff_hot).
+
+The figures below come from ``signoff sim signoff/asadel.toml comparator --corner CORNER`` on the schematic. The offset is y - ycm at the trip point, so it includes the switch charge of the adder, and the supply current is that of the adder and the comparator together. dac_p and dac_n were one-hot at the trip point at every corner.
 
 =======  ========  ================  =======  ======
 corner   offset    decision at 1 mV  window   supply
 =======  ========  ================  =======  ======
-tt       -1.84 mV  2.40 ns           22.6 ns  4.5 uA
-ss_cold  0.43 mV   2.92 ns           31.7 ns  3.6 uA
-ss_hot   -1.48 mV  3.89 ns           42.3 ns  4.8 uA
-ff_hot   -4.58 mV  2.26 ns           19.5 ns  5.6 uA
+tt       -2.06 mV  2.39 ns           25.3 ns  4.5 uA
+ss_cold  0.26 mV   2.85 ns           35.0 ns  3.3 uA
+ss_hot   -1.35 mV  3.89 ns           45.6 ns  3.9 uA
+ff_hot   -3.90 mV  2.26 ns           21.3 ns  5.6 uA
 =======  ========  ================  =======  ======
+
+At the crossed corner ff_cold the same bench gives a decision time of 1.57 ns with an offset of -4.24 mV and a window of 13.6 ns (``signoff sim signoff/crossed/asadel_crossed.toml comparator --corner ff_cold``, schematic).
 
 Mismatch is not yet part of this bench.

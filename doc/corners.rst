@@ -19,7 +19,7 @@ ff_hot_passives_high        ff       1.98 V   105 C   high
 Results
 -------
 
-The figures come from one ``make crossed`` on the design of this tree, with the first integrator extracted and every other block as its schematic. Ten other simulations shared the eight cores for most of the run, and the settle and startup decks at ff_cold did not finish within signoff's 30 minutes, so they have no figure. A bold figure misses its limit.
+The figures come from one ``make crossed`` on the design of this tree, with the first integrator extracted and every other block as its schematic. Ten other simulations shared the eight cores for most of the run, and the settle and startup decks at ff_cold did not finish within signoff's 30 minutes, so they have no figure. The decision at ff_cold is the one exception. make crossed found none there, and the figure comes from ``signoff sim signoff/crossed/asadel_crossed.toml comparator --corner ff_cold`` with the mended comparator bench (schematic). A bold figure misses its limit.
 
 ====================  ==============  ============  ===========  =========  ============  ============
 row                   limit           ss_fast_cold  ff_slow_hot  ff_cold    ss_cold       ff_hot
@@ -31,7 +31,7 @@ settle_largest        at most 0.05 %  0.0169        **0.0675**   none       **0.
 transfer              at least 55 ns  60.8          60.0         61.1       59.5          60.6
 integ1_zero           within 10 mV    **-11.0**     **-37.6**    **-15.9**  -7.46         **+15.7**
 integ2_zero           within 10 mV    **-14.0**     **-45.3**    **-19.6**  -0.86         **+29.2**
-decision              at most 8 ns    2.11          2.76         **none**   2.84          2.27
+decision              at most 8 ns    2.11          2.76         1.57       2.84          2.27
 window                at least 8 ns   22.5          27.5         13.6       28.0          26.7
 hold_settle           at most 0.5 %   **0.749**     0.216        0.0174     **1.40**      0.0978
 hold_settle_zero      at most 0.5 %   0.296         **1.14**     0.00316    0.00924       0.0104
@@ -47,6 +47,6 @@ startup               at most 5 us    0             0            none       0   
 What failed
 -----------
 
-Fast silicon at 1.62 V and 105 C is the hardest crossing. Both amplifier windows miss there by about as much as at ss_hot before the self-cascode, the integrators' zeros reach -38 mV and -45 mV, the hold droops by 47 mV over step 2, and the residue scale falls 7.7 % short. The first integrator also settles to 0.070 % there. At slow silicon with low passives the extracted integrator settles to 0.336 %, the same miss as at ss_cold, and the hold's residue follower settles to 1.40 %. At ff_cold the comparator deck printed no decision time, because its measure found no decision. The causes of the misses at the crossings are not yet known, except that the settling at slow silicon is the ss_cold miss of doc/failures.rst (extracted settling at the slow corners).
+Fast silicon at 1.62 V and 105 C is the hardest crossing. Both amplifier windows miss there by about as much as at ss_hot before the self-cascode, the integrators' zeros reach -38 mV and -45 mV, the hold droops by 47 mV over step 2, and the residue scale falls 7.7 % short. The first integrator also settles to 0.070 % there. At slow silicon with low passives the extracted integrator settles to 0.336 %, the same miss as at ss_cold, and the hold's residue follower settles to 1.40 %. At ff_cold the comparator deck first printed no decision time. The latch had decided, and then flipped in a long time step of the bench when p1d reset y (doc/failures.rst, decision at ff_cold). The causes of the other misses at the crossings are not yet known, except that the settling at slow silicon is the ss_cold miss of doc/failures.rst (extracted settling at the slow corners).
 
-None of the crossings is mended yet, so no row of this configuration is a row of the converter's configuration, and every miss stands in signoff/pending under crossed_corners. The locked corners stay as they are.
+None of the other misses is mended yet, so no row of this configuration is a row of the converter's configuration, and every miss stands in signoff/pending under crossed_corners. The locked corners stay as they are.

@@ -169,7 +169,40 @@ Clock generator size
    The first clock generator drove every phase through its own two-inverter driver and had 328 transistors, half the converter, which set the cost of a conversion. Each gated phase now takes its complement straight from its nand and lines with the same logic share one driver, which leaves 218.
 
 Decision time at ff_hot
-   The comparator bench gave a decision time of 21.6 ns at ff_hot in the sign-off run of this tree, against 8 ns and against 2.26 ns in the clean-clone run before the self-cascode amplifier and the four-inverter cross-coupling. The other corners read 2.40 ns to 3.96 ns. The cause is not yet known, and decision stands in signoff/pending.
+   The comparator bench gave a decision time of 21.6 ns at ff_hot against 8 ns, in the sign-off run of this tree and again with ``signoff sim signoff/asadel.toml comparator --corner ff_hot`` (schematic). The other corners read 2.40 ns to 3.96 ns. The bench was at fault, not the comparator or the clock generator.
+
+   The deck that this command wrote was run again by hand in ngspice with the waveforms of p2b, y, ycm, bit, dac_p, dac_n and the latch nodes saved. In the run 1 mV below the trip point the latch regenerated towards a high bit about 1.8 ns after fire, so bit stayed high until 282.2 ns, 21.6 ns after fire and 0.6 ns after p1d rose, when the latch flipped within a single time step of 0.78 ns. That step lay outside the 10 ns of 0.2 ns breakpoints that followed each firing edge. The same run with a step ceiling of 0.02 ns held the latch through p1d, so the flip was numerical. The bisection also read bit at the end of phase 1, after p1d, and its trip point of -1.42 mV lay 2.5 mV from the one that the finest settings give. The deck counted the flip as the decision because it took the last crossing of bit without regard to p1d.
+
+   The clock generator did not change the comparator. With the two-inverter cross-coupling put back into the deck's netlist, the same deck gave 2.26 ns and an offset of -4.85 mV at ff_hot, and p1d rose 20.2 ns after fire instead of 21.1 ns. The earlier edge fell where the time steps happened to hold the latch.
+
+   The trip point on y - ycm also moved with the solver settings by as much as the overdrive. Hand bisections of the second decision at ff_hot in the same run folder gave the figures below, and the first row is the deck's own. Five settings, down to a 0.01 ns ceiling and reltol 1e-5, agree within 0.07 mV. The cause of the two outlying rows at 0.05 ns is not yet known.
+
+   =======  ============================  ==================
+   reltol   step ceiling                  trip on y - ycm
+   =======  ============================  ==================
+   1e-3     none, breakpoints for 10 ns   -1.42 mV
+   1e-3     0.2 ns                        +0.21 mV
+   1e-3     0.1 ns                        -3.90 to -3.93 mV
+   1e-3     0.05 ns                       below -4.58 mV
+   1e-3     0.02 ns                       -3.90 to -3.93 mV
+   1e-3     0.01 ns                       -3.90 to -3.93 mV
+   1e-4     none                          -5.05 to -5.09 mV
+   1e-4     0.2 ns                        -3.93 to -3.97 mV
+   1e-4     0.1 ns                        -4.22 to -4.26 mV
+   1e-4     0.05 ns                       below -4.30 mV
+   1e-5     0.2 ns                        -3.90 to -3.93 mV
+   =======  ============================  ==================
+
+   Three attempts were made, each with ``signoff sim signoff/asadel.toml comparator --corner CORNER`` on the schematic. Each counts a decision only when bit last crosses between fire and the rise of p1d and ends the clock on the right side.
+
+   #. A step ceiling of 0.2 ns over every run in place of the breakpoints gave an offset of +0.21 mV at ff_hot and no decision, because bit did not cross after fire in one of the two runs.
+   #. The same ceiling with reltol 1e-4 gave an offset of -3.58 mV at ff_hot and no decision, because the run 1 mV below the trip point kept bit high.
+   #. The same ceiling with reltol 1e-5 gave an offset of -3.90 mV and 2.26 ns at ff_hot, 2.39 ns at tt and 2.93 ns at ss_cold, but no decision at ss_hot. There y - ycm at the same vin read -1.32 mV before the second decision and -2.41 mV before the third, so 1 mV above the trip point of the second clock lay below that of the third. A preset of 0.2 V either way in the clock before moved the third clock's y - ycm by 0.06 mV only. The bisection therefore decides in the third clock now, as the runs at 1 mV do.
+
+   With the third attempt completed in this way, decision is met at every corner (doc/comparator.rst). From a previous high and a previous low decision the trip point of the third clock at ff_hot lay between -3.89 mV and -3.93 mV alike (hand bisection, reltol 1e-5, 0.1 ns ceiling), so the latch keeps no measurable memory of its last decision. A corner of the bench takes about five minutes where it took 40 s. tests/test_comparator_measures.py drives the deck's control section with an ideal comparator of known trip point, delays and window.
+
+Decision at ff_cold
+   In make crossed the comparator deck printed no decision time at ff_cold, and ``signoff sim signoff/crossed/asadel_crossed.toml comparator --corner ff_cold`` gave the same (schematic). With its waveforms saved by hand, the run 1 mV below the trip point decided low, and bit fell 1.5 ns after fire. The latch then flipped high in a time step of 1.2 ns as p1d reset y, 13.6 ns after fire, and the deck found bit on the wrong side at the end of the clock. The cause is the time step of the entry above. The third attempt there gave a decision of 1.57 ns at ff_cold, and the bench as it now stands gives 1.57 ns with an offset of -4.24 mV (same command).
 
 Conversions under load
    In the sign-off run of this tree the convert bench did not finish within signoff's 40 minutes at any corner, while make crossed and hand runs kept 20 to 50 simulations on the eight cores. Its mismatch samples at tt finished, with offsets of 3.89 mV to 4.70 mV. The nominal conversions were then run by hand with signoff sim signoff/asadel.toml convert --corner CORNER on the same tree, extracted, and signoff/pending and the README take their figures.
@@ -286,7 +319,7 @@ Settle reference
    The settle bench first read its final value at the edge that ends the stretched transfer and picked up a 24 mV kick. It now reads 5 ns before that edge. Its measures were also lost between analyses, because each transient starts a new plot, so values that later lines use are carried in variables.
 
 Comparator bench time step
-   The latch of the comparator stalled at its balance point when ngspice stepped across the decision with a long time step at 1 mV of overdrive. The bench places breakpoints every 0.2 ns for 10 ns after each firing edge.
+   The latch of the comparator stalled at its balance point when ngspice stepped across the decision with a long time step at 1 mV of overdrive. Breakpoints every 0.2 ns for 10 ns after each firing edge cured the stall, but the longer steps after them flipped the latch at ff_hot and ff_cold (decision time at ff_hot). The bench now runs with a step ceiling of 0.2 ns and reltol 1e-5 throughout.
 
 False droop
    The hold bench showed 0.3 mV to 0.4 mV of droop even at -40 C, from ngspice's 1 pS gmin on every junction and the integration error of 76 load kicks. It sets gmin = 1e-15 and reltol = 1e-5.

@@ -13,9 +13,8 @@ LOAD = 400e3
 FIRE = 10.5e-9
 PERIOD = 125e-9
 
-# an ideal comparator: y - ycm is sampled as p2b crosses mid-supply and compared with the trip level,
-# and bit follows after its own delay for each direction, the slower of two delayed copies for a rise
-# and the faster for a fall when the rise is slower, or the other way round
+# an ideal comparator samples y - ycm as p2b crosses mid-supply and compares it with the trip level
+# bit takes the later of two delayed copies of the decision for its slower edge and the earlier for the other
 CIRCUIT = """
 vdd avdd 0 {{vdd}}
 rload avdd 0 {load}

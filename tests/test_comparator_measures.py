@@ -14,7 +14,9 @@ FIRE = 10.5e-9
 PERIOD = 125e-9
 
 # an ideal comparator samples y - ycm as p2b crosses mid-supply and compares it with the trip level
-# bit takes the later of two delayed copies of the decision for its slower edge and the earlier for the other
+# each delayed copy of the decision crosses mid-supply when its RC node does, after RC ln 2
+# bit takes the later of the two copies for its slower edge and the earlier for the other
+# transmission lines would give the delays directly, but with them ngspice crashed in 3 runs of 20
 CIRCUIT = """
 vdd avdd 0 {{vdd}}
 rload avdd 0 {load}
@@ -32,10 +34,12 @@ ssample decide held strobe 0 sampler
 .model sampler sw vt=0.5 vh=0 ron=10 roff=1e12
 cheld held 0 10f
 ebuffer buffered 0 held 0 1
-trise buffered 0 late_rise 0 z0=50 td={rise}
-rrise late_rise 0 50
-tfall buffered 0 late_fall 0 z0=50 td={fall}
-rfall late_fall 0 50
+rrise buffered slow_rise 1k
+crise slow_rise 0 {{{rise}/(1k*ln(2))}}
+brise late_rise 0 v = {{vdd}}/2*(1 + tanh((v(slow_rise) - {{vdd}}/2)/1m))
+rfall buffered slow_fall 1k
+cfall slow_fall 0 {{{fall}/(1k*ln(2))}}
+bfall late_fall 0 v = {{vdd}}/2*(1 + tanh((v(slow_fall) - {{vdd}}/2)/1m))
 bbit bit 0 v = {combine}(v(late_rise), v(late_fall))
 bdac_p dac_p 0 v = v(bit)
 bdac_n dac_n 0 v = {{vdd}} - v(bit)

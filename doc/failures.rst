@@ -321,6 +321,9 @@ Settle reference
 Comparator bench time step
    The latch of the comparator stalled at its balance point when ngspice stepped across the decision with a long time step at 1 mV of overdrive. Breakpoints every 0.2 ns for 10 ns after each firing edge cured the stall, but the longer steps after them flipped the latch at ff_hot and ff_cold (decision time at ff_hot). The bench now runs with a step ceiling of 0.2 ns and reltol 1e-5 throughout.
 
+Delays in the comparator bench test
+   The first ideal comparator of tests/test_comparator_measures.py delayed its decision through transmission lines, and ngspice crashed with a corrupted heap in 3 of 20 runs of the same deck. The delays now come from RC nodes, which ran 20 times without a crash.
+
 False droop
    The hold bench showed 0.3 mV to 0.4 mV of droop even at -40 C, from ngspice's 1 pS gmin on every junction and the integration error of 76 load kicks. It sets gmin = 1e-15 and reltol = 1e-5.
 

@@ -19,7 +19,7 @@ ff_hot_passives_high        ff       1.98 V   105 C   high
 Results
 -------
 
-The figures come from one ``make crossed`` on the design of this tree, with the first integrator extracted and every other block as its schematic. Ten other simulations shared the eight cores for most of the run, and the settle and startup decks at ff_cold did not finish within signoff's 30 minutes, so they have no figure. The decision at ff_cold is the one exception. make crossed found none there, and the figure comes from ``signoff sim signoff/crossed/asadel_crossed.toml comparator --corner ff_cold`` with the mended comparator bench (schematic). A bold figure misses its limit.
+The figures come from one ``make crossed`` on the design of this tree, with the first integrator extracted and every other block as its schematic. Ten other simulations shared the eight cores for most of the run, and the settle and startup decks at ff_cold did not finish within signoff's 30 minutes, so they have no figure. The decision at ff_cold is the one exception. make crossed found none there, and the figure comes from ``signoff sim signoff/crossed/asadel_crossed.toml comparator --corner ff_cold`` with the mended comparator bench (schematic). The same command gives 2.12 ns at ss_fast_cold, 2.76 ns at ff_slow_hot, 2.84 ns at ss_cold_passives_low and 2.28 ns at ff_hot_passives_high, close to the figures of make crossed. A bold figure misses its limit.
 
 ====================  ==============  ============  ===========  =========  ============  ============
 row                   limit           ss_fast_cold  ff_slow_hot  ff_cold    ss_cold       ff_hot

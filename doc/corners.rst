@@ -19,19 +19,19 @@ ff_hot_passives_high        ff       1.98 V   105 C   high
 Results
 -------
 
-The figures come from one ``make crossed`` on the design of this tree, with the first integrator extracted and every other block as its schematic. Ten other simulations shared the eight cores for most of the run, and the settle and startup decks at ff_cold did not finish within signoff's 30 minutes, so they have no figure. A bold figure misses its limit.
+The figures come from one ``make crossed`` on the design of this tree, with the first integrator extracted and every other block as its schematic. Ten other simulations shared the eight cores for most of the run, and the settle and startup decks at ff_cold did not finish within signoff's 30 minutes, so they have no figure there. Those two were run again alone on the same design with ``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_cold`` and ``startup``, and their figures fill the column. The decision at ff_cold is the other exception. make crossed found none there, and the figure comes from ``signoff sim signoff/crossed/asadel_crossed.toml comparator --corner ff_cold`` with the mended comparator bench (schematic). The same command gives 2.12 ns at ss_fast_cold, 2.76 ns at ff_slow_hot, 2.84 ns at ss_cold_passives_low and 2.28 ns at ff_hot_passives_high, close to the figures of make crossed. A bold figure misses its limit.
 
 ====================  ===============  ============  ===========  =========  ============  ============
 row                   limit            ss_fast_cold  ff_slow_hot  ff_cold    ss_cold       ff_hot
                                                                              passives low  passives high
 ====================  ===============  ============  ===========  =========  ============  ============
-settle                at most 0.05 %   0.0158        **0.0699**   none       **0.336**     0.0391
-settle_450            at most 0.05 %   0.0167        **0.0675**   none       **0.321**     0.0404
-settle_largest        at most 0.05 %   0.0169        **0.0675**   none       **0.327**     0.0449
+settle                at most 0.05 %   0.0158        **0.0699**   0.0135     **0.336**     0.0391
+settle_450            at most 0.05 %   0.0167        **0.0675**   0.0127     **0.321**     0.0404
+settle_largest        at most 0.05 %   0.0169        **0.0675**   0.0160     **0.327**     0.0449
 transfer              at least 55 ns   60.8          60.0         61.1       59.5          60.6
 integ1_zero           within 10 mV     **-11.0**     **-37.6**    **-15.9**  -7.46         **+15.7**
 integ2_zero           within 10 mV     **-14.0**     **-45.3**    **-19.6**  -0.86         **+29.2**
-decision              at most 8 ns     2.11          2.76         **none**   2.84          2.27
+decision              at most 8 ns     2.11          2.76         1.57       2.84          2.27
 window                at least 8 ns    22.5          27.5         13.6       28.0          26.7
 hold_settle           at most 0.5 %    **0.749**     0.216        0.0174     **1.40**      0.0978
 hold_settle_zero      at most 0.5 %    0.296         **1.14**     0.00316    0.00924       0.0104
@@ -41,13 +41,13 @@ phase_gap             at least 0.2 ns  0.462         1.10         0.303      1.2
 stability             at least 60 deg  83.6          85.3         89.4       63.4          88.9
 integ1_window         at least 0 mV    252           **-195**     181        128           **-14.2**
 integ2_window         at least 0 mV    278           **-99.0**    209        221           12.7
-startup               at most 5 us     0             0            none       0             0
+startup               at most 5 us     0             0            0          0             0
 ====================  ===============  ============  ===========  =========  ============  ============
 
 What failed
 -----------
 
-Fast silicon at 1.62 V and 105 C is the hardest crossing. Both amplifier windows miss there by about as much as at ss_hot before the self-cascode, the integrators' zeros reach -38 mV and -45 mV, the hold droops by 47 mV over step 2, and the residue scale falls 7.7 % short. The first integrator also settles to 0.070 % there. At slow silicon with low passives the extracted integrator settles to 0.336 %, the same miss as at ss_cold, and the hold's residue follower settles to 1.40 %. At ff_cold the comparator deck printed no decision time, because its measure found no decision. The causes of the misses at the crossings are not yet known, except that the settling at slow silicon is the ss_cold miss of doc/failures.rst (extracted settling at the slow corners).
+Fast silicon at 1.62 V and 105 C is the hardest crossing. Both amplifier windows miss there by about as much as at ss_hot before the self-cascode, the integrators' zeros reach -38 mV and -45 mV, the hold droops by 47 mV over step 2, and the residue scale falls 7.7 % short. The first integrator also settles to 0.070 % there. At slow silicon with low passives the extracted integrator settles to 0.336 %, the same miss as at ss_cold, and the hold's residue follower settles to 1.40 %. At ff_cold the comparator deck first printed no decision time. The latch had decided, and then flipped in a long time step of the bench when p1d reset y (doc/failures.rst, decision at ff_cold). The causes of the other misses at the crossings are not yet known, except that the settling at slow silicon is the ss_cold miss of doc/failures.rst (extracted settling at the slow corners).
 
 The droop at ff_slow_hot was the leak of the hold's top-plate pfets, whose gates on avdd sit only 0.22 V above vrefp at 1.62 V (doc/failures.rst, leak of the top-plate pfets). With the series pfets of the present hold, ``signoff sim signoff/crossed/asadel_crossed.toml hold --corner ff_slow_hot`` reads a droop of +0.0067 mV, hold_settle 0.0026 %, hold_settle_zero 0.020 % and residue_scale -5.03 %, first integrator extracted. The hold bench also read its settled follower levels inside the kick of the top plates until then, which is where the hold_settle misses of the table come from. With the present hold and bench the same command reads hold_settle 0.0032 % and residue_scale +0.63 % at ss_fast_cold, and hold_settle 0.0033 % and residue_scale -2.81 % at ss_cold_passives_low, so of the hold's rows only the residue scale still misses at ff_slow_hot and ss_fast_cold. The other benches have not been run again at the crossings.
 

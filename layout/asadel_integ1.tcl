@@ -7,6 +7,12 @@ set devices {
     xmn4      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
     xmn5      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
     xmn6      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
+    xmn7      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
+    xmn8      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
+    xmn9      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
+    xmn10     nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
+    xmn11     nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
+    xmn12     nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
     xr1n      nfet_01v8_lvt  0.42  0.15  1  n  g     rs1    v1
     xa1n      nfet_01v8_lvt  0.42  0.15  1  n  ci    az1    g
     xt1n      nfet_01v8_lvt  0.42  0.15  1  n  ci    tr1    x
@@ -41,14 +47,9 @@ set devices {
     xnna      nfet_01v8      1.26  0.15  1  n  dnn   tr1    dnm
     xnnb      nfet_01v8      1.26  0.15  1  n  dnm   dac_n  avss
     xnin      nfet_01v8      1.26  0.15  1  n  dn    dnn    avss
-    xsn       nfet_01v8      3     1     4  n  sn    g      avss
+    xsn       nfet_01v8      6     1     12 n  sn    g      avss
 
-    xmp1      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
-    xmp2      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
-    xmp3      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
-    xmp4      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
-    xmp5      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
-    xmp6      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
+    xmp       pfet_01v8      12    1     12 p  v1    g      sp
     xr1p      pfet_01v8_lvt  0.84  0.35  1  p  g     rs1b   v1
     xa1p      pfet_01v8_lvt  0.84  0.35  1  p  ci    az1b   g
     xt1p      pfet_01v8_lvt  0.84  0.35  1  p  ci    tr1b   x
@@ -83,7 +84,8 @@ set devices {
     xnpa      pfet_01v8      1.26  0.15  1  p  dnn   tr1    avdd
     xnpb      pfet_01v8      1.26  0.15  1  p  dnn   dac_n  avdd
     xnip      pfet_01v8      2.52  0.15  1  p  dn    dnn    avdd
-    xsp       pfet_01v8      48    1     12 p  sp    vbp    avdd
+    xsp       pfet_01v8_lvt  12    1     12 p  sp    vbp    avdd
+    xfeed     pfet_01v8      54    1.5   12 p  v1    vbp    avdd
 }
 set body {n avss p avdd}
 

@@ -11,40 +11,71 @@ xdiode vbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * vmid for the servo
 xdivider_p vrefp vmid avss sky130_fd_pr__res_high_po_0p35 l=400 $ 400 kOhm, 1.25 uA from the references moves vrefp by 0.13 mV through its 100 Ohm
 xdivider_n vmid vrefn avss sky130_fd_pr__res_high_po_0p35 l=400 $ matches xdivider_p, so vmid is the midpoint whatever the sheet resistance
-xdecouple_m1 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ two units with the 200 kOhm of the divider filter its noise above 8 MHz
+xdecouple_m1 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ sixteen units, so that the kicks of the references within a transfer move vmid by less than 0.05 mV
 xdecouple_m2 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m3 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m4 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m5 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m6 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m7 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m8 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m9 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m10 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m11 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m12 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m13 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m14 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m15 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_m16 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * replica of the integrators' inverters
-* one unit of the six in integ1 and three in integ2 with its share of their bottom nfet, input on output,
-* so trip is their trip point
+* one unit of the twelve in integ1 and six in integ2, input on output, so trip is their trip point
+* each device has the size of its counterpart in the integrators, which keeps them in the same model bin
 xreplica_n trip trip rsn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the unit's lvt nfet, top of the self-cascode
-xreplica_p trip trip rsp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the unit pfet of both integrators
-xreplica_sn rsn trip avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the unit's share of the bottom device, integ1's over six
-xreplica_sp rsp vbp_integ avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two pfet units, integ1's twelve over six
+xreplica_sn rsn trip avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the unit's bottom nfet
+xreplica_p trip trip rsp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit's pfet on the input
+xreplica_sp rsp vbp_replica avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit's starving pfet
+xreplica_feed trip vbp_replica avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ the unit's feed pfet
 
 * servo of the replica's trip point onto vmid
-* the nfet starving gates stay on vbn and the pfet ones follow the servo
-* at 1.62 V and -40 C even fully on pull-ups leave the trip point below vmid, and the servo then rests at its limit
-xservo_tail tail vbn avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ a quarter unit, 2.5 uA keeps the bias within its 30 uA
-xservo_plus load vmid tail avss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the tail 0.4 V above avss at ss_cold with the inputs at 0.9 V
-xservo_minus control trip tail avss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xservo_plus
+* a trip point above vmid raises control and vbp_integ, which weakens the starving pfets and turns the feed pfets off
+* at 1.62 V and -40 C the feed pfets carry most of the pull-up current, and at 1.98 V and 105 C the starving pfets limit it
+xservo_tail tail vbn avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of a unit, 1.25 uA, leaves room in the 30 uA of the bias for the second follower
+xservo_plus load trip tail avss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the tail 0.4 V above avss at ss_cold, L = 2 for gain, which brings the servo's own offset below 10 mV
+xservo_minus control vmid tail avss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xservo_plus
 xservo_diode load load avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 uA at a moderate overdrive, leaves the pair 0.3 V of drain at ss_cold
 xservo_load control load avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xservo_diode
-xdecouple_c1 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ four units, the servo's dominant pole
+xdecouple_c1 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 24 units, the servo's dominant pole, 64 deg of margin or more against the pole of vbp_integ
 xdecouple_c2 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdecouple_c3 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdecouple_c4 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c5 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c6 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c7 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c8 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c9 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c10 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c11 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c12 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c13 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c14 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c15 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c16 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c17 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c18 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c19 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c20 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c21 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c22 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c23 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_c24 control avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* pfet diode of the integrators
-* a trip point above vmid lowers control, and less current here weakens every integrator pull-up
-* the floor keeps the pull-ups strong enough for v1 to settle at ff_hot, where the trip point then rests near 40 mV above vmid
-xcontrol vbp_integ control avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ a quarter nfet unit, adds up to about 10 uA to the floor at ss_cold
-xfloor vbp_integ vbn avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half an nfet unit, 5 uA, twice the vbp convention at the least
-xdiode_integ vbp_integ vbp_integ avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter pfet unit, so 2.5 uA here is the vbp convention
-xdecouple_i1 vbp_integ avdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ four units to avdd against the integrators' kicks
-xdecouple_i2 vbp_integ avdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xdecouple_i3 vbp_integ avdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xdecouple_i4 vbp_integ avdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* followers onto the replica's and the integrators' gate lines
+* the replica has its own line, so that the integrators' kicks on vbp_integ do not reach the servo
+xfollower_replica avdd control vbp_replica avss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a copy of xfollower at its current, for the same gate-source voltage
+xfollower_replica_sink vbp_replica vbn avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a copy of xfollower_sink
+xfollower avdd control vbp_integ avss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, so that control stays 0.25 V below avdd when vbp_integ reaches 0.9 V at ff_hot
+xfollower_sink vbp_integ vbn avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half an nfet unit, 5 uA, about 6 kOhm at vbp_integ against the integrators' kicks
 
 * decoupling
 xdecouple_n1 vbn avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ four units, 0.2 pF against switching kicks

@@ -1,24 +1,69 @@
 .subckt asadel_integ1 avdd avss vin res res0 vrefp vrefn v1 vbp dac_p dac_n
 + az1 az1b rs1 rs1b tr1 tr1b in1 in1b md1 md1b r01 r01b
 
-* inverter of six units of the replica in asadel_bias
-* each unit is an lvt nfet and an lvt pfet on g, and the six nfets stand on one standard nfet, also on g
-* the two nfets form a self-cascode, which widens the 35 dB window toward both rails
-xmn1 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the replica's xreplica_n, one of six, W/L six times its share of the bottom device, so it holds sn low and raises the output resistance
+* inverter of twelve units of the replica in asadel_bias
+* each unit has an lvt nfet over a standard nfet, both on g, and a standard pfet on g under a starving lvt pfet on vbp
+* a standard pfet on vbp feeds v1 directly, which lets the servo lift the trip point where the pull-ups are weak
+xmn1 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the replica's xreplica_n, one of twelve, wide lvt over the bottom device, holds sn low and raises the output resistance
 xmn2 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
 xmn3 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
 xmn4 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
 xmn5 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
 xmn6 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
-xmp1 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the replica's xreplica_p, one of six, half again the first width, which lifts the trip point at ss_hot, where the servo has the pull-ups fully on
-xmp2 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp1
-xmp3 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp1
-xmp4 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp1
-xmp5 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp1
-xmp6 v1 g sp avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp1
-* bottom of the nfet self-cascode and the starving pfet
-xsn sn g avss avss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bottom of the self-cascode, 0.5/1 a unit as the replica's xreplica_sn, standard threshold for a lower window edge at the hot corners
-xsp sp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ twelve pfet units on the servoed vbp, six times the replica's, in triode at the quiescent current
+xmn7 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xmn8 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xmn9 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xmn10 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xmn11 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xmn12 v1 g sn avss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xmn1
+xsn1 sn g avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the replica's xreplica_sn, one of twelve, standard threshold, draws 3.6 uA to 6 uA at vmid over the corners, and twelve units give 260 uS at ss_hot, the lowest gm
+xsn2 sn g avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsn1
+xsn3 sn g avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsn1
+xsn4 sn g avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsn1
+xsn5 sn g avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsn1
+xsn6 sn g avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsn1
+xsn7 sn g avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsn1
+xsn8 sn g avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsn1
+xsn9 sn g avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsn1
+xsn10 sn g avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsn1
+xsn11 sn g avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsn1
+xsn12 sn g avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xsn1
+xmp1 v1 g sp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the replica's xreplica_p, one of twelve, standard threshold, which puts the window's upper end about one pfet threshold above vmid, nearly off at 1.62 V where the feed pfets carry the current
+xmp2 v1 g sp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp1
+xmp3 v1 g sp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp1
+xmp4 v1 g sp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp1
+xmp5 v1 g sp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp1
+xmp6 v1 g sp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp1
+xmp7 v1 g sp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp1
+xmp8 v1 g sp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp1
+xmp9 v1 g sp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp1
+xmp10 v1 g sp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp1
+xmp11 v1 g sp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp1
+xmp12 v1 g sp avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp1
+xsp1 sp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the replica's xreplica_sp, one of twelve, lvt so that it stays in triode as the servo weakens the pull-ups at 1.98 V, and small for a light vbp line
+xsp2 sp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp1
+xsp3 sp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp1
+xsp4 sp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp1
+xsp5 sp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp1
+xsp6 sp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp1
+xsp7 sp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp1
+xsp8 sp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp1
+xsp9 sp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp1
+xsp10 sp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp1
+xsp11 sp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp1
+xsp12 sp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp1
+xfeed1 v1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ the replica's xreplica_feed, one of twelve, standard threshold, off at 1.98 V and 105 C and carrying most of the pull-up current at 1.62 V and -40 C, L = 1.5 for output resistance with a light vbp line
+xfeed2 v1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as xfeed1
+xfeed3 v1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as xfeed1
+xfeed4 v1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as xfeed1
+xfeed5 v1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as xfeed1
+xfeed6 v1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as xfeed1
+xfeed7 v1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as xfeed1
+xfeed8 v1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as xfeed1
+xfeed9 v1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as xfeed1
+xfeed10 v1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as xfeed1
+xfeed11 v1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as xfeed1
+xfeed12 v1 vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as xfeed1
 
 * integrating capacitor Ci, 8 units, top plate on the switched side
 xci1 ci v1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 0.4 pF, kT/C budget of the plan

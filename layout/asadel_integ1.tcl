@@ -41,6 +41,7 @@ set devices {
     xnna      nfet_01v8      1.26  0.15  1  n  dnn   tr1    dnm
     xnnb      nfet_01v8      1.26  0.15  1  n  dnm   dac_n  avss
     xnin      nfet_01v8      1.26  0.15  1  n  dn    dnn    avss
+    xz1n      nfet_01v8_lvt  0.42  0.15  1  n  x     az1    vmid
     xsn       nfet_01v8      3     1     4  n  sn    g      avss
 
     xmp1      pfet_01v8_lvt  3     1.5   1  p  v1    g      sp
@@ -83,6 +84,7 @@ set devices {
     xnpa      pfet_01v8      1.26  0.15  1  p  dnn   tr1    avdd
     xnpb      pfet_01v8      1.26  0.15  1  p  dnn   dac_n  avdd
     xnip      pfet_01v8      2.52  0.15  1  p  dn    dnn    avdd
+    xz1p      pfet_01v8_lvt  0.84  0.35  1  p  x     az1b   vmid
     xsp       pfet_01v8      48    1     12 p  sp    vbp    avdd
 }
 set body {n avss p avdd}
@@ -105,7 +107,7 @@ set core {
     {cxn ci  crp crn ci  cxp}
 }
 
-set ports {avdd avss vin res res0 vrefp vrefn v1 vbp dac_p dac_n
+set ports {avdd avss vin res res0 vrefp vrefn v1 vbp vmid dac_p dac_n
     az1 az1b rs1 rs1b tr1 tr1b in1 in1b md1 md1b r01 r01b}
 
 # order of tracks and trunks
@@ -116,7 +118,7 @@ set ports {avdd avss vin res res0 vrefp vrefn v1 vbp dac_p dac_n
 set order {
     dac_p dpm dpn dp tr1 tr1b az1 az1b rs1 rs1b in1 in1b md1 md1b r01 r01b dn dnn dnm dac_n
     avdd vbp sp sn vin v1 bsp bsn br
-    vrefp tsp trp cxp g cxn trn tsn vrefn ci x avss res res0
+    vrefp tsp trp cxp g cxn trn tsn vrefn ci x vmid avss res res0
 }
 
 # static nets laid along every channel as shields, so that no switched track runs beside a bias line

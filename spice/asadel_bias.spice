@@ -1,4 +1,4 @@
-.subckt asadel_bias avdd avss iref vbn vbp vrefp vrefn vbp_integ
+.subckt asadel_bias avdd avss iref vbn vbp vrefp vrefn vbp_integ vmid
 
 * reference
 xpin vbn avss iref iref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ joins the pin to vbn, an lvt pfet in its own well stays on at ss_cold

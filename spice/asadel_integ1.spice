@@ -1,4 +1,4 @@
-.subckt asadel_integ1 avdd avss vin res res0 vrefp vrefn v1 vbp dac_p dac_n
+.subckt asadel_integ1 avdd avss vin res res0 vrefp vrefn v1 vbp vmid dac_p dac_n
 + az1 az1b rs1 rs1b tr1 tr1b in1 in1b md1 md1b r01 r01b
 
 * inverter of six units of the replica in asadel_bias
@@ -84,6 +84,12 @@ xt6n trp tr1 x avss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xt6p trp tr1b x avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xt1p
 xt7n trn tr1 x avss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice minimum, so that its dummy is a minimum device
 xt7p trn tr1b x avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xt1p
+
+* summing node clamp
+* outside the transfer x floats, and the switches' charge and the plates' couplings moved it by about 55 mV,
+* which the next transfer took from Ci, so auto-zero sets x to vmid
+xz1n x az1 vmid avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum lvt, x sits near vmid
+xz1p x az1b vmid avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum lvt length, twice the nfet width
 
 * Cs1 bottom plates: vin in step 1, vrefp and vrefn halves in step 2
 * vin crosses mid-rail, so the input gates are lvt, sized for 0.1 % settling of 0.1 pF through the 1 kOhm source

@@ -1,4 +1,4 @@
-.subckt asadel_integ2 avdd avss v1 vrefp vrefn v2 vbp
+.subckt asadel_integ2 avdd avss v1 vrefp vrefn v2 vbp vmid
 + az2 az2b rs2 rs2b tr2 tr2b sm2 sm2b p1 p1b
 
 * inverter of three units of the replica in asadel_bias, half of integ1's for half its capacitors
@@ -50,6 +50,10 @@ xt4n tsp tr2 x avss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xt4p tsp tr2b x avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xt1p
 xt5n tsn tr2 x avss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice minimum, so that its dummy is a minimum device
 xt5p tsn tr2b x avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xt1p
+
+* summing node clamp, as in integ1
+xz1n x az2 vmid avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum lvt, x sits near vmid
+xz1p x az2b vmid avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum lvt length, twice the nfet width
 
 * Cs2 bottom plates: v1 while integ1 transfers, vmid halves on phase 1
 * a stage without a sample on phase 2 transfers nothing, which makes the first cycle a clean zero

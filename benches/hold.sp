@@ -48,7 +48,7 @@ rintegrator integrator v2 5k
 cintegrator v2 0 10f
 
 * cells
-xbias avdd_bias 0 iref vbn vbp vrefp vrefn vbp_integ vmid asadel_bias
+xbias avdd_bias 0 iref vbn vbp vrefp vrefn vbp_integ vmid_clamp asadel_bias
 xclkgen avdd 0 clk reset_int step2 hold_en run
 + p1 p1b p1e p1eb p2 p2b p2e p2eb p1d p1db
 + az1 az1b rs rsb tr1 tr1b in1 in1b md1 md1b r01 r01b az2 az2b tr2 tr2b
@@ -57,9 +57,9 @@ xhold avdd_hold 0 v2 vrefp vrefn res res0 vbn vbp hd hdb hde hdeb asadel_hold
 
 * loads on res and res0: Cr of the first integrator and CX of the adder
 * integ2 on v1 gives the second integrator's gain, its output v2_integ feeds the adder as in the core
-xinteg1 avdd 0 vin res res0 vrefp vrefn v1 vbp_integ vmid dac_p dac_n
+xinteg1 avdd 0 vin res res0 vrefp vrefn v1 vbp_integ vmid_clamp dac_p dac_n
 + az1 az1b rs rsb tr1 tr1b in1 in1b md1 md1b r01 r01b asadel_integ1
-xinteg2 avdd 0 v1 vrefp vrefn v2_integ vbp_integ vmid az2 az2b rs rsb tr2 tr2b tr1 tr1b p1 p1b asadel_integ2
+xinteg2 avdd 0 v1 vrefp vrefn v2_integ vbp_integ vmid_clamp az2 az2b rs rsb tr2 tr2b tr1 tr1b p1 p1b asadel_integ2
 xadder avdd 0 vin res res0 v1 v2_integ vrefp vrefn y ycm p1d p1db a2v a2vb a2m a2mb tr1 tr1b
 + axm axmb axr0 axr0b axv axvb axr axrb asadel_adder
 cw_v1 v1 0 20f

@@ -29,14 +29,14 @@ vdac_p dac_p 0 pwl(0 0 1085n 0 1085.2n {vdd} 1335n {vdd} 1335.2n 0 1585n 0 1585.
 vdac_n dac_n 0 pwl(0 {vdd} 1085n {vdd} 1085.2n 0 1335n 0 1335.2n {vdd} 1585n {vdd} 1585.2n 0
 + 1835n 0 1835.2n {vdd} 2085n {vdd} 2085.2n 0 2335n 0 2335.2n {vdd})
 
-xbias avdd_bias 0 iref vbn vbp vrefp vrefn vbp_integ vmid asadel_bias
+xbias avdd_bias 0 iref vbn vbp vrefp vrefn vbp_integ vmid_clamp asadel_bias
 xclkgen avdd_clkgen 0 clk reset_int step2 hold_en run
 + p1 p1b p1e p1eb p2 p2b p2e p2eb p1d p1db
 + az1 az1b rs rsb tr1 tr1b in1 in1b md1 md1b r01 r01b az2 az2b tr2 tr2b
 + hd hdb hde hdeb a2v a2vb a2m a2mb axm axmb axr0 axr0b axv axvb axr axrb asadel_clkgen
-xinteg1 avdd_integ1 0 vin vrefn vrefn vrefp vrefn v1 vbp_integ vmid dac_p dac_n
+xinteg1 avdd_integ1 0 vin vrefn vrefn vrefp vrefn v1 vbp_integ vmid_clamp dac_p dac_n
 + az1 az1b rs rsb tr1 tr1b in1 in1b md1 md1b r01 r01b asadel_integ1
-xinteg2 avdd_integ2 0 v1 vrefp vrefn v2 vbp_integ vmid az2 az2b rs rsb tr2 tr2b tr1 tr1b p1 p1b asadel_integ2
+xinteg2 avdd_integ2 0 v1 vrefp vrefn v2 vbp_integ vmid_clamp az2 az2b rs rsb tr2 tr2b tr1 tr1b p1 p1b asadel_integ2
 
 * loads of v1 and v2 in the core
 xadder avdd 0 vin vrefn vrefn v1 v2 vrefp vrefn y ycm p1d p1db a2v a2vb a2m a2mb tr1 tr1b

@@ -35,16 +35,16 @@ vselect_n select_n 0 {vdd*(1-select_vrefp)}
 xdac_p_buffer select_p 0 0 avdd avdd dac_p sky130_fd_sc_hd__buf_2
 xdac_n_buffer select_n 0 0 avdd avdd dac_n sky130_fd_sc_hd__buf_2
 
-xbias avdd 0 iref vbn vbp vrefp vrefn vbp_integ vmid asadel_bias
+xbias avdd 0 iref vbn vbp vrefp vrefn vbp_integ vmid_clamp asadel_bias
 xclkgen avdd 0 clk reset_int step2 hold_en run
 + p1 p1b p1e p1eb p2 p2b p2e p2eb p1d p1db
 + az1 az1b rs rsb tr1 tr1b in1 in1b md1 md1b r01 r01b az2 az2b tr2 tr2b
 + hd hdb hde hdeb a2v a2vb a2m a2mb axm axmb axr0 axr0b axv axvb axr axrb asadel_clkgen
-xinteg1 avdd 0 vin vrefn vrefn vrefp vrefn v1 vbp_integ vmid dac_p dac_n
+xinteg1 avdd 0 vin vrefn vrefn vrefp vrefn v1 vbp_integ vmid_clamp dac_p dac_n
 + az1 az1b rs rsb tr1 tr1b in1 in1b md1 md1b r01 r01b asadel_integ1
 
 * integ1's loads: integ2 samples v1 and the adder adds it, the comparator loads the adder
-xinteg2 avdd 0 v1 vrefp vrefn v2 vbp_integ vmid az2 az2b rs rsb tr2 tr2b tr1 tr1b p1 p1b asadel_integ2
+xinteg2 avdd 0 v1 vrefp vrefn v2 vbp_integ vmid_clamp az2 az2b rs rsb tr2 tr2b tr1 tr1b p1 p1b asadel_integ2
 xadder avdd 0 vin vrefn vrefn v1 v2 vrefp vrefn y ycm p1d p1db a2v a2vb a2m a2mb tr1 tr1b
 + axm axmb axr0 axr0b axv axvb axr axrb asadel_adder
 xcomparator avdd 0 y ycm p2b bit dac_p_out dac_n_out asadel_comparator

@@ -50,10 +50,10 @@ vaxrb axrb 0 {vdd}
 vdac_p dac_p 0 {vdd}
 vdac_n dac_n 0 0
 
-xbias avdd 0 iref vbn vbp vrefp vrefn vbp_integ vmid asadel_bias
-xinteg1 avdd 0 vin vrefn vrefn vrefp vrefn v1 vbp_integ vmid dac_p dac_n
+xbias avdd 0 iref vbn vbp vrefp vrefn vbp_integ vmid_clamp asadel_bias
+xinteg1 avdd 0 vin vrefn vrefn vrefp vrefn v1 vbp_integ vmid_clamp dac_p dac_n
 + az1 az1b rs rsb tr1 tr1b in1 in1b md1 md1b r01 r01b asadel_integ1
-xinteg2 avdd 0 v1 vrefp vrefn v2 vbp_integ vmid az2 az2b rs rsb tr2 tr2b tr1 tr1b p1 p1b asadel_integ2
+xinteg2 avdd 0 v1 vrefp vrefn v2 vbp_integ vmid_clamp az2 az2b rs rsb tr2 tr2b tr1 tr1b p1 p1b asadel_integ2
 xadder avdd 0 vin vrefn vrefn v1 v2 vrefp vrefn y ycm p1d p1db a2v a2vb a2m a2mb tr1 tr1b
 + axm axmb axr0 axr0b axv axvb axr axrb asadel_adder
 cw_v1 v1 0 20f

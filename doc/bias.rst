@@ -38,7 +38,7 @@ vbp        output     gate voltage of the hold's pfet current sources
 vrefp      input      upper reference, top of the vmid divider
 vrefn      input      lower reference, bottom of the vmid divider
 vbp_integ  output     servoed gate voltage of the integrators' pfet starving devices
-vmid       output     midpoint of the references, for the integrators' summing-node clamps
+vmid_clamp output     midpoint of the references from a divider of its own, for the integrators' summing-node clamps
 =========  =========  ============================================================
 
 Devices

@@ -1,4 +1,4 @@
-.subckt asadel_bias avdd avss iref vbn vbp vrefp vrefn vbp_integ vmid
+.subckt asadel_bias avdd avss iref vbn vbp vrefp vrefn vbp_integ vmid_clamp
 
 * reference
 xpin vbn avss iref iref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ joins the pin to vbn, an lvt pfet in its own well stays on at ss_cold
@@ -13,6 +13,19 @@ xdivider_p vrefp vmid avss sky130_fd_pr__res_high_po_0p35 l=400 $ 400 kOhm, 1.25
 xdivider_n vmid vrefn avss sky130_fd_pr__res_high_po_0p35 l=400 $ matches xdivider_p, so vmid is the midpoint whatever the sheet resistance
 xdecouple_m1 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ two units with the 200 kOhm of the divider filter its noise above 8 MHz
 xdecouple_m2 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* vmid for the summing-node clamps
+* a divider of its own, because the few fC that each auto-zero takes moved the servo's vmid, and with it the pull-ups within the transfer
+xclamp_p vrefp vmid_clamp avss sky130_fd_pr__res_high_po_0p35 l=400 $ as xdivider_p
+xclamp_n vmid_clamp vrefn avss sky130_fd_pr__res_high_po_0p35 l=400 $ as xdivider_n
+xdecouple_k1 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ eight units, so that a cycle's clamp charge moves it by a few mV, alike in every cycle
+xdecouple_k2 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_k3 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_k4 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_k5 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_k6 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_k7 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_k8 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * replica of the integrators' inverters
 * one unit of the six in integ1 and three in integ2 with its share of their bottom nfet, input on output,
@@ -62,4 +75,5 @@ cwire_vbn vbn avss 5f
 cwire_vbp vbp avss 5f
 cwire_vbp_integ vbp_integ avss 5f
 cwire_vmid vmid avss 3f
+cwire_vmid_clamp vmid_clamp avss 3f
 .ends asadel_bias

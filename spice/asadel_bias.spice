@@ -1,4 +1,4 @@
-.subckt asadel_bias avdd avss iref vbn vbp vrefp vrefn vbp_integ
+.subckt asadel_bias avdd avss iref vbn vbp vrefp vrefn vbp_integ vmid_clamp
 
 * reference
 xpin vbn avss iref iref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ joins the pin to vbn, an lvt pfet in its own well stays on at ss_cold
@@ -27,6 +27,19 @@ xdecouple_m13 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdecouple_m14 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdecouple_m15 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdecouple_m16 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* vmid for the summing-node clamps
+* a divider of its own, because the few fC that each auto-zero takes moved the servo's vmid, and with it the pull-ups within the transfer
+xclamp_p vrefp vmid_clamp avss sky130_fd_pr__res_high_po_0p35 l=400 $ as xdivider_p
+xclamp_n vmid_clamp vrefn avss sky130_fd_pr__res_high_po_0p35 l=400 $ as xdivider_n
+xdecouple_k1 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ eight units, so that a cycle's clamp charge moves it by a few mV, alike in every cycle
+xdecouple_k2 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_k3 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_k4 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_k5 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_k6 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_k7 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdecouple_k8 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * replica of the integrators' inverters
 * one unit of the twelve in integ1 and six in integ2, input on output, so trip is their trip point
@@ -93,4 +106,5 @@ cwire_vbn vbn avss 5f
 cwire_vbp vbp avss 5f
 cwire_vbp_integ vbp_integ avss 5f
 cwire_vmid vmid avss 3f
+cwire_vmid_clamp vmid_clamp avss 3f
 .ends asadel_bias

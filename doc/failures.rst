@@ -88,6 +88,8 @@ Trip point at the supply ends
 
    Each cell gives attempt 3 first and, in brackets, the design's figure from ``signoff run signoff/asadel.toml`` on this tree, both extracted. The transfer's unity-gain frequency of the extracted integ1 was 24.7 MHz at tt, 19.5 MHz at ss_cold, 16.6 MHz at ss_hot and 32.3 MHz at ff_hot, about half the schematic's.
 
+   The settle decks of attempt 3 at ss_hot, run again from their run folders with g saved, gave the same trip point at the end of the reset, schematic and extracted, to 0.1 mV. On the extracted integrator g stood 2.9 mV lower before the first transfer, after the auto-zero switch opened, and v1 ended the transfer 12.4 mV to 13.0 mV higher in both polarities. The cause of that shift is not yet known.
+
    It met integ1's window at ss_hot and ff_hot and integ1_zero at tt, but lost settle by 0.0002 % and integ1_zero by 10.1 mV at ss_hot, and settle at ss_cold stayed near 0.9 %. The design therefore keeps its amplifier and servo, and the trip point at the supply ends stays open.
 
 Clock generator

@@ -67,13 +67,13 @@ Drift after trim
    Over supply and temperature at tt, integ1's offset per cycle moves 7.9 mV against the 1.4 mV that the drift budget allows (offset deck, schematic). At 1.62 V and -40 C the servo reaches its strong limit and at 1.98 V it rests on its floor, so the trip point leaves vmid by -124 mV to +139 mV. A further -2 mV to -4 mV at -40 C at either supply has a cause not yet known. trimmed_error reads 1.61 % of full scale at tt, 1.40 % at ss_cold and 1.70 % at ff_hot against 0.5 % and stays in signoff/pending.
 
 Trip point at the supply ends
-   With the servo on the starving pfets alone, the trip point of integ1 rested at one end of the servo's range at 1.62 V and -40 C and at 1.98 V, where the half-unit floor held the pull-ups. The settle bench read it as start_gap_mv of +53.8 mV at tt, -76.6 mV at ss_cold, -5.4 mV at ss_hot and +189.5 mV at ff_hot (extracted). A DC operating point of the replica and one integ1 inverter (design run) showed why. With the input at vmid, the pull-downs of integ1's six units drew 27 uA to 35 uA at every corner, while the fully-on pull-ups drew 3 uA at ss_cold and 153 uA at ff_hot. A well servo on the inverter pfets was tried on the same deck first. It moved the trip point by 8.5 mV for each 100 mV of well bias at tt, and 0.4 V of forward bias gave only +34 mV, so it was not carried further. Three attempts followed, each with a servo that moves the trip point at both supply ends.
+   With the servo on the starving pfets alone, the trip point of integ1 rested at one end of the servo's range at 1.62 V and -40 C and at 1.98 V, where the half-unit floor held the pull-ups. The settle bench read it as start_gap_mv of +53.8 mV at tt, -76.6 mV at ss_cold, -5.4 mV at ss_hot and +189.5 mV at ff_hot (extracted). A DC operating point of the replica and one integ1 inverter (design run) showed why. With the input at vmid, the pull-downs of integ1's six units drew 27 uA to 35 uA at every corner, while the fully-on pull-ups drew 3 uA at ss_cold and 153 uA at ff_hot. The same deck found the servo on its floor already at tt, 1.8 V and 27 C, with control at 0.36 V and the replica 48 mV above vmid. A well servo on the inverter pfets was tried on the same deck first. It moved the trip point by 8.5 mV for each 100 mV of well bias at tt, and 0.4 V of forward bias gave only +34 mV, so it was not carried further. Three attempts followed, each with a servo that moves the trip point at both supply ends.
 
    #. Nine units, each an lvt nfet over a standard nfet, an lvt pfet of 2/1.5 under an lvt starving pfet of 2/2, and a standard feed pfet of 6/2 from avdd to the output on the servoed line. The servo drives its line through an lvt source follower, and the replica holds one copy of each device at its own size, which shares the integrators' model bins. The DC deck put the trip point between +5 mV and +8 mV at the four corners and at the four ends of supply and temperature at tt. ``signoff sim signoff/asadel.toml stability --corner CORNER --schematic`` gave an integ1 window margin of +61.6 mV at tt but -42.2 mV at ss_hot, where the window stopped at +277.8 mV. The window ends where the pfet on g leaves saturation, about one pfet threshold above the input. With the trip point at vmid, an lvt pfet leaves too little room at the hot corners.
    #. Twelve units with a standard pfet of 1/1 on g, which is nearly off at 1.62 V, where the feed pfets carry the current. The stability bench gave window margins of +214.5 mV at tt, +45.7 mV at ss_hot and +144.0 mV at ff_hot, with a transfer unity-gain frequency of 32.8 MHz at ss_hot (schematic). The settle bench missed at ss_cold with 0.271 % (``signoff sim signoff/asadel.toml settle --corner ss_cold --schematic``). The run's deck, run again with more nodes saved, showed v1 still 1.09 mV from its final value 55 ns into the transfer. vbp_integ took a kick of 1.7 mV from the feed pfets' gates as v1 stepped, and the servo answered it over about 100 ns. vmid also moved by 0.3 mV with the references within the transfer, and the servo moved the integrators with it.
    #. As 2, with its own follower and line for the replica, sixteen decoupling units on vmid and a servo tail of 1.25 uA. With the gate line of 2 the settle bench gave 0.0155 % at ss_cold but 0.0518 % at tt (schematic), where vbp_integ returned from each kick with a time constant near 18 ns. Starving pfets of 1/1 and feed pfets of 4.5/1.5 on a line without decoupling took the error at tt to 0.0205 %.
 
-   Attempt 3 met settle, settle_450, settle_largest and integ1_zero at all four corners on the schematic, with errors of 0.021 % or less and zeros within 7.5 mV, and both window rows with margins of +14.8 mV at ss_hot to +211.2 mV at tt (``signoff sim signoff/asadel.toml settle`` and ``stability --corner CORNER --schematic``). The trip point at the end of the reset read +5.8 mV at ss_cold, +4.1 mV at ss_hot and +4.0 mV at ff_hot, and stayed between +3.7 mV and +5.5 mV at tt over supply and temperature (``signoff sim signoff/asadel.toml integ_offset --corner CORNER --schematic``, with ``--at vdd=V --at temp=T``), but integ1's offset per cycle still moved by 6.5 mV over the same conditions, from -3.79 mV at 1.98 V and -40 C to +2.74 mV at 1.62 V and 105 C, for a reason not yet known. It drew 58.2 uA in integ1 and 29.5 uA in the bias at tt.
+   Attempt 3 met settle, settle_450, settle_largest and integ1_zero at all four corners on the schematic, with errors of 0.021 % or less and zeros within 7.5 mV, and both window rows, with integ1 margins from +14.8 mV at ss_hot to +211.2 mV at tt (``signoff sim signoff/asadel.toml settle`` and ``stability --corner CORNER --schematic``). The trip point at the end of the reset read +5.8 mV at ss_cold, +4.1 mV at ss_hot and +4.0 mV at ff_hot, and stayed between +3.7 mV and +5.5 mV at tt over supply and temperature (``signoff sim signoff/asadel.toml integ_offset --corner CORNER --schematic``, with ``--at vdd=V --at temp=T``), but integ1's offset per cycle still moved by 6.5 mV over the same conditions, from -3.79 mV at 1.98 V and -40 C to +2.74 mV at 1.62 V and 105 C, for a reason not yet known. It drew 58.2 uA in integ1 and 29.5 uA in the bias at tt.
 
    With the first integrator drawn and extracted (``signoff sim signoff/asadel.toml settle --corner CORNER`` and ``stability --corner CORNER``, after ``make layout`` and a clean DRC and LVS), attempt 3 gave the figures below against those of the design.
 

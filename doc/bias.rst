@@ -6,23 +6,23 @@ Design
 
 asadel_bias turns the reference current at iref into the gate voltages that set every current source of the converter, and places the trip point of both integrators' inverters at vmid.
 
-The reference current flows through an nfet_01v8 diode of W = 2 um and L = 1 um, whose gate is vbn. An nfet of half that width on vbn draws 5 uA from a pfet_01v8 diode of W = 2 um and L = 1 um, whose gate is vbp. A consumer therefore gets 10 uA from each 2 um of nfet width at L = 1 um on vbn and from each 4 um of pfet width at L = 1 um on vbp. The hold's followers use vbn and vbp. The integrators' pull-ups use vbp_integ, and their pull-downs take no bias line.
+The reference current flows through an nfet_01v8 diode of W = 2 um and L = 1 um, whose gate is vbn. An nfet of half that width on vbn draws 5 uA from a pfet_01v8 diode of W = 2 um and L = 1 um, whose gate is vbp. A consumer therefore gets 10 uA from each 2 um of nfet width at L = 1 um on vbn and from each 4 um of pfet width at L = 1 um on vbp. The hold's followers use vbn and vbp. The integrators' starving and feed pfets use vbp_integ, and their pull-downs take no bias line.
 
 The pin iref and the line vbn are separate ports. An lvt pfet in its own well, with its gate on avss, joins them. It drops 70 mV to 95 mV at 10 uA and stays on at ss_cold, where an nfet with its gate on avdd does not.
 
 Trip point servo
 ----------------
 
-A replica of one inverter unit of the integrators, with its input on its output, sits at the integrators' trip point. It has the unit's lvt nfet over the unit's share of the bottom nfet, both on the input, the unit's lvt pfet, and two bias units of starving pfet on vbp_integ. Two res_high_po resistors of 400 kOhm each between vrefp and vrefn make a DC vmid, the one vmid node of the macro. A five-transistor amplifier compares the replica's trip point with vmid and drives the node control. An nfet on control adds current to an nfet of half a unit on vbn, and both draw it from a pfet diode of a quarter unit whose gate is vbp_integ. A trip point above vmid lowers control, which weakens every integrator pull-up and brings the trip point down.
+A replica of one inverter unit of the integrators, with its input on its output, sits at the integrators' trip point. Each of its devices has the size of its counterpart in the integrators: the lvt nfet over the bottom nfet, the standard pfet on the input, the lvt starving pfet and the feed pfet. Two res_high_po resistors of 400 kOhm each between vrefp and vrefn make a DC vmid for the servo. A five-transistor amplifier with L = 2 um inputs compares the replica's trip point with vmid and drives the node control. Two lvt source followers copy control, one onto vbp_integ for the integrators and one onto vbp_replica for the replica alone, so that the integrators' kicks on their line do not reach the servo. A trip point above vmid raises control and both lines, which weakens the starving pfets and turns the feed pfets off, and brings the trip point down. At 1.62 V and -40 C the feed pfets carry most of the pull-up current, and at 1.98 V and 105 C the starving pfets limit it, so the servo has range at both supply ends. On the schematic it holds the trip point between +3.7 mV and +5.8 mV at every corner and at the ends of supply and temperature at tt (``signoff sim signoff/asadel.toml integ_offset --corner CORNER --schematic``, with ``--at vdd=V --at temp=T``), and the extracted first integrator starts its first transfer between -1.9 mV and +7.9 mV from vmid (settle bench, start_gap_mv).
 
-The half-unit floor keeps the pull-ups at twice the vbp convention at the least. With a weaker pull-up the starving pfet becomes a current source, and v1 then missed the settle row at ff_hot (settle, ff_hot, 0.16 % with a floor of a quarter unit against 0.012 % with half a unit, schematic). At 1.98 V the servo therefore rests on the floor and the trip point lies above vmid, 149 mV at ff_hot with the first amplifier. At 1.62 V and -40 C the pull-ups cannot reach vmid even fully on, and the servo rests at its other end, with the trip point 124 mV below vmid at tt and 143 mV below at ss_cold (figures below and in integrators.rst).
+A second divider of the same two resistors makes vmid_clamp, the level to which the integrators' summing-node clamps set x in auto-zero. It has a node of its own, because the clamps take a few fC from it in each auto-zero. With the clamps on the servo's vmid the settling error at tt rose from 0.0080 % to 0.381 %, and with the divider of its own it reads 0.0285 % (``signoff sim signoff/asadel.toml settle --corner tt``, extracted).
 
-The divider draws 1.25 uA from the references. Its current only moves the gain, which the trim takes out. The servo places an operating point that auto-zero removes, so the divider's noise, filtered by 0.1 pF and by the servo's dominant pole on control, does not reach the conversion at first order. No .noise run of the divider was made. res_high_po keeps its temperature coefficient in ngspice, unlike res_xhigh_po, and the operating points below show vmid at 0.900 V.
+Each divider draws 1.25 uA from the references. Its current only moves the gain, which the trim takes out. The servo places an operating point that auto-zero removes, so the divider's noise, filtered by its decoupling and by the servo's dominant pole on control, does not reach the conversion at first order. No .noise run of the dividers was made. res_high_po keeps its temperature coefficient in ngspice, unlike res_xhigh_po.
 
 Decoupling
 ----------
 
-Four 50 fF units decouple vbn to avss, four decouple vbp and four vbp_integ to avdd, four set the servo's dominant pole on control and two filter vmid.
+Four 50 fF units decouple vbn to avss and four decouple vbp to avdd. Twenty-four set the servo's dominant pole on control, sixteen hold vmid against the kicks of the references, and eight hold vmid_clamp. vbp_integ has no decoupling, and its follower's sink of half an nfet unit sets about 6 kOhm there against the integrators' kicks.
 
 Ports
 -----
@@ -52,17 +52,18 @@ mirror               nfet_01v8 1/1               copies half the reference into 
 pfet diode           pfet_01v8 2/1               defines vbp at 5 uA, the same convention
 pin device           pfet_01v8_lvt 2/0.35        joins iref to vbn at every corner
 divider              2 x res_high_po_0p35, 400   vmid for the servo at 1.25 uA
-replica              one unit, bottom share      trip point of both integrators
-servo pair           nfet_01v8_lvt 2/1           keeps the tail 0.4 V above avss at ss_cold
-servo tail           nfet_01v8 0.5/1             2.5 uA, keeps the bias within 30 uA
-control, floor       nfet_01v8 0.5/1, 1/1        servo current and the least pull-up strength
-integrator diode     pfet_01v8 1/1               defines vbp_integ
+clamp divider        2 x res_high_po_0p35, 400   vmid_clamp for the summing-node clamps
+replica              one unit at the unit sizes  trip point of both integrators, same model bins
+servo pair           nfet_01v8_lvt 4/2           keeps the tail 0.4 V above avss at ss_cold, gain
+servo tail           nfet_01v8 0.5/2             1.25 uA, keeps the bias within its budget
+followers            nfet_01v8_lvt 8/0.5         copy control onto vbp_integ and vbp_replica
+follower sinks       nfet_01v8 1/1               5 uA each, about 6 kOhm at vbp_integ
 ===================  ==========================  ====================================================
 
 Figures
 -------
 
-Every figure below is from the schematic. The offset deck (``signoff sim signoff/asadel.toml integ_offset --corner CORNER --schematic``) gives the trip point of the integrators, which the replica copies, and the bias supply current, which includes the 10 uA of iref. The table was measured with the first amplifier, lvt units of 0.5/1.5 and 2/1.5.
+The figures below were measured on the first servo, before the one described above. Every figure is from the schematic. The offset deck (``signoff sim signoff/asadel.toml integ_offset --corner CORNER --schematic``) gives the trip point of the integrators, which the replica copies, and the bias supply current, which includes the 10 uA of iref. The table was measured with the first amplifier, lvt units of 0.5/1.5 and 2/1.5.
 
 =========  ==============  ============
 corner     trip point      bias current

@@ -19,13 +19,12 @@ The first integrator also holds the DAC and the residue input. Cs1 samples vin i
 Amplifier
 ---------
 
-Each inverter is built from units that asadel_bias copies in its replica. A unit is an nfet_01v8_lvt of 1.5/0.5 and a pfet_01v8_lvt of 3/1.5, both on g. The lvt nfets of all units stand on one nfet_01v8 whose gate is also g, 0.5/1 for each unit, so integ1 has six units over a bottom nfet of 3/1 and integ2 three over 1.5/1. The two nfets form a self-cascode. The standard-threshold bottom device sets the current near the edge of saturation, and the wide lvt device above it holds its drain low and raises the output resistance of the pull-down. The pull-ups have two bias units of starving pfets each, on vbp_integ from the servo, in triode at the quiescent current. The amplifier takes no nfet bias line, so neither integrator has a vbn port.
+Each inverter is built from units that asadel_bias copies in its replica, every device at the size of its counterpart there, so that replica and integrators share the kit's model bins. A unit is an nfet_01v8_lvt of 1.5/0.5 over an nfet_01v8 of 0.5/1, both on g, a pfet_01v8 of 1/1 on g under an lvt starving pfet of 1/1 on vbp, and a feed pfet_01v8 of 4.5/1.5 on vbp from avdd straight to the output. integ1 has twelve units and integ2 six. The two nfets form a self-cascode, whose standard-threshold bottom device sets the current and whose wide lvt device holds the bottom device's drain low and raises the output resistance.
 
-The high-gain window is where the gain from g to the output stays at 35 dB or more. Toward avdd it ends where the pull-up pfet nears triode, and toward avss where the pull-down does. With the first amplifier at ss_hot, at an output of vmid + 320 mV, the pfet had 0.39 V across it against a saturation voltage of 0.35 V, its output conductance was 6.6 times that at vmid, and the gain there was 16 (DC operating point with the bias, a design run). The lvt pfet's threshold falls from 0.64 V at ss_cold to 0.17 V at ff_hot (a single device at 0.3 V, a design run), so at the hot corners the pfet leaves saturation close above the trip point. The self-cascode and the standard-threshold bottom device move the window's lower end down and raise the gain over the whole window, and the wider pfet lifts the trip point at ss_hot, where the servo has every pull-up fully on.
+The pfet on g is a standard-threshold device. Its window toward avdd ends about one pfet threshold above the input, and with the input at vmid an lvt pfet ended it too early at the hot corners (doc/failures.rst, trip point at the supply ends). The standard pfet is nearly off at 1.62 V and -40 C, where the feed pfets carry most of the pull-up current, and at 1.98 V and 105 C the starving pfets limit it. The servo therefore moves both ends with one line, and the trip point stays near vmid at every corner.
 
-With the output at vmid, integ1's six units draw 38.6 uA at tt, 10.5 uA at ss_cold, 24.6 uA at ss_hot and 71.7 uA at ff_hot. The bottom device then sits 0.15 V to 0.39 V above avss, at or just below the edge of saturation, and gm/ID is 4.7 for the bottom device and 5.7 for the pfets at tt, 11.6 and 11.1 at ss_cold, 4.7 and 6.0 at ss_hot, and 2.6 and 3.9 at ff_hot (DC operating point with the bias, a design run).
+The high-gain window is where the gain from g to the output stays at 35 dB or more. In auto-zero the output sits about the trip point and in transfer about vmid, so a trip point away from vmid shifts the window off the swing. With the trip point held at vmid, both windows cover their swings at every corner.
 
-The trip point also decides how much of each phase's swing the window holds. In auto-zero the output sits about the trip point and in transfer about vmid. The offset per cycle also grows with the distance of the trip point from vmid, as the offset deck below shows at 105 C.
 
 Switches
 --------
@@ -36,7 +35,7 @@ The switches that return a plate to a reference are single minimum devices of eq
 
 A transfer switch between x and a plate of Cs, Cx or Cr takes its channel from the summing node as it closes and leaves part of it on the plate as it opens, which auto-zero then resets. That part is lost from Ci every cycle. With lvt switches and no dummies the offset deck measured 10.7 mV per cycle for integ1 at ff_hot and 4.6 mV at tt, and with the dummies 0.66 mV and -1.5 mV, in an earlier version of the amplifier. A dummy of half the switch's size on each plate, driven by the auto-zero phase, takes half a channel from the reference while auto-zero holds the plate and returns it once the plate has joined the summing node, which cancels the loss to the extent that the channel divides evenly. The nfets of these switches are twice minimum so that their dummies are minimum devices.
 
-Outside the transfer the summing node x connects to nothing but switch terminals and wiring, about 39 fF in the extracted integ1. Left floating, it moved about 55 mV from the level where the transfer left it, through the charge of the opening transfer switches and through the couplings of the plates that auto-zero moves, and the next transfer took that charge from Ci. The first transfer after the operating point found x at another level, so the first frame of a run converted differently from every later frame at the same input. A minimum lvt transmission gate on the auto-zero phase now sets x to vmid before every transfer. The level comes from a divider of its own in asadel_bias, because the clamps' charge on the servo's vmid moved the pull-ups within the transfer.
+Outside the transfer the summing node x connects to nothing but switch terminals and wiring, about 39 fF in the extracted integ1. Left floating, it moved about 55 mV from the level where the transfer left it, through the charge of the opening transfer switches and through the couplings of the plates that auto-zero moves, and the next transfer took that charge from Ci. The first transfer after the operating point found x at another level, so the first frame of a run converted differently from every later frame at the same input. A minimum lvt transmission gate on the auto-zero phase now sets x to vmid before every transfer. The level comes from a divider of its own in asadel_bias, because the clamps' charge on the servo's vmid raised the settling error (bias.rst).
 
 The clock generator keeps auto-zero and transfer of each integrator apart in its gates, as clkgen.rst describes.
 
@@ -50,9 +49,10 @@ Cs                        4 units, 0.2 pF     2 units, 0.1 pF
 Ci                        8 units, 0.4 pF     4 units, 0.2 pF
 Cx                        8 units, 0.4 pF     4 units, 0.2 pF
 Cr                        4 units, 0.2 pF     none
-inverter units            6                   3
-bottom nfet on g          3/1                 1.5/1
-starving pfet on vbp      48/1                24/1
+inverter units            12                  6
+bottom nfet on g          12 x 0.5/1          6 x 0.5/1
+starving pfet on vbp      12 x 1/1 lvt        6 x 1/1 lvt
+feed pfet on vbp          12 x 4.5/1.5        6 x 4.5/1.5
 transfer phase            phase 2             phase 1
 ========================  ==================  ==================
 
@@ -79,7 +79,21 @@ sm2, p1 and their b         input      sampling and return phases (integ2)
 Figures
 -------
 
-Every figure below is from the schematic. The settle bench (benches/settle.sp) runs integ1 with the clock generator, the bias, integ2 as its load and the adder, steps v1 by 400 mV, by 450 mV and by 450 mV plus the gap from the trip point to vmid in both polarities, and compares the output 55 ns into the transfer with the final value of a run whose transfer is stretched to 400 ns. It also reads each integrator's zero against vmid after a reset and one transfer at vin = vmid. Each row comes from ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic``.
+The present design was measured with the first integrator extracted (``signoff sim signoff/asadel.toml settle --corner CORNER`` after ``make layout``). The window margins come from ``signoff sim signoff/asadel.toml stability --corner CORNER`` on the same amplifier before the summing-node clamps were added, which are off in the transfer that the deck sweeps.
+
+=======  ============  ===========  ===========  ==============  ==============
+corner   settle error  integ1 zero  integ2 zero  integ1 window   integ2 window
+                                                 margin          margin
+=======  ============  ===========  ===========  ==============  ==============
+tt       0.0285 %      -9.64 mV     -10.48 mV    +211 mV         +234 mV
+ss_cold  0.934 %       -8.41 mV     -7.33 mV     +121 mV         +218 mV
+ss_hot   0.0737 %      -7.21 mV     -8.23 mV     +17.6 mV        +112 mV
+ff_hot   0.0284 %      -10.72 mV    -13.86 mV    +143 mV         +166 mV
+=======  ============  ===========  ===========  ==============  ==============
+
+The settle error misses at ss_cold as with the earlier amplifiers, and at ss_hot, where it was 0.0502 % before the clamps. Both zeros now lie between -7 mV and -14 mV at every corner, and integ2's misses its 10 mV at tt and ff_hot and integ1's at ff_hot. The tables that follow were measured on earlier amplifiers, as each says.
+
+The figures of the self-cascode amplifier with lvt pfets are from the schematic. The settle bench (benches/settle.sp) runs integ1 with the clock generator, the bias, integ2 as its load and the adder, steps v1 by 400 mV, by 450 mV and by 450 mV plus the gap from the trip point to vmid in both polarities, and compares the output 55 ns into the transfer with the final value of a run whose transfer is stretched to 400 ns. It also reads each integrator's zero against vmid after a reset and one transfer at vin = vmid. Each row comes from ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic``.
 
 =======  ========  ===============  ===============  ============  ===========  ===========
 corner   transfer  error at 400 mV  error at 450 mV  largest step  integ1 zero  integ2 zero

@@ -29,7 +29,7 @@ xdecouple_m15 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdecouple_m16 vmid avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * vmid for the summing-node clamps
-* a divider of its own, because the few fC that each auto-zero takes moved the servo's vmid, and with it the pull-ups within the transfer
+* a divider of its own, because the few fC that each auto-zero takes from it raised the settling error when they fell on the servo's vmid
 xclamp_p vrefp vmid_clamp avss sky130_fd_pr__res_high_po_0p35 l=400 $ as xdivider_p
 xclamp_n vmid_clamp vrefn avss sky130_fd_pr__res_high_po_0p35 l=400 $ as xdivider_n
 xdecouple_k1 vmid_clamp avss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ eight units, so that a cycle's clamp charge moves it by a few mV, alike in every cycle

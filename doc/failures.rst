@@ -61,7 +61,7 @@ Windows at the hot corners
 
    Limiting the pull-up current with the servo (tries 1 to 4) opened the window at ff_hot but took most of the pfet's transconductance out of the loop, and the unity-gain frequency fell to 10 MHz to 20 MHz. With it near 30 MHz, tries 3 and 4 still missed settle at ff_hot by an error of alike size in both polarities that was still closing 55 ns into the transfer. Try 4 read v1 0.84 mV from its final value at 55 ns and moved less than 0.01 mV between 345 ns and 395 ns. The cause of that slow part is not yet known. Try 6 placed a cascode node in each unit, and make layout stopped on that net, which has no track in the drawn layout. Tries 7 to 9 share one bottom device on sn instead, and leave vbn on no device of the amplifier, so make layout then stopped on vbn until a minimum gate on vbn kept its pin. The self-cascode slows settling at ss_cold, from 0.0165 % with the first amplifier to between 0.0474 % and 0.0613 %, more as the pfet widens, although the unity-gain frequency there is 30.5 MHz in try 7 (stability, ss_cold). The cause is not yet known.
 
-   The design carries try 9. It meets settle, settle_450, settle_largest, integ1_zero, stability and startup at all four corners, integ1's window at tt and ss_cold and integ2's at every corner (figures in integrators.rst). integ1's window still misses by 80.6 mV at ss_hot and 9.6 mV at ff_hot, and integ2_zero misses at ss_hot and ff_hot as it did with the first amplifier. The conversion's linearity improves at ff_hot from 10.30 LSB to 3.88 LSB but worsens at tt from 1.09 LSB to 2.70 LSB, past function_tt's 2 LSB, and frames reads 5 LSB at tt and -4 LSB at ff_hot (``ASADEL_JOBS=1 signoff sim signoff/asadel.toml convert --corner CORNER --schematic --samples 0``). The cause of the tt linearity is not yet known. The window and function rows stay in signoff/pending.
+   The design carries try 9. It meets settle, settle_450, settle_largest, integ1_zero, stability and startup at all four corners, integ1's window at tt and ss_cold and integ2's at every corner (figures in integrators.rst). integ1's window still misses by 80.6 mV at ss_hot and 9.6 mV at ff_hot, and integ2_zero misses at ss_hot and ff_hot as it did with the first amplifier. The conversion's linearity improves at ff_hot from 10.30 LSB to 3.88 LSB but worsens at tt from 1.09 LSB to 2.70 LSB, past function_tt's 2 LSB, and frames reads 5 LSB at tt and -4 LSB at ff_hot (``ASADEL_JOBS=1 signoff sim signoff/asadel.toml convert --corner CORNER --schematic --samples 0``). The cause of the tt linearity is not yet known. The window and function rows stay in signoff/pending. Try 9 has since given way to the third attempt of "Trip point at the supply ends", which meets both windows at every corner.
 
 Drift after trim
    Over supply and temperature at tt, integ1's offset per cycle moves 7.9 mV against the 1.4 mV that the drift budget allows (offset deck, schematic). At 1.62 V and -40 C the servo reaches its strong limit and at 1.98 V it rests on its floor, so the trip point leaves vmid by -124 mV to +139 mV. A further -2 mV to -4 mV at -40 C at either supply has a cause not yet known. trimmed_error reads 1.61 % of full scale at tt, 1.40 % at ss_cold and 1.70 % at ff_hot against 0.5 % and stays in signoff/pending.

@@ -4,7 +4,7 @@ Drawn first integrator
 Design
 ------
 
-The first integrator asadel_integ1 is the one drawn block of the converter. The Magic script layout/asadel_integ1.tcl builds it in batch from the kit's device generators, the sky130 procedures that the kit's magicrc loads, and draws every wire itself with plain paint and contacts. It writes build/layout/asadel_integ1.gds and a .mag view of each cell beside it. The cell measures 149.0 um by 172.8 um, which signoff reports as 25,738 um2, and holds the 70 transistors of spice/asadel_integ1.spice, the 12 of its gate subcircuits and 48 capacitor units.
+The first integrator asadel_integ1 is the one drawn block of the converter. The Magic script layout/asadel_integ1.tcl builds it in batch from the kit's device generators, the sky130 procedures that the kit's magicrc loads, and draws every wire itself with plain paint and contacts. It writes build/layout/asadel_integ1.gds and a .mag view of each cell beside it. The cell measures 173.8 um by 175.3 um, which signoff reports as 30,464 um2, and holds the 112 transistors of spice/asadel_integ1.spice, the 12 of its gate subcircuits and 48 capacitor units.
 
 .. image:: asadel_integ1_layout.png
 
@@ -31,7 +31,7 @@ quiet              avss res res0
 
 Every channel also carries avdd, vrefp, vrefn and avss as shields along its whole width, so that no switched track runs beside a bias line and no driven plate beside a net of the summing node. A driven net beside a top-plate net adds to the capacitor it couples into, and a switched line beside a bias line kicks the bias. The halves of Cx, Cs1 and Cr sit mirrored about g, so that each p side has the same neighbours as its n side, and the tracks of a pair, with the vrefp and vrefn shields beside them, start at the outer trunk of the pair and end together.
 
-The static wiring of a top plate matters because it is charged to the plate's reference in auto-zero and joins the summing node, which sits at vmid, in transfer. A difference between the p and n halves is an offset of the integrator in every cycle. With the tracks as above, the extraction still gave the p halves 5.1 fF more to static nets than the n halves, and each tsn track therefore runs 18.5 um further beside its vrefn shield. The halves then read 73.8 fF and 73.7 fF.
+The static wiring of a top plate matters because it is charged to the plate's reference in auto-zero and joins the summing node, which sits at vmid, in transfer. A difference between the p and n halves is an offset of the integrator in every cycle. With the tracks as above, the extraction still gave the p halves 5.1 fF more to static nets than the n halves, and each tsn track therefore runs 18.5 um further beside its vrefn shield. The halves then read 77.5 fF and 77.4 fF in the extraction of the present design.
 
 Capacitor array
 ---------------
@@ -70,38 +70,38 @@ The figures below come from ``signoff run signoff/asadel_integ1.toml`` on this d
 check                           result
 ==============================  ==================================================================
 drc                             no violation in the kit's KLayout deck or in Magic's full rules
-lvs                             102 devices and 23 ports match, after parallel devices are merged
-pex                             1470 fF of wiring capacitance, capacitance only
-area                            25,738 um2
+lvs                             154 devices and 24 ports match, after parallel devices are merged
+pex                             1695 fF of wiring capacitance, capacitance only
+area                            30,464 um2
 ==============================  ==================================================================
 
-The wiring capacitance of the charge nodes, summed over every coupling, is given below from the same extraction. Of these, 2.5 fF between the plates and 1.7 fF from the bottom plate to the substrate belong to each MIM unit itself, as a Magic extraction of one unit drawn alone (ext2spice with cthresh 0) gave. Between the plates of a unit the extraction now gives 2.8 fF to 3.0 fF for every capacitor, so the ratios of Cs1, Cr and Ci hold, where the alphabetical and the first ordered tracks gave up to 10.7 fF a unit of Cs1 and 3.0 fF a unit of Cr.
+The wiring capacitance of the charge nodes, summed over every coupling, is given below from the extraction that ``signoff sim signoff/asadel.toml settle --corner tt`` made of the present design. Of these, 2.5 fF between the plates and 1.7 fF from the bottom plate to the substrate belong to each MIM unit itself, as a Magic extraction of one unit drawn alone (ext2spice with cthresh 0) gave. Between the plates of a unit the extraction now gives 2.8 fF to 3.0 fF for every capacitor, so the ratios of Cs1, Cr and Ci hold, where the alphabetical and the first ordered tracks gave up to 10.7 fF a unit of Cs1 and 3.0 fF a unit of Cr.
 
 =====  =======  =====  =======  =====  =======
 net    fF       net    fF       net    fF
 =====  =======  =====  =======  =====  =======
-v1     145      g      120      x      39
-ci     86       cxp    88       cxn    87
-tsp    67       tsn    75       bsp    88
-trp    57       trn    57       bsn    86
-br     73
+v1     200      g      131      x      54
+ci     90       cxp    91       cxn    91
+tsp    70       tsn    79       bsp    93
+trp    60       trn    60       bsn    91
+br     76
 =====  =======  =====  =======  =====  =======
 
 Settling
 --------
 
-The settle row on the extracted layout comes from ``signoff run signoff/asadel_integ1.toml`` on this design, and the schematic figures from ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic`` with the self-cascode amplifier.
+The extracted figures come from ``signoff sim signoff/asadel.toml settle --corner CORNER`` on the present design, and the schematic figures from ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic`` on the same amplifier before the summing-node clamps were added.
 
 =========  ==================  ===================
 corner     extracted error %   schematic error %
 =========  ==================  ===================
-tt         0.0165              0.023
-ss_cold    0.840               0.047
-ss_hot     0.0266              0.012
-ff_hot     0.0329              0.0061
+tt         0.0285              0.0205
+ss_cold    0.934               0.0147
+ss_hot     0.0737              0.0185
+ff_hot     0.0284              0.0164
 =========  ==================  ===================
 
-The limit is 0.05 %. The extracted layout misses it at ss_cold, which stands in signoff/pending with the attempts of doc/failures.rst (extracted settling at the slow corners).
+The limit is 0.05 %. The extracted layout misses it at ss_cold and ss_hot, which stands in signoff/pending with the attempts of doc/failures.rst (extracted settling at the slow corners).
 
 Offset
 ------
@@ -119,4 +119,4 @@ Planted faults
 
 tests/faults/integ1_layout_ci_on_cx.patch draws one Ci unit of the upper half as a unit of Cx on the vrefp side, and the reflection repeats it, so Ci has six units. ``make layout`` rebuilds it, and the faults check of ``signoff run signoff/asadel_integ1.toml`` finds it in lvs.
 
-tests/faults/integ1_starved_at_unit.patch sizes the pfet starving device at one bias unit instead of twelve, in the schematic and in the device table alike, since the converter simulates the layout. The patched copy builds, passes DRC and matches in LVS. Its [[fault]] in signoff/asadel.toml aims at the settle row. On a patched copy, ``signoff sim signoff/asadel.toml settle --corner tt`` gave an error of 4.04 %, extracted layout, where the unpatched layout gives 0.0165 %.
+tests/faults/integ1_starved_at_unit.patch makes the bottom nfet of the first integrator's inverter one unit instead of twelve, in the schematic and in the device table alike, since the converter simulates the layout. Its [[fault]] in signoff/asadel.toml aims at the settle row, which already misses without it at ss_cold and ss_hot, so the fault stands in signoff/pending. The patched copy has not been simulated with this amplifier.

@@ -19,7 +19,7 @@ ff_hot_passives_high        ff       1.98 V   105 C   high
 Results
 -------
 
-The figures come from one ``make crossed`` on the design of this tree, with the first integrator extracted and every other block as its schematic. Ten other simulations shared the eight cores for most of the run, and the settle and startup decks at ff_cold did not finish within signoff's 30 minutes, so they have no figure there. Those two were run again alone on the same design with ``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_cold`` and ``startup``, and their figures fill the column. The decision at ff_cold is the other exception. make crossed found none there, and the figure comes from ``signoff sim signoff/crossed/asadel_crossed.toml comparator --corner ff_cold`` with the mended comparator bench (schematic). The same command gives 2.12 ns at ss_fast_cold, 2.76 ns at ff_slow_hot, 2.84 ns at ss_cold_passives_low and 2.28 ns at ff_hot_passives_high, close to the figures of make crossed. A bold figure misses its limit.
+The figures come from one ``make crossed`` on the design before the present amplifier, servo and summing-node clamps of the integrators, with the first integrator extracted and every other block as its schematic. Ten other simulations shared the eight cores for most of the run, and the settle and startup decks at ff_cold did not finish within signoff's 30 minutes, so they have no figure there. Those two were run again alone on the same design with ``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_cold`` and ``startup``, and their figures fill the column. The decision at ff_cold is the other exception. make crossed found none there, and the figure comes from ``signoff sim signoff/crossed/asadel_crossed.toml comparator --corner ff_cold`` with the mended comparator bench (schematic). The same command gives 2.12 ns at ss_fast_cold, 2.76 ns at ff_slow_hot, 2.84 ns at ss_cold_passives_low and 2.28 ns at ff_hot_passives_high, close to the figures of make crossed. A bold figure misses its limit.
 
 ====================  ===============  ============  ===========  =========  ============  ============
 row                   limit            ss_fast_cold  ff_slow_hot  ff_cold    ss_cold       ff_hot
@@ -51,4 +51,4 @@ Fast silicon at 1.62 V and 105 C is the hardest crossing. Both amplifier windows
 
 The droop at ff_slow_hot was the leak of the hold's top-plate pfets, whose gates on avdd sit only 0.22 V above vrefp at 1.62 V (doc/failures.rst, leak of the top-plate pfets). With the series pfets of the present hold, ``signoff sim signoff/crossed/asadel_crossed.toml hold --corner ff_slow_hot`` reads a droop of +0.0067 mV, hold_settle 0.0026 %, hold_settle_zero 0.020 % and residue_scale -5.03 %, first integrator extracted. The hold bench also read its settled follower levels inside the kick of the top plates until then, which is where the hold_settle misses of the table come from. With the present hold and bench the same command reads hold_settle 0.0032 % and residue_scale +0.63 % at ss_fast_cold, and hold_settle 0.0033 % and residue_scale -2.81 % at ss_cold_passives_low, so of the hold's rows only the residue scale still misses at ff_slow_hot and ss_fast_cold. The other benches have not been run again at the crossings.
 
-No other crossing is mended yet, so no row of this configuration is a row of the converter's configuration, and every miss stands in signoff/pending under crossed_corners. The locked corners stay as they are.
+The crossings have not been run again on the present integrators. No other crossing is mended yet, so no row of this configuration is a row of the converter's configuration, and every miss stands in signoff/pending under crossed_corners. The locked corners stay as they are.

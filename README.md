@@ -1,6 +1,6 @@
 # Asadel
 
-Asadel is a 12-bit two-step incremental sigma-delta ADC hard macro for the housekeeping channel of a 2.4 GHz radio on SKY130. It converts a single-ended input of 0.5 V to 1.3 V at 100 kS/s from an 8 MHz clock, runs from 1.62 V to 1.98 V and -40 C to 105 C, and carries offset and gain trim words that a production test sets once per die. One second-order feed-forward modulator converts the input for 32 cycles, its residue is held and converted by the same hardware for 32 more cycles, and a SystemVerilog sequencer forms the code from the two counts. The amplifiers are inverters auto-zeroed against vmid = 0.9 V, built of units with an lvt pull-up on a starving pfet and an nfet self-cascode pull-down, with their trip point servoed onto a DC vmid by a replica in the bias block. Every mid-rail switch is an lvt transmission gate with plate-side dummies against its channel charge, and every capacitor is built from 50 fF cap_mim_m3_1 units. The first integrator is drawn in Magic, and every bench of the converter simulates its extracted netlist.
+Asadel is a 12-bit two-step incremental sigma-delta ADC hard macro for the housekeeping channel of a 2.4 GHz radio on SKY130. It converts a single-ended input of 0.5 V to 1.3 V at 100 kS/s from an 8 MHz clock, runs from 1.62 V to 1.98 V and -40 C to 105 C, and carries offset and gain trim words that a production test sets once per die. One second-order feed-forward modulator converts the input for 32 cycles, its residue is held and converted by the same hardware for 32 more cycles, and a SystemVerilog sequencer forms the code from the two counts. The amplifiers are inverters auto-zeroed against vmid = 0.9 V, built of units with a standard pfet under an lvt starving pfet, a feed pfet from the supply to the output and an nfet self-cascode pull-down. A replica in the bias block servoes their trip point onto a DC vmid at both ends of the supply range, and each integrator's summing node is set to vmid in auto-zero. Every mid-rail switch is an lvt transmission gate with plate-side dummies against its channel charge, and every capacitor is built from 50 fF cap_mim_m3_1 units. The first integrator is drawn in Magic, and every bench of the converter simulates its extracted netlist.
 
 ```
  vrefp vrefn                                          iref

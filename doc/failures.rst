@@ -90,7 +90,7 @@ Trip point at the supply ends
 
    The settle decks of attempt 3 at ss_hot, run again from their run folders with g saved, gave the same trip point at the end of the reset, schematic and extracted, to 0.1 mV. On the extracted integrator g stood 2.9 mV lower before the first transfer, after the auto-zero switch opened, and v1 ended the transfer 12.4 mV to 13.0 mV higher in both polarities. The cause of that shift is not yet known.
 
-   It met integ1's window at ss_hot and ff_hot and integ1_zero at tt, but lost settle by 0.0002 % and integ1_zero by 10.1 mV at ss_hot, and settle at ss_cold stayed near 0.9 %. With the summing-node clamps of "First frame after the operating point" on a divider of their own, attempt 3 gives 0.0285 %, 0.934 %, 0.0737 % and 0.0284 % of settling error and integ1 zeros of -9.64 mV, -8.41 mV, -7.21 mV and -10.72 mV at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/asadel.toml settle --corner CORNER``, extracted). The design carries attempt 3 with the clamps, because it holds the trip point at vmid and meets both windows at every corner. settle stays in signoff/pending, now missed at ss_hot as well as at ss_cold, and so do the zeros, which now lie between -7 mV and -14 mV at every corner.
+   It met integ1's window at ss_hot and ff_hot and integ1_zero at tt, but lost settle by 0.0002 % and integ1_zero by 10.1 mV at ss_hot, and settle at ss_cold stayed near 0.9 %. With the summing-node clamps of "First frame after the operating point" on a divider of their own, attempt 3 gives 0.0285 %, 0.934 %, 0.0737 % and 0.0284 % of settling error and integ1 zeros of -9.64 mV, -8.41 mV, -7.21 mV and -10.72 mV at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/asadel.toml settle --corner CORNER``, extracted). The design carries attempt 3 with the clamps, because it holds the trip point at vmid and meets both windows at every corner. settle stays in signoff/pending, now missed at ss_hot as well as at ss_cold, and so do the zeros, which now lie between -7 mV and -14 mV at every corner. The hold bench (``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted) reads residue_scale as -4.49 %, -3.53 %, -17.6 % and -5.99 % at tt, ss_cold, ss_hot and ff_hot, where the earlier amplifier gave -0.12 %, -1.48 %, -3.07 % and -1.77 %. At ss_hot the follower gain of the hold read 0.870 in that run, and the causes of the fall are not yet known.
 
 Clock generator
 ---------------

@@ -87,6 +87,8 @@ ff_hot       1.98 V   105 C    4.08 mV   0.9850  0.03 mV   0.0035 %  0.0090 %  0
 ff_slow_hot  1.62 V   105 C    5.96 mV   0.9830  0.01 mV   0.0026 %  0.020 %   0.71 V
 ===========  =======  =======  ========  ======  ========  ========  ========  =======
 
+The table was taken with the earlier integrator amplifier. With the present one the same command gives g = 0.984 at tt, 0.982 at ss_cold, 0.870 at ss_hot and 0.985 at ff_hot, and zeros of -0.07 mV, 2.48 mV, 3.54 mV and 4.04 mV. The cause of the lower gain at ss_hot is not yet known.
+
 The hold draws 13.5 uA to 20.1 uA, against its budget of 30 uA. Device mismatch is not yet included in these figures.
 
 Range

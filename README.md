@@ -21,40 +21,39 @@ clk --[clkgen]<-- reset_int, step2, hold_en, run
 
 ## Results
 
-The figures below come from one `signoff run signoff/asadel.toml` on the design of this tree, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. In that run the conversions of the convert bench did not finish within signoff's 40 minutes while the crossed-corner run shared the machine, and only its mismatch samples at tt finished. The nominal convert rows therefore come from `signoff sim signoff/asadel.toml convert --corner CORNER` on the same tree, extracted. The hold rows come from `signoff sim signoff/asadel.toml hold --corner CORNER`, extracted, on the present hold with its series top-plate pfets and the bench's corrected reads, while the rows of the other benches were taken with the earlier hold.
+The figures below come from `signoff sim signoff/asadel.toml BENCH --corner CORNER` on the design of this tree, one bench and corner at a time, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. The comparator figures come from the same command on the comparator bench as it now stands, which holds no integrator. The stability rows come from the same amplifier before the summing-node clamps were added, which are off in the transfer that the deck sweeps, except at ss_hot. phase_gap and trimmed_error were not run on this design by hand, and their figures come from the earlier integrators. The mismatch samples at tt were not run by hand on this design. A bold figure misses its limit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| settle | at most 0.05 % | 0.0165 % | **0.841 %** | 0.0265 % | 0.0329 % | settle |
-| settle_450 (own) | at most 0.05 % | 0.0150 % | **0.787 %** | 0.0263 % | 0.0379 % | settle |
-| settle_largest (own) | at most 0.05 % | 0.0136 % | **0.791 %** | 0.0294 % | 0.0492 % | settle |
-| transfer (own) | at least 55 ns | 60.2 ns | 59.4 ns | 59.0 ns | 60.6 ns | settle |
-| integ1_zero (own) | within 10 mV | **-10.2 mV** | -6.02 mV | -2.80 mV | **+19.8 mV** | settle |
-| integ2_zero (own) | within 10 mV | -9.40 mV | -0.80 mV | **-26.6 mV** | **+37.5 mV** | settle |
-| decision | at most 8 ns | 2.40 ns | 2.93 ns | 3.96 ns | **21.6 ns** | comparator |
-| window (own) | at least 8 ns | 24.9 ns | 34.8 ns | 45.4 ns | 21.1 ns | comparator |
-| offset | within 20 mV | 3.88 mV | **-26.7 mV** | -9.87 mV | **+58.1 mV** | convert |
-| gain | within 4 % | 0.15 % | -0.12 % | 0.48 % | -2.24 % | convert |
-| supply_current | at most 360 uA | 121 uA | | | | convert |
-| function_tt | at most 2 LSB | **3.14 LSB** | | | | convert |
-| function | at most 2 LSB | **3.14 LSB** | **5.33 LSB** | **22.9 LSB** | **28.2 LSB** | convert |
-| frames (own) | within 1 LSB | **3 LSB** | -1 LSB | **12 LSB** | **-25 LSB** | convert |
-| offset_mismatch, 5 samples at tt | within 20 mV | 3.89 mV to 4.70 mV | | | | convert |
-| gain_mismatch, 5 samples at tt | within 4 % | -0.93 % to 0.23 % | | | | convert |
-| trimmed_error | at most 0.5 % FS | **4.61 %** | **4.11 %** | | **5.47 %** | trim |
-| stability | at least 60 deg | 85.0 deg | 65.8 deg | 79.3 deg | 89.1 deg | stability |
-| integ1_window (own) | at least 0 mV | 71.4 mV | 128 mV | **-73.6 mV** | **-14.2 mV** | stability |
-| integ2_window (own) | at least 0 mV | 166 mV | 221 mV | 17.0 mV | 12.7 mV | stability |
-| startup | at most 5 us | 0 us | 0 us | 0.25 us | 0 us | startup |
-| phase_gap (own) | at least 0.2 ns | 0.770 ns | 0.463 ns | 1.46 ns | 0.761 ns | clkgen |
-| hold_settle (own) | at most 0.5 % | 0.0050 % | 0.039 % | 0.047 % | 0.0035 % | hold |
-| hold_settle_zero (own) | at most 0.5 % | 0.0086 % | 0.016 % | 0.0087 % | 0.0090 % | hold |
-| hold_droop (own) | within 1 mV | -0.0004 mV | -0.059 mV | 0.269 mV | 0.031 mV | hold |
-| residue_scale (own) | -3 % to 0 % | -0.12 % | -1.48 % | **-3.07 %** | -1.77 % | hold |
-| logic_bench, logic_reset | 0 | 0 and 0 | | | | logic |
-| sndr, model_agreement, flow rows | | not built | | | | |
+| settle | at most 0.05 % | 0.0285 % | **0.934 %** | **0.0737 %** | 0.0284 % | settle |
+| settle_450 (own) | at most 0.05 % | 0.0232 % | **0.836 %** | **0.0653 %** | 0.0253 % | settle |
+| settle_largest (own) | at most 0.05 % | 0.0223 % | **0.816 %** | **0.0658 %** | 0.0246 % | settle |
+| transfer (own) | at least 55 ns | 60.2 ns | 59.4 ns | 58.9 ns | 60.6 ns | settle |
+| integ1_zero (own) | within 10 mV | -9.64 mV | -8.41 mV | -7.21 mV | **-10.7 mV** | settle |
+| integ2_zero (own) | within 10 mV | **-10.5 mV** | -7.33 mV | -8.23 mV | **-13.9 mV** | settle |
+| decision | at most 8 ns | 2.39 ns | 2.85 ns | 3.89 ns | 2.26 ns | comparator |
+| window (own) | at least 8 ns | 25.3 ns | 35.0 ns | 45.6 ns | 21.3 ns | comparator |
+| offset | within 20 mV | -16.8 mV | -13.0 mV | -11.7 mV | -18.4 mV | convert |
+| gain | within 4 % | 0.18 % | -0.34 % | 0.07 % | 0.23 % | convert |
+| supply_current | at most 360 uA | 155 uA |  |  |  | convert |
+| function_tt | at most 2 LSB | **3.59 LSB** |  |  |  | convert |
+| function | at most 2 LSB | **3.59 LSB** | **11.4 LSB** | **2.78 LSB** | **5.49 LSB** | convert |
+| frames (own) | within 1 LSB | 0 LSB | **-4 LSB** | 0 LSB | 1 LSB | convert |
+| offset_mismatch, gain_mismatch | within 20 mV, within 4 % | not run by hand |  |  |  | convert |
+| trimmed_error, earlier integrators | at most 0.5 % FS | **4.61 %** | **4.11 %** |  | **5.47 %** | trim |
+| stability | at least 60 deg | 86.8 deg | 72.6 deg | 81.3 deg | 90.0 deg | stability |
+| integ1_window (own) | at least 0 mV | 211 mV | 121 mV | 14.8 mV | 143 mV | stability |
+| integ2_window (own) | at least 0 mV | 234 mV | 218 mV | 112 mV | 166 mV | stability |
+| startup | at most 5 us | 0.75 us | 1 us | 1 us | 0.625 us | startup |
+| phase_gap (own), earlier integrators | at least 0.2 ns | 0.770 ns | 0.463 ns | 1.46 ns | 0.761 ns | clkgen |
+| hold_settle (own) | at most 0.5 % | 0.0086 % | 0.040 % | 0.039 % | 0.0046 % | hold |
+| hold_settle_zero (own) | at most 0.5 % | 0.012 % | 0.018 % | 0.0095 % | 0.0095 % | hold |
+| hold_droop (own) | within 1 mV | 0.006 mV | -0.105 mV | -0.072 mV | 0.042 mV | hold |
+| residue_scale (own) | -3 % to 0 % | **-4.49 %** | **-3.53 %** | **-17.6 %** | **-5.99 %** | hold |
+| logic_bench, logic_reset | 0 | 0 and 0 |  |  |  | logic |
+| sndr, model_agreement, flow rows |  | not built |  |  |  |  |
 
-startup reads 0 where every node is within 5 mV of its final value at the end of the 1 us ramp. The extracted first integrator settles at ss_cold to 0.84 %, where its schematic gives 0.047 %, and doc/failures.rst gives the experiments and attempts. The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml` (extracted, 25,738 um2, 1470 fF of wiring), whose settle row misses only at ss_cold. The short decks at the crossed corners are in doc/corners.rst, and the codes of make edges in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot.
+startup reads the time after the end of the 1 us ramp until every node stays within 5 mV of its final value. The extracted first integrator settles at ss_cold to 0.93 %, where the schematic of the same amplifier gives 0.015 %, and doc/failures.rst gives the experiments and attempts. The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml --only drc,lvs` (30,464 um2, 1695 fF of wiring in the extraction of the settle bench). The short decks at the crossed corners are in doc/corners.rst, taken on the earlier integrators, and the codes of make edges in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot.
 
 ## Building and testing
 
@@ -78,7 +77,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes 145,832 iterations. In `signoff sim signoff/asadel.toml convert --corner tt --samples 0`, with its three decks side by side and other runs on the machine, it took 384 s, 2.6 ms an iteration. Run by hand from the same deck with one other simulation beside it, it used 275 s of CPU, 1.88 ms an iteration. The first circuit took 0.59 ms an iteration on an idle machine, and its own deck took 1.39 ms and 1.69 ms of CPU an iteration here, so most of the rise is the load on the machine. The rest is the size of the circuit, 538 transistors against 432, which costs 1.2 to 1.3 times as much an iteration. ngspice spends 70 % of an iteration loading the matrix, where the transistor models are evaluated, and 17 % factoring it, and less than 0.2 % in d_cosim and the bridges. No solver setting tried gave the same code at a lower cost, and the deck keeps the trtol of 1 that ngspice sets for decks with XSPICE devices, because looser settings moved the codes (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
 
-The last `.ci/run` on a clean clone that finished passed in 2734 s, 46 minutes on 8 cores, on the design before the shielded layout and the self-cascode amplifier, against the aim of 30 minutes. On this tree `signoff run signoff/asadel.toml` ran for 115 minutes while `make crossed` and hand conversions shared the machine, and its conversions timed out. `.ci/run` has not run on a clean clone of this tree.
+The last `.ci/run` that finished on a clean clone passed in 4909 s, 82 minutes on 8 cores, on the design before the present integrator amplifier, against the aim of 30 minutes. In the hand runs of this design four convert benches side by side, twelve simulations on the machine, needed about 35 minutes for the three decks of a corner, and with twenty simulations they passed signoff's 40 minutes and timed out.
 
 ## Files
 

@@ -236,6 +236,8 @@ Decision at ff_cold
 Conversions under load
    In the sign-off run of this tree the convert bench did not finish within signoff's 40 minutes at any corner, while make crossed and hand runs kept 20 to 50 simulations on the eight cores. Its mismatch samples at tt finished, with offsets of 3.89 mV to 4.70 mV. The nominal conversions were then run by hand with signoff sim signoff/asadel.toml convert --corner CORNER on the same tree, extracted, and signoff/pending and the README take their figures.
 
+   The same happened to the hand runs of the present integrators. Four convert benches at the four corners, with the mismatch samples at tt, beside eight hold and startup decks, kept about 22 simulations on the machine, and each simulation got about a sixth of a core. Every convert bench timed out at 40 minutes. Run again with ``--samples 0`` and nothing else beside them, twelve simulations, they finished in about 33 minutes. ngspice showed each simulation at about 37 % of a core with twelve running, so the machine gave about 4.5 cores of work.
+
 Hold
 ----
 
@@ -365,6 +367,9 @@ Stability operating point
 
 Benches
 -------
+
+Library built by several benches at once
+   The convert and trim benches run ``make -s cosim`` before their conversions. Four convert benches started together by hand in a fresh worktree each began to build the sequencer's library and failed with a make error. ``make signoff`` builds the library before it starts signoff, so the sign-off run and CI never meet it, and hand runs now build it with ``make cosim`` first.
 
 Decks at 1.8 V
    The settle, comparator and hold decks set their own vdd, vrefp and vrefn after the sign-off header, so every corner of those benches ran at 1.8 V, and the 14.8 % once printed for ss_cold was a 1.8 V figure. The lines are gone, each deck prints the supply it measured, and tests/test_benches.py fails on any such line.

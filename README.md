@@ -77,7 +77,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes 145,832 iterations. In `signoff sim signoff/asadel.toml convert --corner tt --samples 0`, with its three decks side by side and other runs on the machine, it took 384 s, 2.6 ms an iteration. Run by hand from the same deck with one other simulation beside it, it used 275 s of CPU, 1.88 ms an iteration. The first circuit took 0.59 ms an iteration on an idle machine, and its own deck took 1.39 ms and 1.69 ms of CPU an iteration here, so most of the rise is the load on the machine. The rest is the size of the circuit, 538 transistors against 432, which costs 1.2 to 1.3 times as much an iteration. ngspice spends 70 % of an iteration loading the matrix, where the transistor models are evaluated, and 17 % factoring it, and less than 0.2 % in d_cosim and the bridges. No solver setting tried gave the same code at a lower cost, and the deck keeps the trtol of 1 that ngspice sets for decks with XSPICE devices, because looser settings moved the codes (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
 
-The last `.ci/run` that finished on a clean clone passed in 4909 s, 82 minutes on 8 cores, on the design before the present integrator amplifier, against the aim of 30 minutes. In the hand runs of this design four convert benches side by side, twelve simulations on the machine, needed about 35 minutes for the three decks of a corner, and with twenty simulations they passed signoff's 40 minutes and timed out.
+The last `.ci/run` that finished on a clean clone passed in 4909 s, 82 minutes on 8 cores, on the design before the present integrator amplifier, against the aim of 30 minutes. In the hand runs of this design four convert benches side by side, twelve simulations on the machine, needed about 35 minutes for the three decks of a corner, and with twenty simulations they passed signoff's 40 minutes and timed out. `.ci/run` on a clean clone of this design, started with the convert bench at 40 minutes, ran its settle and comparator benches to the figures above, item for item, and then its convert benches timed out with twenty simulations on the machine. The convert bench now has 60 minutes and the trim bench 90, and no `.ci/run` has finished on this design.
 
 ## Files
 

@@ -21,7 +21,7 @@ clk --[clkgen]<-- reset_int, step2, hold_en, run
 
 ## Results
 
-The figures below come from `signoff sim signoff/asadel.toml BENCH --corner CORNER` on the design of this tree, one bench and corner at a time, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. The comparator figures come from the same command on the comparator bench as it now stands, which holds no integrator. The stability rows come from the same amplifier before the summing-node clamps were added, which are off in the transfer that the deck sweeps, except at ss_hot. phase_gap and trimmed_error were not run on this design by hand, and their figures come from the earlier integrators. The mismatch samples at tt were not run by hand on this design. A bold figure misses its limit.
+The figures below come from `signoff sim signoff/asadel.toml BENCH --corner CORNER` on the design of this tree, one bench and corner at a time, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. The comparator figures come from the same command on the comparator bench as it now stands, which holds no integrator. The stability rows come from the same amplifier before the summing-node clamps were added, which are off in the transfer that the deck sweeps, except at ss_hot. phase_gap was not run on this design by hand, and its figure comes from the earlier integrators. trimmed_error comes from the trimmed codes of the 1.62 V checks in the trim folders of an unfinished `.ci/run` on a clean clone of this design. The mismatch samples at tt were not run by hand on this design. A bold figure misses its limit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The figures below come from `signoff sim signoff/asadel.toml BENCH --corner CORN
 | function | at most 2 LSB | **3.59 LSB** | **11.4 LSB** | **2.78 LSB** | **5.49 LSB** | convert |
 | frames (own) | within 1 LSB | 0 LSB | **-4 LSB** | 0 LSB | 1 LSB | convert |
 | offset_mismatch, gain_mismatch | within 20 mV, within 4 % | not run by hand |  |  |  | convert |
-| trimmed_error, earlier integrators | at most 0.5 % FS | **4.61 %** | **4.11 %** |  | **5.47 %** | trim |
+| trimmed_error, 1.62 V checks only | at most 0.5 % FS | **0.80 %** | **0.53 %** |  | **0.87 %** | trim |
 | stability | at least 60 deg | 86.8 deg | 72.6 deg | 81.3 deg | 90.0 deg | stability |
 | integ1_window (own) | at least 0 mV | 211 mV | 121 mV | 14.8 mV | 143 mV | stability |
 | integ2_window (own) | at least 0 mV | 234 mV | 218 mV | 112 mV | 166 mV | stability |

@@ -13,7 +13,7 @@ The pin iref and the line vbn are separate ports. An lvt pfet in its own well, w
 Trip point servo
 ----------------
 
-A replica of one inverter unit of the integrators, with its input on its output, sits at the integrators' trip point. Each of its devices has the size of its counterpart in the integrators: the lvt nfet over the bottom nfet, the standard pfet on the input, the lvt starving pfet and the feed pfet. Two res_high_po resistors of 400 kOhm each between vrefp and vrefn make a DC vmid for the servo. A five-transistor amplifier with L = 2 um inputs compares the replica's trip point with vmid and drives the node control. Two lvt source followers copy control, one onto vbp_integ for the integrators and one onto vbp_replica for the replica alone, so that the integrators' kicks on their line do not reach the servo. A trip point above vmid raises control and both lines, which weakens the starving pfets and turns the feed pfets off, and brings the trip point down. At 1.62 V and -40 C the feed pfets carry most of the pull-up current, and at 1.98 V and 105 C the starving pfets limit it, so the servo has range at both supply ends. On the schematic it holds the trip point between +3.7 mV and +5.8 mV at every corner and at the ends of supply and temperature at tt (``signoff sim signoff/asadel.toml integ_offset --corner CORNER --schematic``, with ``--at vdd=V --at temp=T``), and the extracted first integrator starts its first transfer between -1.9 mV and +7.9 mV from vmid (settle bench, start_gap_mv).
+A replica of one inverter unit of the integrators, with its input on its output, sits at the integrators' trip point. Each of its devices has the size of its counterpart in the integrators: the lvt nfet over the bottom nfet, the standard pfet on the input, the lvt starving pfet and the feed pfet. Two res_high_po resistors of 400 kOhm each between vrefp and vrefn make a DC vmid for the servo. A five-transistor amplifier with L = 2 um inputs compares the replica's trip point with vmid and drives the node control. Two lvt source followers copy control, one onto vbp_integ for the integrators and one onto vbp_replica for the replica alone, so that the integrators' kicks on their line do not reach the servo. A trip point above vmid raises control and both lines, which weakens the starving pfets and turns the feed pfets off, and brings the trip point down. At 1.62 V and -40 C the feed pfets carry most of the pull-up current, and at 1.98 V and 105 C the starving pfets limit it, so the servo has range at both supply ends. On the schematic it holds the trip point between +3.7 mV and +5.8 mV at every corner and at the ends of supply and temperature at tt (``signoff sim signoff/asadel.toml integ_offset --corner CORNER --schematic``, with ``--at vdd=V --at temp=T``), and the extracted first integrator starts its first transfer between -0.6 mV and +8.9 mV from vmid (``signoff sim signoff/asadel.toml settle --corner CORNER``, start_gap_mv).
 
 A second divider of the same two resistors makes vmid_clamp, the level to which the integrators' summing-node clamps set x in auto-zero. It has a node of its own, because the clamps take a few fC from it in each auto-zero. With the clamps on the servo's vmid the settling error at tt rose from 0.0080 % to 0.381 %, and with the divider of its own it reads 0.0285 % (``signoff sim signoff/asadel.toml settle --corner tt``, extracted).
 

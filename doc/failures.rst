@@ -31,7 +31,7 @@ Wide inverter pfets
    Inverter pfets of W = 4 um and L = 2 um raised the settling error at tt to 1.7 %. The inverters are now built of units with pfets of W = 2 um and L = 1.5 um.
 
 First frame after the operating point
-   The convert bench's chain of 5 %, 95 % and 5 % read 225, 3917 and 228 at tt (``signoff sim signoff/asadel.toml convert --corner tt``, extracted), and frames missed by 3 LSB. Its deck was run by hand with 5 % in two frames, which read 225 and 227, so most of the miss was the first frame itself and not the memory of 95 %. The saved waveforms of that run showed both integrators reset to the same levels in clock 6 of either frame, and their first transfers then parting by 2.4 mV on v1 and 7.8 mV on v2. The summing node x floats outside the transfer and after the operating point sat 45 mV above the level where the transfers of a running frame leave it, for integ1, and 112 mV above for integ2. With x set to an ideal 0.9 V in auto-zero, by hand in the extracted netlist of the offset deck, integ1's offset a cycle moved from +3.12 mV to -1.10 mV at tt. An lvt gate from x to vmid on the auto-zero phase now sets it in both integrators. With those gates on the self-cascode amplifier and on the servo's vmid, the chain read 181, 3873 and 181 at tt (the deck run by hand, extracted). integ_offset gives integ1 -0.23 mV and integ2 -9.33 mV a cycle at tt, against +3.12 mV and -0.98 mV without the gates, and +28.6 mV and -7.39 mV at ff_hot, against +32.5 mV and +7.96 mV with v2 at the supply (``signoff sim signoff/asadel.toml integ_offset --corner CORNER``, extracted). integ2's larger offset at tt was hidden by the floating node's charge, and its cause is not yet known. On the servo's vmid the gates' charge raised the extracted settling error at tt from 0.0165 % to 0.0404 %, and with 5 pF added to vmid by hand the same deck gave 0.0192 %, so the gates now take vmid from a divider of their own (bias.rst).
+   The convert bench's chain of 5 %, 95 % and 5 % read 225, 3917 and 228 at tt (``signoff sim signoff/asadel.toml convert --corner tt``, extracted), and frames missed by 3 LSB. Its deck was run by hand with 5 % in two frames, which read 225 and 227, so most of the miss was the first frame itself and not the memory of 95 %. The saved waveforms of that run showed both integrators reset to the same levels in clock 6 of either frame, and their first transfers then parting by 2.4 mV on v1 and 7.8 mV on v2. The summing node x floats outside the transfer and after the operating point sat 45 mV above the level where the transfers of a running frame leave it, for integ1, and 112 mV above for integ2. With x set to an ideal 0.9 V in auto-zero, by hand in the extracted netlist of the offset deck, integ1's offset a cycle moved from +3.12 mV to -1.10 mV at tt. An lvt gate from x to vmid on the auto-zero phase now sets it in both integrators. With those gates on the self-cascode amplifier and on the servo's vmid, the chain read 181, 3873 and 181 at tt (the deck run by hand, extracted). integ_offset gives integ1 -0.23 mV and integ2 -9.33 mV a cycle at tt, against +3.12 mV and -0.98 mV without the gates, and +28.6 mV and -7.39 mV at ff_hot, against +32.5 mV and +7.96 mV with v2 at the supply (``signoff sim signoff/asadel.toml integ_offset --corner CORNER``, extracted). integ2's larger offset at tt was hidden by the floating node's charge, and its cause is not yet known. Half-size dummies on x, driven against the transfer, were tried by hand in the extracted netlist first. They took only 10 mV of the 59 mV move at tt and raised integ1's offset to +5.77 mV a cycle, so they were not kept. On the servo's vmid the gates' charge raised the extracted settling error at tt from 0.0165 % to 0.0404 %, and with 5 pF added to vmid by hand the same deck gave 0.0192 %, so the gates now take vmid from a divider of their own (bias.rst).
 
 Windows at the hot corners
    The first amplifier, lvt units of 0.5/1.5 and 2/1.5 over nfet starving devices on vbn, gave 35 dB windows that missed the swings by 70.8 mV at tt, 207.0 mV at ss_hot and 243.9 mV at ff_hot for integ1 and by 110.1 mV at ss_hot and 222.7 mV at ff_hot for integ2 (stability, schematic), and function read 10.3 LSB at ff_hot (convert, schematic). Its inverters ran in strong inversion, with gm/ID near 5 at tt and 3 at ff_hot, and the gain peaked at 35.4 dB at ff_hot, where the lvt pfet's threshold is 0.17 V (DC operating points with the bias, design runs). Two attempts with the first bias are recorded from before. A servo floor of a quarter unit gave 8.54 LSB at ff_hot with settle at 0.161 %, and inverters of L = 2 um gave 5.41 LSB with an offset of 20.8 mV.
@@ -90,7 +90,7 @@ Trip point at the supply ends
 
    The settle decks of attempt 3 at ss_hot, run again from their run folders with g saved, gave the same trip point at the end of the reset, schematic and extracted, to 0.1 mV. On the extracted integrator g stood 2.9 mV lower before the first transfer, after the auto-zero switch opened, and v1 ended the transfer 12.4 mV to 13.0 mV higher in both polarities. The cause of that shift is not yet known.
 
-   It met integ1's window at ss_hot and ff_hot and integ1_zero at tt, but lost settle by 0.0002 % and integ1_zero by 10.1 mV at ss_hot, and settle at ss_cold stayed near 0.9 %. With the summing-node clamps of "First frame after the operating point" on a divider of their own, attempt 3 gives 0.0285 %, 0.934 %, 0.0737 % and 0.0284 % of settling error and integ1 zeros of -9.64 mV, -8.41 mV, -7.21 mV and -10.72 mV at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/asadel.toml settle --corner CORNER``, extracted). The design carries attempt 3 with the clamps, because it holds the trip point at vmid and meets both windows at every corner. settle stays in signoff/pending, now missed at ss_hot as well as at ss_cold, and so do the zeros, which now lie between -7 mV and -14 mV at every corner. The hold bench (``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted) reads residue_scale as -4.49 %, -3.53 %, -17.6 % and -5.99 % at tt, ss_cold, ss_hot and ff_hot, where the earlier amplifier gave -0.12 %, -1.48 %, -3.07 % and -1.77 %. At ss_hot the follower gain of the hold read 0.870 in that run, and the causes of the fall are not yet known.
+   It met integ1's window at ss_hot and ff_hot and integ1_zero at tt, but lost settle by 0.0002 % and integ1_zero by 10.1 mV at ss_hot, and settle at ss_cold stayed near 0.9 %. With the summing-node clamps of "First frame after the operating point" on a divider of their own, attempt 3 gives 0.0285 %, 0.934 %, 0.0737 % and 0.0284 % of settling error and integ1 zeros of -9.64 mV, -8.41 mV, -7.21 mV and -10.72 mV at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/asadel.toml settle --corner CORNER``, extracted). The self-cascode amplifier with the clamps on their own divider was run as well and gave 1.11 % at ss_cold, 0.0447 % at ss_hot, integ1 zeros within 10 mV at every corner (-9.97 mV at ss_cold) and integ2 zeros of -10.9 mV at tt and -14.7 mV at ff_hot. With the clamps on the servo's vmid, attempt 3 read 0.381 % at tt. The design carries attempt 3 with the clamps, because it holds the trip point at vmid and meets both windows at every corner. settle stays in signoff/pending, now missed at ss_hot as well as at ss_cold, and so do the zeros, which now lie between -7 mV and -14 mV at every corner. The hold bench (``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted) reads residue_scale as -4.49 %, -3.53 %, -17.6 % and -5.99 % at tt, ss_cold, ss_hot and ff_hot, where the earlier amplifier gave -0.12 %, -1.48 %, -3.07 % and -1.77 %. At ss_hot the follower gain of the hold read 0.870 in that run, and the causes of the fall are not yet known.
 
 Clock generator
 ---------------

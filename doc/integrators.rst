@@ -35,7 +35,7 @@ The switches that return a plate to a reference are single minimum devices of eq
 
 A transfer switch between x and a plate of Cs, Cx or Cr takes its channel from the summing node as it closes and leaves part of it on the plate as it opens, which auto-zero then resets. That part is lost from Ci every cycle. With lvt switches and no dummies the offset deck measured 10.7 mV per cycle for integ1 at ff_hot and 4.6 mV at tt, and with the dummies 0.66 mV and -1.5 mV, in an earlier version of the amplifier. A dummy of half the switch's size on each plate, driven by the auto-zero phase, takes half a channel from the reference while auto-zero holds the plate and returns it once the plate has joined the summing node, which cancels the loss to the extent that the channel divides evenly. The nfets of these switches are twice minimum so that their dummies are minimum devices.
 
-Outside the transfer the summing node x connects to nothing but switch terminals and wiring, about 39 fF in the extracted integ1. Left floating, it moved about 55 mV from the level where the transfer left it, through the charge of the opening transfer switches and through the couplings of the plates that auto-zero moves, and the next transfer took that charge from Ci. The first transfer after the operating point found x at another level, so the first frame of a run converted differently from every later frame at the same input. A minimum lvt transmission gate on the auto-zero phase now sets x to vmid before every transfer. The level comes from a divider of its own in asadel_bias, because the clamps' charge on the servo's vmid raised the settling error (bias.rst).
+Outside the transfer the summing node x connects to nothing but switch terminals and wiring, about 39 fF in the extracted integ1. Left floating, it moved about 55 mV from the level where the transfer left it, and the next transfer took that charge from Ci. Half-size dummies on x took only 10 mV of the move at tt, so most of it has another cause, not yet known. The first transfer after the operating point found x at another level, so the first frame of a run converted differently from every later frame at the same input. A minimum lvt transmission gate on the auto-zero phase now sets x to vmid before every transfer. The level comes from a divider of its own in asadel_bias, because the clamps' charge on the servo's vmid raised the settling error (bias.rst).
 
 The clock generator keeps auto-zero and transfer of each integrator apart in its gates, as clkgen.rst describes.
 

@@ -131,7 +131,7 @@ xt7n trn tr1 x avss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xt7p trn tr1b x avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xt1p
 
 * summing node clamp
-* outside the transfer x floats, and the switches' charge and the plates' couplings moved it by about 55 mV,
+* outside the transfer x floats and moved by about 55 mV between transfers,
 * which the next transfer took from Ci, so auto-zero sets x to vmid
 xz1n x az1 vmid avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum lvt, x sits near vmid
 xz1p x az1b vmid avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum lvt length, twice the nfet width

@@ -13,33 +13,33 @@ The pin iref and the line vbn are separate ports. An lvt pfet in its own well, w
 Trip point servo
 ----------------
 
-A replica of one inverter unit of the integrators, with its input on its output, sits at the integrators' trip point. Each of its devices has the size of its counterpart in the integrators: the lvt nfet over the bottom nfet, the standard pfet on the input, the lvt starving pfet and the feed pfet. Two res_high_po resistors of 400 kOhm each between vrefp and vrefn make a DC vmid for the servo. A five-transistor amplifier with L = 2 um inputs compares the replica's trip point with vmid and drives the node control. Two lvt source followers copy control, one onto vbp_integ for the integrators and one onto vbp_replica for the replica alone, so that the integrators' kicks on their line do not reach the servo. A trip point above vmid raises control and both lines, which weakens the starving pfets and turns the feed pfets off, and brings the trip point down. At 1.62 V and -40 C the feed pfets carry most of the pull-up current, and at 1.98 V and 105 C the starving pfets limit it, so the servo has range at both supply ends. On the schematic it holds the trip point between +3.7 mV and +5.8 mV at every corner and at the ends of supply and temperature at tt (``signoff sim signoff/asadel.toml integ_offset --corner CORNER --schematic``, with ``--at vdd=V --at temp=T``), and the extracted first integrator starts its first transfer between -0.6 mV and +8.9 mV from vmid (``signoff sim signoff/asadel.toml settle --corner CORNER``, start_gap_mv).
+A replica of one inverter unit of the integrators, with its input on its output, sits at the integrators' trip point. Each of its devices has the size of its counterpart in the integrators: the lvt nfet over the bottom nfet, the standard pfet on the input, the lvt starving pfet and the feed pfet. Two res_high_po resistors of 400 kOhm each between vrefp and vrefn make a DC vmid for the servo. A five-transistor amplifier with L = 2 um inputs compares the replica's trip point with vmid and drives the node control. lvt source followers copy control, one onto vbp_replica for the replica alone and four in parallel onto vbp_integ for the integrators, so that the integrators' kicks on their line do not reach the servo. Each of the four carries the replica follower's current at its size, so all five have the same gate-source voltage. A trip point above vmid raises control and both lines, which weakens the starving pfets and turns the feed pfets off, and brings the trip point down. At 1.62 V and -40 C the feed pfets carry most of the pull-up current, and at 1.98 V and 105 C the starving pfets limit it, so the servo has range at both supply ends. It holds the trip point between +4.0 mV and +5.8 mV at the four corners (``signoff sim signoff/asadel.toml integ_offset --corner CORNER``, first integrator extracted), and the extracted first integrator starts its first transfer between +1.4 mV and +11.2 mV from vmid (``signoff sim signoff/asadel.toml settle --corner CORNER``, start_gap_mv).
 
-A second divider of the same two resistors makes vmid_clamp, the level to which the integrators' summing-node clamps set x in auto-zero. It has a node of its own, because the clamps take a few fC from it in each auto-zero. With the clamps on the servo's vmid the settling error at tt rose from 0.0080 % to 0.381 %, and with the divider of its own it reads 0.0285 % (``signoff sim signoff/asadel.toml settle --corner tt``, extracted).
+A second divider of the same two resistors makes vmid_clamp, the level to which the integrators' summing-node clamps set x in auto-zero. It has a node of its own, because the clamps take a few fC from it in each auto-zero, and with the clamps on the servo's vmid the settling error at tt rose from 0.0080 % to 0.381 % (``signoff sim signoff/asadel.toml settle --corner tt``, extracted, first transfer after a reset). integ2's clamp closes as integ1's transfer starts, so vmid_clamp recovers from it during that transfer. Eighty units make that kick small, and in the layout of asadel_integ1 ground runs between vmid_clamp and x. A divider of 40 kOhm resistors, which recovers within 10 ns, settled as well but draws 12.5 uA from the references, and the converter's offset then missed its 20 mV at ff_hot (doc/failures.rst, settling inside a conversion).
 
 Each divider draws 1.25 uA from the references. Its current only moves the gain, which the trim takes out. The servo places an operating point that auto-zero removes, so the divider's noise, filtered by its decoupling and by the servo's dominant pole on control, does not reach the conversion at first order. No .noise run of the dividers was made. res_high_po keeps its temperature coefficient in ngspice, unlike res_xhigh_po.
 
 Decoupling
 ----------
 
-Four 50 fF units decouple vbn to avss and four decouple vbp to avdd. Twenty-four set the servo's dominant pole on control, sixteen hold vmid against the kicks of the references, and eight hold vmid_clamp. vbp_integ has no decoupling, and its follower's sink of half an nfet unit sets about 6 kOhm there against the integrators' kicks.
+Four 50 fF units decouple vbn to avss and four decouple vbp to avdd. Twenty-four set the servo's dominant pole on control and eighty hold vmid_clamp. Thirty-two hold vmid, because the DAC's kicks on a reference reach vmid through its divider, and the servo then moves the integrators' trip point with vmid through a transfer. vbp_integ has no decoupling. v1 kicks it through the feed pfets' gates in every transfer, and its four followers, each with a sink of half an nfet unit, bring it back within about 10 ns.
 
 Ports
 -----
 
-=========  =========  ============================================================
-port       direction  function
-=========  =========  ============================================================
-avdd       supply     analog supply
-avss       supply     analog ground
-iref       input      reference current of 10 uA into the pin
-vbn        output     gate voltage of the nfet current sources
-vbp        output     gate voltage of the hold's pfet current sources
-vrefp      input      upper reference, top of the vmid divider
-vrefn      input      lower reference, bottom of the vmid divider
-vbp_integ  output     servoed gate voltage of the integrators' pfet starving devices
-vmid_clamp output     midpoint of the references from a divider of its own, for the integrators' summing-node clamps
-=========  =========  ============================================================
+==========  =========  ============================================================
+port        direction  function
+==========  =========  ============================================================
+avdd        supply     analog supply
+avss        supply     analog ground
+iref        input      reference current of 10 uA into the pin
+vbn         output     gate voltage of the nfet current sources
+vbp         output     gate voltage of the hold's pfet current sources
+vrefp       input      upper reference, top of the vmid divider
+vrefn       input      lower reference, bottom of the vmid divider
+vbp_integ   output     servoed gate voltage of the integrators' pfet starving devices
+vmid_clamp  output     midpoint of the references from a divider of its own, for the integrators' summing-node clamps
+==========  =========  ============================================================
 
 Devices
 -------
@@ -55,15 +55,17 @@ divider              2 x res_high_po_0p35, 400   vmid for the servo at 1.25 uA
 clamp divider        2 x res_high_po_0p35, 400   vmid_clamp for the summing-node clamps
 replica              one unit at the unit sizes  trip point of both integrators, same model bins
 servo pair           nfet_01v8_lvt 4/2           keeps the tail 0.4 V above avss at ss_cold, gain
-servo tail           nfet_01v8 0.5/2             1.25 uA, keeps the bias within its budget
-followers            nfet_01v8_lvt 8/0.5         copy control onto vbp_integ and vbp_replica
-follower sinks       nfet_01v8 1/1               5 uA each, about 6 kOhm at vbp_integ
+servo tail           nfet_01v8 0.5/2             1.25 uA, an eighth of a unit
+followers            5 x nfet_01v8_lvt 8/0.5     four onto vbp_integ, one onto vbp_replica
+follower sinks       5 x nfet_01v8 1/1           5 uA each, 20 uA on vbp_integ
 ===================  ==========================  ====================================================
 
 Figures
 -------
 
-The figures below were measured on the first servo, before the one described above. Every figure is from the schematic. The offset deck (``signoff sim signoff/asadel.toml integ_offset --corner CORNER --schematic``) gives the trip point of the integrators, which the replica copies, and the bias supply current, which includes the 10 uA of iref. The table was measured with the first amplifier, lvt units of 0.5/1.5 and 2/1.5.
+The offset deck (``signoff sim signoff/asadel.toml integ_offset --corner CORNER``) gives a bias current of 42.9 uA at tt, 37.1 uA at ss_cold, 42.3 uA at ss_hot and 48.5 uA at ff_hot, with the first integrator extracted. The four followers on vbp_integ take 20 uA of it, and the bias exceeds its budget of 30 uA by 13 uA at tt, while the converter draws 169 uA there against its budget of 220 uA (``signoff sim signoff/asadel.toml convert --corner tt --samples 0``).
+
+The table below was measured on the first servo, before the one described above, and every figure in it is from the schematic. The offset deck (``signoff sim signoff/asadel.toml integ_offset --corner CORNER --schematic``) gives the trip point of the integrators, which the replica copies, and the bias supply current, which includes the 10 uA of iref. The table was measured with the first amplifier, lvt units of 0.5/1.5 and 2/1.5.
 
 =========  ==============  ============
 corner     trip point      bias current
@@ -73,7 +75,5 @@ ss_cold    -143.4 mV       27.3 uA
 ss_hot     -52.2 mV        31.0 uA
 ff_hot     149.3 mV        32.8 uA
 =========  ==============  ============
-
-With the present amplifier the offset deck gives a trip point of +36.7 mV and a bias current of 27.2 uA at tt, against the budget of 30 uA. The settle deck reads v1 after a reset, 1 ns before the first transfer, which puts the trip point at +33.6 mV at tt, -91.7 mV at ss_cold, -48.0 mV at ss_hot and +176.6 mV at ff_hot (``signoff sim signoff/asadel.toml settle --corner CORNER --schematic``). The trip point now lies 37 mV above vmid at tt, where the first amplifier had it within 2 mV, for a reason not yet known.
 
 With the first amplifier the bias drew 27.5 uA at tt. At ss_cold the servo has the pull-ups fully on and at ff_hot it rests on the floor, so the trip point there is where the inverter alone puts it. The hold bench with this bias (``signoff sim signoff/asadel.toml hold --corner tt``) meets its rows at tt, with hold_settle 0.00051 %, hold_settle_zero 0.0013 % and hold_droop 0.067 mV.

@@ -10,6 +10,12 @@ The locked corners tie slow silicon to low supply and fast silicon to high suppl
 corner                      process  supply   temp    passives
 ==========================  =======  =======  ======  ===========
 ss_fast_cold                ss       1.98 V   -40 C   high
+ss_fast_hot                 ss       1.98 V   105 C   high
+tt_slow_cold                tt       1.62 V   -40 C   typical
+tt_slow_hot                 tt       1.62 V   105 C   typical
+tt_fast_cold                tt       1.98 V   -40 C   typical
+tt_fast_hot                 tt       1.98 V   105 C   typical
+ff_slow_cold                ff       1.62 V   -40 C   low
 ff_slow_hot                 ff       1.62 V   105 C   low
 ff_cold                     ff       1.98 V   -40 C   low
 ss_cold_passives_low        ss       1.62 V   -40 C   low
@@ -19,7 +25,7 @@ ff_hot_passives_high        ff       1.98 V   105 C   high
 Results
 -------
 
-The figures come from one ``make crossed`` on the design before the present amplifier, servo and summing-node clamps of the integrators, with the first integrator extracted and every other block as its schematic. Ten other simulations shared the eight cores for most of the run, and the settle and startup decks at ff_cold did not finish within signoff's 30 minutes, so they have no figure there. Those two were run again alone on the same design with ``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_cold`` and ``startup``, and their figures fill the column. The decision at ff_cold is the other exception. make crossed found none there, and the figure comes from ``signoff sim signoff/crossed/asadel_crossed.toml comparator --corner ff_cold`` with the mended comparator bench (schematic). The same command gives 2.12 ns at ss_fast_cold, 2.76 ns at ff_slow_hot, 2.84 ns at ss_cold_passives_low and 2.28 ns at ff_hot_passives_high, close to the figures of make crossed. A bold figure misses its limit.
+The table below comes from one ``make crossed`` on the design before the present amplifier, servo and summing-node clamps of the integrators, with the first integrator extracted and every other block as its schematic. Ten other simulations shared the eight cores for most of the run, and the settle and startup decks at ff_cold did not finish within signoff's 30 minutes, so they have no figure there. Those two were run again alone on the same design with ``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_cold`` and ``startup``, and their figures fill the column. The decision at ff_cold is the other exception. make crossed found none there, and the figure comes from ``signoff sim signoff/crossed/asadel_crossed.toml comparator --corner ff_cold`` with the mended comparator bench (schematic). The same command gives 2.12 ns at ss_fast_cold, 2.76 ns at ff_slow_hot, 2.84 ns at ss_cold_passives_low and 2.28 ns at ff_hot_passives_high, close to the figures of make crossed. A bold figure misses its limit.
 
 ====================  ===============  ============  ===========  =========  ============  ============
 row                   limit            ss_fast_cold  ff_slow_hot  ff_cold    ss_cold       ff_hot
@@ -51,4 +57,25 @@ Fast silicon at 1.62 V and 105 C is the hardest crossing. Both amplifier windows
 
 The droop at ff_slow_hot was the leak of the hold's top-plate pfets, whose gates on avdd sit only 0.22 V above vrefp at 1.62 V (doc/failures.rst, leak of the top-plate pfets). With the series pfets of the present hold, ``signoff sim signoff/crossed/asadel_crossed.toml hold --corner ff_slow_hot`` reads a droop of +0.0067 mV, hold_settle 0.0026 %, hold_settle_zero 0.020 % and residue_scale -5.03 %, first integrator extracted. The hold bench also read its settled follower levels inside the kick of the top plates until then, which is where the hold_settle misses of the table come from. With the present hold and bench the same command reads hold_settle 0.0032 % and residue_scale +0.63 % at ss_fast_cold, and hold_settle 0.0033 % and residue_scale -2.81 % at ss_cold_passives_low, so of the hold's rows only the residue scale still misses at ff_slow_hot and ss_fast_cold. The other benches have not been run again at the crossings.
 
-The crossings have not been run again on the present integrators. No other crossing is mended yet, so no row of this configuration is a row of the converter's configuration, and every miss stands in signoff/pending under crossed_corners. The locked corners stay as they are.
+Settling on the present design
+------------------------------
+
+The settle deck was run at every crossing on the present design with ``signoff sim signoff/crossed/asadel_crossed.toml settle --corner CORNER``, first integrator extracted. The settle figure is the worst of the 400 mV steps in the first transfer after a reset and of those in the middle of a conversion, and the table gives each of them. The other benches have not been run at the crossings on the present design, and ss_fast_hot, the four tt crossings and ff_slow_cold have no figures in the table above.
+
+============  ===========  ===========  ==========  ==========  ==========  ===========  ==============
+corner        settle       first rise   first fall  frame fall  frame rise  settle_450   settle_largest
+============  ===========  ===========  ==========  ==========  ==========  ===========  ==============
+tt_slow_cold  0.0313 %     0.0012 %     0.0054 %    0.0313 %    0.0035 %    0.0064 %     0.0065 %
+tt_slow_hot   0.0312 %     0.0312 %     0.0184 %    0.0015 %    0.0269 %    0.0177 %     0.0177 %
+tt_fast_cold  0.0369 %     0.0342 %     0.0048 %    0.0369 %    0.0294 %    0.0317 %     0.0313 %
+tt_fast_hot   0.0249 %     0.0182 %     0.0060 %    0.0249 %    0.0179 %    0.0159 %     0.0157 %
+ff_slow_cold  0.0457 %     0.0457 %     0.0237 %    0.0074 %    0.0353 %    0.0423 %     0.0423 %
+ff_slow_hot   **0.116 %**  **0.116 %**  0.0002 %    0.0008 %    0.0271 %    **0.182 %**  **0.198 %**
+ff_cold       0.0489 %     0.0489 %     0.0171 %    0.0285 %    0.0456 %    0.0463 %     0.0459 %
+ss_fast_cold  0.0396 %     0.0045 %     0.0055 %    0.0396 %    0.0125 %    0.0163 %     0.0149 %
+ss_fast_hot   0.0271 %     0.0172 %     0.0017 %    0.0271 %    0.0100 %    0.0166 %     0.0164 %
+============  ===========  ===========  ==========  ==========  ==========  ===========  ==============
+
+Every crossing with typical and fast silicon meets the settle row except ff_slow_hot, where the rise of the first transfer after a reset reads 0.116 %, against 0.0178 % on the design before the present bias followers and decoupling (doc/failures.rst, rise of the first transfer at ff_slow_hot). Slow silicon at 1.98 V meets it at both temperatures. ff_slow_cold and ff_cold meet it with less than 0.005 % to spare.
+
+No other crossing is mended yet, so no row of this configuration is a row of the converter's configuration, and every miss stands in signoff/pending under crossed_corners. The locked corners stay as they are.

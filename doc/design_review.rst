@@ -209,6 +209,24 @@ Review of the changed plan
      - settle also runs the largest real step, 450 mV plus the trip gap, in both polarities.
      - settle_largest (exists)
 
+Findings in verification
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A 400 mV fall inside a conversion settled to 0.095 % at tt, where the first transfer read 0.029 %.
+     - major
+     - More decoupling on vmid_clamp and vmid, four followers on vbp_integ, ground between x and vmid.
+     - settle's frame cases (exist)
+
 Cases checked and found sound
 -----------------------------
 

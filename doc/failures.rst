@@ -92,6 +92,24 @@ Trip point at the supply ends
 
    It met integ1's window at ss_hot and ff_hot and integ1_zero at tt, but lost settle by 0.0002 % and integ1_zero by 10.1 mV at ss_hot, and settle at ss_cold stayed near 0.9 %. With the summing-node clamps of "First frame after the operating point" on a divider of their own, attempt 3 gives 0.0285 %, 0.934 %, 0.0737 % and 0.0284 % of settling error and integ1 zeros of -9.64 mV, -8.41 mV, -7.21 mV and -10.72 mV at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/asadel.toml settle --corner CORNER``, extracted). The self-cascode amplifier with the clamps on their own divider was run as well and gave 1.11 % at ss_cold, 0.0447 % at ss_hot, integ1 zeros within 10 mV at every corner (-9.97 mV at ss_cold) and integ2 zeros of -10.9 mV at tt and -14.7 mV at ff_hot. With the clamps on the servo's vmid, attempt 3 read 0.381 % at tt. The design carries attempt 3 with the clamps, because it holds the trip point at vmid and meets both windows at every corner. settle stays in signoff/pending, now missed at ss_hot as well as at ss_cold, and so do the zeros, which now lie between -7 mV and -14 mV at every corner. The hold bench (``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted) reads residue_scale as -4.49 %, -3.53 %, -17.6 % and -5.99 % at tt, ss_cold, ss_hot and ff_hot, where the earlier amplifier gave -0.12 %, -1.48 %, -3.07 % and -1.77 %. At ss_hot the follower gain of the hold read 0.870 in that run, and the causes of the fall are not yet known.
 
+Settling inside a conversion
+   The settle bench first read only the first transfer after a reset, where vmid_clamp and the bias lines rest. A 400 mV fall in the middle of a conversion read 0.0948 % at tt against 0.0286 % for the first transfer (``signoff sim signoff/asadel.toml settle --corner tt``, extracted, on the design before the changes below), and the bench now runs that case in both polarities. Changes were run in turn at tt, extracted.
+
+   #. Ground between x and vmid in the layout took their coupling from 12.5 fF to 1.3 fF. The fall read 0.0764 %.
+   #. A clamp divider of 2 x 40 kOhm as well, whose 8 ns let vmid_clamp recover early in the transfer, gave 0.0522 %. Copies of that run's deck read 0.0523 % with vmid_clamp ideal and 0.0109 % with vbp_integ ideal.
+   #. Four followers onto vbp_integ as well gave 0.0181 %, but the first transfer's rise went from 0.0067 % to 0.0516 %. Its waveforms showed vmid taking 0.08 mV from the DAC's kick on vrefn through its divider, and the servo moving vbp_integ with it over about 160 ns. 32 units on vmid instead of 16 gave 0.0339 %.
+
+   The 40 kOhm clamp divider also moved the converter's offset from -18.4 mV to -21.8 mV at ff_hot (convert), past its 20 mV. It was replaced by the divider of 400 kOhm with 80 units on vmid_clamp instead of 8, whose clamp kicks are ten times smaller, and with the layout, the four followers and the 32 units the settle row reads 0.0347 % at tt and 0.0316 % at ff_hot and the offset -19.4 mV at ff_hot (both extracted). With 8 units on vmid_clamp it read 0.0461 % at tt and 0.0526 % at tt, 1.98 V, -40 C.
+
+   On this design frames reads -5 LSB at ss_hot, where the design before these changes read 0 LSB, and +1 LSB at ss_cold, where it read -4 LSB (``signoff sim signoff/asadel.toml convert --corner CORNER --samples 0``, extracted). The cause is not yet known, and the row stays in signoff/pending.
+
+Rise of the first transfer at ff_slow_hot
+   At ff, 1.62 V, 105 C the first transfer's 400 mV rise reads 0.116 % (``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_slow_hot``, extracted), where the design before the changes above read 0.0178 % and 0.0449 % for the whole row. On the design with the 40 kOhm clamp divider, which read 0.123 % there, a copy of the run's deck with more nodes saved showed vmid 0.11 mV and v1 0.49 mV above their final values 55 ns into the transfer, both falling over a few hundred ns. With a single follower the same copy read 0.0194 %, because the follower's slower recovery from its kick offset part of that drift. Three attempts are recorded, each on that copy.
+
+   #. 16 units on vmid instead of 32 gave 0.0706 %.
+   #. The servo's divider at 2 x 800 kOhm gave 0.339 %, with vmid 0.43 mV from its final value before the transfer.
+   #. The four followers fed from control through 400 kOhm and 16 units gave 0.388 %, with vbp_integ 0.33 mV off at 55 ns.
+
 Clock generator
 ---------------
 

@@ -17,7 +17,7 @@ The capacitor array fills the lower right of the cell. Above it stand two transi
 
 A channel holds one horizontal metal-2 track for each net that enters it, 1.0 um apart, and a via at each riser. The left part of the cell holds vertical metal-3 trunks 1.4 um apart, one for each port and for each net that reaches more than one channel, 40 in all. The tracks of such a net run left to its trunk. Each port is labelled on its trunk.
 
-Tracks and trunks follow one order. The switched nets come first, then the supplies and bias lines, then the driven plates, then the nets that join the summing node in transfer between vrefp and vrefn, and the follower outputs res and res0 last. A source and drain channel fills upward in that order, and a gate channel fills in the reverse order, so that no riser of g, the inverter input, crosses a switched track.
+Tracks and trunks follow one order. The switched nets come first, then the supplies and bias lines, then the driven plates, then the nets that join the summing node in transfer between vrefp and vrefn, and then avss, the follower outputs res and res0, and vmid, the level of the summing-node clamps. avss runs between x and vmid, because vmid moves as the clamps of both integrators take their charge, and beside x those moves reached Ci through 12.5 fF. A source and drain channel fills upward in that order, and a gate channel fills in the reverse order, so that no riser of g, the inverter input, crosses a switched track.
 
 =================  =============================================================================
 group              nets, in order
@@ -26,7 +26,7 @@ switched           dac_p dpm dpn dp tr1 tr1b az1 az1b rs1 rs1b in1 in1b md1 md1b
 supplies, bias     avdd vbp sp sn
 driven plates      vin v1 bsp bsn br
 summing node       vrefp tsp trp cxp g cxn trn tsn vrefn ci x
-quiet              avss res res0
+quiet              avss res res0 vmid
 =================  =============================================================================
 
 Every channel also carries avdd, vrefp, vrefn and avss as shields along its whole width, so that no switched track runs beside a bias line and no driven plate beside a net of the summing node. A driven net beside a top-plate net adds to the capacitor it couples into, and a switched line beside a bias line kicks the bias. The halves of Cx, Cs1 and Cr sit mirrored about g, so that each p side has the same neighbours as its n side, and the tracks of a pair, with the vrefp and vrefn shields beside them, start at the outer trunk of the pair and end together.
@@ -90,15 +90,15 @@ br     76
 Settling
 --------
 
-The extracted figures come from ``signoff sim signoff/asadel.toml settle --corner CORNER`` on the present design, and the schematic figures from ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic`` on the same amplifier before the summing-node clamps were added.
+The extracted figures come from ``signoff sim signoff/asadel.toml settle --corner CORNER`` on the present design, the worst of the first transfer after a reset and of 400 mV steps in the middle of a conversion, and the schematic figures, of the first transfer only, from ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic`` on the same amplifier before the summing-node clamps were added.
 
 =========  ==================  ===================
 corner     extracted error %   schematic error %
 =========  ==================  ===================
-tt         0.0285              0.0205
-ss_cold    0.934               0.0147
-ss_hot     0.0737              0.0185
-ff_hot     0.0284              0.0164
+tt         0.0347              0.0205
+ss_cold    1.14                0.0147
+ss_hot     0.0719              0.0185
+ff_hot     0.0316              0.0164
 =========  ==================  ===================
 
 The limit is 0.05 %. The extracted layout misses it at ss_cold and ss_hot, which stands in signoff/pending with the attempts of doc/failures.rst (extracted settling at the slow corners).

@@ -117,10 +117,12 @@ set ports {avdd avss vin res res0 vrefp vrefn v1 vbp vmid dac_p dac_n
 # because a driven net beside them adds to the capacitor it couples into and upsets the ratios; each p half
 # mirrors its n half about g so that both see the same neighbours, and the follower outputs res and res0
 # come last, beside ground, away from vin and v1
+# the clamp level vmid runs last, with ground between it and x, because it recovers from the clamps' charge
+# through most of a transfer and 12.5 fF beside x carried that recovery onto Ci
 set order {
     dac_p dpm dpn dp tr1 tr1b az1 az1b rs1 rs1b in1 in1b md1 md1b r01 r01b dn dnn dnm dac_n
     avdd vbp sp sn vin v1 bsp bsn br
-    vrefp tsp trp cxp g cxn trn tsn vrefn ci x vmid avss res res0
+    vrefp tsp trp cxp g cxn trn tsn vrefn ci x avss res res0 vmid
 }
 
 # static nets laid along every channel as shields, so that no switched track runs beside a bias line

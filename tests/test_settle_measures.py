@@ -16,21 +16,31 @@ MOTION_START = TRANSFER_START - 0.5e-9
 
 # v1 settles on the level that the deck's gain and zero describe, at once in the clocked transfer and
 # with a time constant and a drift per 50 ns that depend on direction and size in the stretched one
+# tr1 runs in every clock from clock 6 and v1 moves only in the transfer of clock long_clock, from its
+# start level after a reset and from frame_level inside a conversion, where the time constant is
+# frame_slowdown times longer
 CIRCUIT = """
-.param vin_volts=0.9 stretch=0 select_vrefp=0
+.param vin_volts=0.9 stretch=0 long_clock=6
+.param {decisions}
+.func late(clock) {{clock >= long_clock ? stretch : 0}}
+.param measured_decision={{{measured}}}
+.param in_frame={{long_clock > 6 ? 1 : 0}}
 .param start_level={{{middle} + {start_gap}}}
-.param dac={{vrefn + select_vrefp*(vrefp - vrefn)}}
-.param target={{{middle} + {zero} + {gain}*(vin_volts - dac)}}
-.param moved={{target - start_level}}
+.param before={{in_frame ? {frame_level} : start_level}}
+.param dac={{vrefn + measured_decision*(vrefp - vrefn)}}
+.param target={{before + {zero} - {start_gap} + {gain}*(vin_volts - dac)}}
+.param moved={{target - before}}
 .param size={{abs(moved) - 0.4}}
-.param constant={{stretch > 0 ? (moved > 0 ? {tau_rise} : {tau_fall})*(1 + 3*size) : 1n}}
+.param slowdown={{in_frame ? {frame_slowdown} : 1}}
+.param constant={{stretch > 0 ? slowdown*(moved > 0 ? {tau_rise} : {tau_fall})*(1 + 3*size) : 1n}}
 .param rate={{stretch > 0 ? (moved > 0 ? {drift_rise} : {drift_fall})*(1 + {drift_slope}*size)*moved/50n : 0}}
+.param motion_start={{{motion_start} + 125n*(long_clock - 6)}}
 vdd avdd 0 {{vdd}}
 vrefp_source vrefp 0 {{vrefp}}
 vrefn_source vrefn 0 {{vrefn}}
-vtr1 tr1 0 pwl(0 0 1000n 0 1000.2n {{vdd}} {{{length}+1000n+stretch}} {{vdd}} {{{length}+1000.2n+stretch}} 0 {tr1_end} 0)
-bv1 v1 0 v = start_level + (time > {motion_start} ?
-+ moved*(1 - exp(-(time - {motion_start})/constant)) + rate*(time - {motion_start}) : 0)
+vtr1 tr1 0 pwl({tr1_points})
+bv1 v1 0 v = before + (time > motion_start ?
++ moved*(1 - exp(-(time - motion_start)/constant)) + rate*(time - motion_start) : 0)
 vv2 v2 0 {v2}
 """
 
@@ -42,13 +52,31 @@ CASES = {
     "rise_largest": 0.45 + START_GAP,
     "fall_largest": -(0.45 + START_GAP),
 }
+FRAME_CASES = {
+    "rise_frame": 0.4,
+    "fall_frame": -0.4,
+}
+CLOCKS = range(6, 18)
 
 
-def circuit(tau_rise=12e-9, tau_fall=9e-9, drift_rise=0.0001, drift_fall=0.0002, drift_slope=3.0, length=60e-9,
-            v2=MIDDLE + INTEG2_ZERO, tr1_end=2e-6, tr1="", v1=""):
+def transfers(length):
+    points = ["0 0"]
+    for clock in CLOCKS:
+        start = 1000 + 125 * (clock - 6)
+        points += [f"{{{start}n+late({clock - 1})}} 0", f"{{{start + 0.2}n+late({clock - 1})}} {{vdd}}",
+                   f"{{{length * 1e9 + start}n+late({clock})}} {{vdd}}",
+                   f"{{{length * 1e9 + start + 0.2}n+late({clock})}} 0"]
+    return " ".join(points)
+
+
+def circuit(tau_rise=12e-9, tau_fall=9e-9, drift_rise=0.0001, drift_fall=0.0002, drift_slope=3.0, frame_slowdown=1.2,
+            length=60e-9, v2=MIDDLE + INTEG2_ZERO, frame_level=MIDDLE + 0.05, tr1="", v1="", measured=""):
+    decisions = " ".join(f"decision{clock - 5}=0" for clock in CLOCKS)
+    measured = measured or " + ".join(f"decision{clock - 5}*(long_clock == {clock})" for clock in CLOCKS)
     text = CIRCUIT.format(middle=MIDDLE, start_gap=START_GAP, zero=ZERO, gain=GAIN, tau_rise=tau_rise,
                           tau_fall=tau_fall, drift_rise=drift_rise, drift_fall=drift_fall, drift_slope=drift_slope,
-                          length=length, motion_start=MOTION_START, v2=v2, tr1_end=tr1_end)
+                          frame_slowdown=frame_slowdown, frame_level=frame_level, motion_start=MOTION_START, v2=v2,
+                          decisions=decisions, measured=measured, tr1_points=transfers(length))
     if tr1:
         text = "\n".join(tr1 if line.startswith("vtr1 ") else line for line in text.splitlines())
     if v1:
@@ -58,14 +86,17 @@ def circuit(tau_rise=12e-9, tau_fall=9e-9, drift_rise=0.0001, drift_fall=0.0002,
     return text
 
 
-def expected(tau_rise=12e-9, tau_fall=9e-9, drift_rise=0.0001, drift_fall=0.0002, drift_slope=3.0, length=60e-9):
+def expected(tau_rise=12e-9, tau_fall=9e-9, drift_rise=0.0001, drift_fall=0.0002, drift_slope=3.0, frame_slowdown=1.2,
+             length=60e-9):
     read = min(55e-9, length - 0.2e-9) + TRANSFER_START - MOTION_START
     final = TRANSFER_START + length + STRETCH - 5e-9 - MOTION_START
     drift_read = final - 50e-9
     figures = {}
-    for case, wanted in CASES.items():
+    for case, wanted in {**CASES, **FRAME_CASES}.items():
         size = abs(wanted) - 0.4
         constant = (tau_rise if wanted > 0 else tau_fall) * (1 + 3 * size)
+        if case in FRAME_CASES:
+            constant *= frame_slowdown
         rate = (drift_rise if wanted > 0 else drift_fall) * (1 + drift_slope * size) * wanted / 50e-9
 
         def level(elapsed):
@@ -81,15 +112,16 @@ def expected(tau_rise=12e-9, tau_fall=9e-9, drift_rise=0.0001, drift_fall=0.0002
 
 
 def check(run_result, known):
-    for case in CASES:
+    for case in {**CASES, **FRAME_CASES}:
         assert run_result[f"vin_{case}_v"] == pytest.approx(known[f"vin_{case}_v"], abs=1e-5)
         assert run_result[f"step_{case}_mv"] == pytest.approx(known[f"step_{case}_mv"], abs=0.01)
         assert run_result[f"error_{case}_pct"] == pytest.approx(known[f"error_{case}_pct"], rel=0.01)
-    for size in ("400", "450", "largest"):
+    assert run_result["error_pct"] == pytest.approx(max(known[f"error_{case}_pct"] for case in
+                                                        ("rise_400", "fall_400", *FRAME_CASES)), rel=0.01)
+    for size in ("450", "largest"):
         worst = max(known[f"error_rise_{size}_pct"], known[f"error_fall_{size}_pct"])
-        name = "error_pct" if size == "400" else f"error_{size}_pct"
-        assert run_result[name] == pytest.approx(worst, rel=0.01)
-    worst_drift = max(known[f"drift_{case}"] for case in CASES)
+        assert run_result[f"error_{size}_pct"] == pytest.approx(worst, rel=0.01)
+    worst_drift = max(known[f"drift_{case}"] for case in {**CASES, **FRAME_CASES})
     assert run_result["final_drift_pct"] == pytest.approx(worst_drift, rel=0.01)
 
 
@@ -104,21 +136,23 @@ def test_clocked_transfer_figures(tmp_path):
 
 
 def worst_cases(known):
+    steps = ("rise_400", "fall_400", *FRAME_CASES)
     larger = {size: "rise" if known[f"error_rise_{size}_pct"] > known[f"error_fall_{size}_pct"] else "fall"
-              for size in ("400", "450", "largest")}
+              for size in ("450", "largest")}
+    larger["400"] = max(steps, key=lambda case: known[f"error_{case}_pct"])
     drift = max((name for name in known if name.startswith("drift_")), key=known.get)
     return larger, drift
 
 
-@pytest.mark.parametrize("shape, larger, drift", [
-    (dict(tau_rise=12e-9, tau_fall=9e-9, drift_rise=0.0001, drift_fall=0.0002, drift_slope=3.0), "rise",
-     "drift_fall_largest"),
-    (dict(tau_rise=9e-9, tau_fall=12e-9, drift_rise=0.0002, drift_fall=0.0001, drift_slope=-3.0), "fall",
-     "drift_rise_400"),
+@pytest.mark.parametrize("shape, larger, worst_400, drift", [
+    (dict(tau_rise=12e-9, tau_fall=9e-9, drift_rise=0.0001, drift_fall=0.0002, drift_slope=3.0, frame_slowdown=1.2),
+     "rise", "rise_frame", "drift_fall_largest"),
+    (dict(tau_rise=9e-9, tau_fall=12e-9, drift_rise=0.0002, drift_fall=0.0001, drift_slope=-3.0, frame_slowdown=0.8),
+     "fall", "fall_400", "drift_rise_400"),
 ])
-def test_worst_step_in_either_order(tmp_path, shape, larger, drift):
+def test_worst_step_in_either_order(tmp_path, shape, larger, worst_400, drift):
     known = expected(**shape)
-    assert worst_cases(known) == ({"400": larger, "450": larger, "largest": larger}, drift)
+    assert worst_cases(known) == ({"400": worst_400, "450": larger, "largest": larger}, drift)
     result = run(tmp_path, "settle.sp", circuit(**shape)).passed()
     check(result, known)
 
@@ -138,6 +172,18 @@ def test_stretched_transfer_without_an_end_fails(tmp_path):
     # the stretched transfer runs past the end of the stretched run
     flat = "vtr1 tr1 0 pwl(0 0 1000n 0 1000.2n {vdd} {1060n+3*stretch} {vdd} {1060.2n+3*stretch} 0 3u 0)"
     run(tmp_path, "settle.sp", circuit(tr1=flat)).failed("the stretched transfer of rise_400 was not found")
+
+
+def test_conversion_that_stops_after_its_first_transfer_fails(tmp_path):
+    single = "vtr1 tr1 0 pwl(0 0 1000n 0 1000.2n {vdd} {1060n+stretch} {vdd} {1060.2n+stretch} 0 3u 0)"
+    run(tmp_path, "settle.sp", circuit(tr1=single)).failed("the stretched transfer of fall_frame was not found")
+
+
+def test_step_on_the_other_reference_fails(tmp_path):
+    # the measured transfer takes the reference that the decisions before it should have selected
+    other = " + ".join(f"(1 - decision{clock - 5})*(long_clock == {clock})" for clock in CLOCKS[1:])
+    other = f"decision1*(long_clock == 6) + {other}"
+    run(tmp_path, "settle.sp", circuit(measured=other)).failed("far from its aim")
 
 
 def test_missing_output_fails(tmp_path):

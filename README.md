@@ -21,39 +21,40 @@ clk --[clkgen]<-- reset_int, step2, hold_en, run
 
 ## Results
 
-The figures below come from `signoff sim signoff/asadel.toml BENCH --corner CORNER` on the design of this tree, one bench and corner at a time, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. The comparator figures come from the same command on the comparator bench as it now stands, which holds no integrator. The stability rows come from the same amplifier before the summing-node clamps were added, which are off in the transfer that the deck sweeps, except at ss_hot. phase_gap was not run on this design by hand, and its figure comes from the earlier integrators. trimmed_error comes from the trimmed codes of the 1.62 V checks in the trim folders of an unfinished `.ci/run` on a clean clone of this design. The mismatch samples at tt were not run by hand on this design. A bold figure misses its limit.
+The figures below come from `signoff sim signoff/asadel.toml BENCH --corner CORNER` on the design of this tree, one bench and corner at a time, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. The settle figures are the worst of the 400 mV steps in the first transfer after a reset, where v1 steps from vmid, and of the 400 mV steps in either polarity in the middle of a conversion at 8 MHz. The comparator figures come from the same command on the comparator bench, which holds no integrator. The mismatch rows come from `signoff sim signoff/asadel.toml convert --corner tt --samples 5`. The trim bench has not been run by hand on this design. A bold figure misses its limit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| settle | at most 0.05 % | 0.0285 % | **0.934 %** | **0.0737 %** | 0.0284 % | settle |
-| settle_450 (own) | at most 0.05 % | 0.0232 % | **0.836 %** | **0.0653 %** | 0.0253 % | settle |
-| settle_largest (own) | at most 0.05 % | 0.0223 % | **0.816 %** | **0.0658 %** | 0.0246 % | settle |
+| settle | at most 0.05 % | 0.0347 % | **1.14 %** | **0.0719 %** | 0.0316 % | settle |
+| settle_450 (own) | at most 0.05 % | 0.0313 % | **1.02 %** | **0.0747 %** | 0.0283 % | settle |
+| settle_largest (own) | at most 0.05 % | 0.0311 % | **0.994 %** | **0.0745 %** | 0.0293 % | settle |
 | transfer (own) | at least 55 ns | 60.2 ns | 59.4 ns | 58.9 ns | 60.6 ns | settle |
-| integ1_zero (own) | within 10 mV | -9.64 mV | -8.41 mV | -7.21 mV | **-10.7 mV** | settle |
-| integ2_zero (own) | within 10 mV | **-10.5 mV** | -7.33 mV | -8.23 mV | **-13.9 mV** | settle |
+| integ1_zero (own) | within 10 mV | -9.97 mV | -8.58 mV | -7.21 mV | **-11.0 mV** | settle |
+| integ2_zero (own) | within 10 mV | **-10.5 mV** | -7.30 mV | -8.00 mV | **-13.7 mV** | settle |
 | decision | at most 8 ns | 2.39 ns | 2.85 ns | 3.89 ns | 2.26 ns | comparator |
 | window (own) | at least 8 ns | 25.3 ns | 35.0 ns | 45.6 ns | 21.3 ns | comparator |
-| offset | within 20 mV | -16.8 mV | -13.0 mV | -11.7 mV | -18.4 mV | convert |
-| gain | within 4 % | 0.18 % | -0.34 % | 0.07 % | 0.23 % | convert |
-| supply_current | at most 360 uA | 155 uA |  |  |  | convert |
-| function_tt | at most 2 LSB | **3.59 LSB** |  |  |  | convert |
-| function | at most 2 LSB | **3.59 LSB** | **11.4 LSB** | **2.78 LSB** | **5.49 LSB** | convert |
-| frames (own) | within 1 LSB | 0 LSB | **-4 LSB** | 0 LSB | 1 LSB | convert |
-| offset_mismatch, gain_mismatch | within 20 mV, within 4 % | not run by hand |  |  |  | convert |
-| trimmed_error, 1.62 V checks only | at most 0.5 % FS | **0.80 %** | **0.53 %** |  | **0.87 %** | trim |
-| stability | at least 60 deg | 86.8 deg | 72.6 deg | 81.3 deg | 90.0 deg | stability |
+| offset | within 20 mV | -17.8 mV | -16.8 mV | -11.5 mV | -19.4 mV | convert |
+| gain | within 4 % | 0.29 % | 0.15 % | 0.15 % | 0.34 % | convert |
+| supply_current | at most 360 uA | 169 uA |  |  |  | convert |
+| function_tt | at most 2 LSB | **3.62 LSB** |  |  |  | convert |
+| function | at most 2 LSB | **3.62 LSB** | **3.14 LSB** | **6.44 LSB** | **5.73 LSB** | convert |
+| frames (own) | within 1 LSB | 0 LSB | 1 LSB | **-5 LSB** | -1 LSB | convert |
+| offset_mismatch, worst of 5 | within 20 mV | -19.7 mV |  |  |  | convert |
+| gain_mismatch, worst of 5 | within 4 % | 0.31 % |  |  |  | convert |
+| trimmed_error | at most 0.5 % FS | not run by hand |  |  |  | trim |
+| stability | at least 60 deg | 85.4 deg | 70.2 deg | 80.1 deg | 88.4 deg | stability |
 | integ1_window (own) | at least 0 mV | 211 mV | 121 mV | 14.8 mV | 143 mV | stability |
 | integ2_window (own) | at least 0 mV | 234 mV | 218 mV | 112 mV | 166 mV | stability |
-| startup | at most 5 us | 0.75 us | 1 us | 1 us | 0.625 us | startup |
-| phase_gap (own), earlier integrators | at least 0.2 ns | 0.770 ns | 0.463 ns | 1.46 ns | 0.761 ns | clkgen |
-| hold_settle (own) | at most 0.5 % | 0.0086 % | 0.040 % | 0.039 % | 0.0046 % | hold |
-| hold_settle_zero (own) | at most 0.5 % | 0.012 % | 0.018 % | 0.0095 % | 0.0095 % | hold |
-| hold_droop (own) | within 1 mV | 0.006 mV | -0.105 mV | -0.072 mV | 0.042 mV | hold |
-| residue_scale (own) | -3 % to 0 % | **-4.49 %** | **-3.53 %** | **-17.6 %** | **-5.99 %** | hold |
+| startup | at most 5 us | 1.5 us | 1.875 us | 2 us | 1.125 us | startup |
+| phase_gap (own) | at least 0.2 ns | 0.757 ns | 1.08 ns | 1.41 ns | 0.683 ns | clkgen |
+| hold_settle (own) | at most 0.5 % | 0.0087 % | 0.040 % | 0.040 % | 0.0043 % | hold |
+| hold_settle_zero (own) | at most 0.5 % | 0.012 % | 0.019 % | 0.0100 % | 0.0093 % | hold |
+| hold_droop (own) | within 1 mV | 0.006 mV | -0.105 mV | -0.070 mV | 0.042 mV | hold |
+| residue_scale (own) | -3 % to 0 % | **-4.44 %** | **-3.22 %** | **-5.95 %** | **-5.89 %** | hold |
 | logic_bench, logic_reset | 0 | 0 and 0 |  |  |  | logic |
 | sndr, model_agreement, flow rows |  | not built |  |  |  |  |
 
-startup reads the time after the end of the 1 us ramp until every node stays within 5 mV of its final value. The extracted first integrator settles at ss_cold to 0.93 %, where the schematic of the same amplifier gives 0.015 %, and doc/failures.rst gives the experiments and attempts. The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml --only drc,lvs` (30,464 um2, 1695 fF of wiring in the extraction of the settle bench). The short decks at the crossed corners are in doc/corners.rst, taken on the earlier integrators, and the codes of make edges in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot.
+startup reads the time after the end of the 1 us ramp until every node stays within 5 mV of its final value. The extracted first integrator settles at ss_cold to 1.14 %, and doc/failures.rst gives the experiments and attempts at the slow corners. frames reads -5 LSB at ss_hot, where the design before the present decoupling of vmid_clamp read 0 LSB, for a reason not yet known. The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml --only drc,lvs` (30,464 um2, 1695 fF of wiring in the extraction of the settle bench). The settle deck at the crossed corners is in doc/corners.rst, and the codes of make edges in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot.
 
 ## Building and testing
 
@@ -77,7 +78,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes 145,832 iterations. In `signoff sim signoff/asadel.toml convert --corner tt --samples 0`, with its three decks side by side and other runs on the machine, it took 384 s, 2.6 ms an iteration. Run by hand from the same deck with one other simulation beside it, it used 275 s of CPU, 1.88 ms an iteration. The first circuit took 0.59 ms an iteration on an idle machine, and its own deck took 1.39 ms and 1.69 ms of CPU an iteration here, so most of the rise is the load on the machine. The rest is the size of the circuit, 538 transistors against 432, which costs 1.2 to 1.3 times as much an iteration. ngspice spends 70 % of an iteration loading the matrix, where the transistor models are evaluated, and 17 % factoring it, and less than 0.2 % in d_cosim and the bridges. No solver setting tried gave the same code at a lower cost, and the deck keeps the trtol of 1 that ngspice sets for decks with XSPICE devices, because looser settings moved the codes (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
 
-The last `.ci/run` that finished on a clean clone passed in 4909 s, 82 minutes on 8 cores, on the design before the present integrator amplifier, against the aim of 30 minutes. In the hand runs of this design four convert benches side by side, twelve simulations on the machine, needed about 35 minutes for the three decks of a corner, and with twenty simulations they passed signoff's 40 minutes and timed out. `.ci/run` on a clean clone of this design, started with the convert bench at 40 minutes, ran its settle and comparator benches to the figures above, item for item, and then its convert benches timed out with twenty simulations on the machine. The convert bench now has 60 minutes and the trim bench 90, and no `.ci/run` has finished on this design.
+The last `.ci/run` that finished on a clean clone passed in 4909 s, 82 minutes on 8 cores, on the design before the present integrator amplifier, against the aim of 30 minutes. In the hand runs of this design four convert benches side by side, twelve simulations on the machine, needed about 35 minutes for the three decks of a corner, and with twenty simulations they passed signoff's 40 minutes and timed out. `.ci/run` on a clean clone of this design, started with the convert bench at 40 minutes, ran its settle and comparator benches to the figures above, item for item, and then its convert benches timed out with twenty simulations on the machine. The convert bench now has 75 minutes, the settle bench 60 and the trim bench 90, and no `.ci/run` has finished on this design.
 
 ## Files
 

@@ -256,6 +256,8 @@ Conversions under load
 
    The same happened to the hand runs of the present integrators. Four convert benches at the four corners, with the mismatch samples at tt, beside eight hold and startup decks, kept about 22 simulations on the machine, and each simulation got about a sixth of a core. Every convert bench timed out at 40 minutes. Run again with ``--samples 0`` and nothing else beside them, twelve simulations, they finished in about 33 minutes. ngspice showed each simulation at about 37 % of a core with twelve running, so the machine gave about 4.5 cores of work.
 
+   A clean-clone ``.ci/run`` of the present design, with the convert bench at 75 minutes, kept up to twenty simulations on the eight cores for its first hour. A frame took about 27 minutes there (1635 s of transient analysis for the worst input at tt), and the outer chains of three frames at tt and ss_cold did not finish within 75 minutes, while those at ss_hot and ff_hot finished in 69 and 73 minutes. The convert bench now has 100 minutes.
+
 Hold
 ----
 

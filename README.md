@@ -21,7 +21,7 @@ clk --[clkgen]<-- reset_int, step2, hold_en, run
 
 ## Results
 
-The figures below come from `signoff sim signoff/asadel.toml BENCH --corner CORNER` on the design of this tree, one bench and corner at a time, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. The settle figures are the worst of the 400 mV steps in the first transfer after a reset, where v1 steps from vmid, and of the 400 mV steps in either polarity in the middle of a conversion at 8 MHz. The comparator figures come from the same command on the comparator bench, which holds no integrator. The mismatch rows come from `signoff sim signoff/asadel.toml convert --corner tt --samples 5`. The trim bench has not been run by hand on this design. A bold figure misses its limit.
+The figures below come from `signoff sim signoff/asadel.toml BENCH --corner CORNER` on the design of this tree, one bench and corner at a time, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. The settle figures are the worst of the 400 mV steps in the first transfer after a reset, where v1 steps from vmid, and of the 400 mV steps in either polarity in the middle of a conversion at 8 MHz. The comparator figures come from the same command on the comparator bench, which holds no integrator. The mismatch rows come from `signoff sim signoff/asadel.toml convert --corner tt --samples 5`. trimmed_error comes from the trim bench of a clean-clone `.ci/run` of this design. A bold figure misses its limit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures below come from `signoff sim signoff/asadel.toml BENCH --corner CORN
 | frames (own) | within 1 LSB | 0 LSB | 1 LSB | **-5 LSB** | -1 LSB | convert |
 | offset_mismatch, worst of 5 | within 20 mV | -19.7 mV |  |  |  | convert |
 | gain_mismatch, worst of 5 | within 4 % | 0.31 % |  |  |  | convert |
-| trimmed_error | at most 0.5 % FS | not run by hand |  |  |  | trim |
+| trimmed_error | at most 0.5 % FS | **0.85 %** | **0.76 %** |  | **1.05 %** | trim |
 | stability | at least 60 deg | 85.4 deg | 70.2 deg | 80.1 deg | 88.4 deg | stability |
 | integ1_window (own) | at least 0 mV | 211 mV | 121 mV | 14.8 mV | 143 mV | stability |
 | integ2_window (own) | at least 0 mV | 234 mV | 218 mV | 112 mV | 166 mV | stability |
@@ -78,7 +78,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes 145,832 iterations. In `signoff sim signoff/asadel.toml convert --corner tt --samples 0`, with its three decks side by side and other runs on the machine, it took 384 s, 2.6 ms an iteration. Run by hand from the same deck with one other simulation beside it, it used 275 s of CPU, 1.88 ms an iteration. The first circuit took 0.59 ms an iteration on an idle machine, and its own deck took 1.39 ms and 1.69 ms of CPU an iteration here, so most of the rise is the load on the machine. The rest is the size of the circuit, 538 transistors against 432, which costs 1.2 to 1.3 times as much an iteration. ngspice spends 70 % of an iteration loading the matrix, where the transistor models are evaluated, and 17 % factoring it, and less than 0.2 % in d_cosim and the bridges. No solver setting tried gave the same code at a lower cost, and the deck keeps the trtol of 1 that ngspice sets for decks with XSPICE devices, because looser settings moved the codes (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
 
-The last `.ci/run` that finished on a clean clone passed in 4909 s, 82 minutes on 8 cores, on the design before the present integrator amplifier, against the aim of 30 minutes. In the hand runs of this design four convert benches side by side, twelve simulations on the machine, needed about 35 minutes for the three decks of a corner, and with twenty simulations they passed signoff's 40 minutes and timed out. `.ci/run` on a clean clone of this design, started with the convert bench at 40 minutes, ran its settle and comparator benches to the figures above, item for item, and then its convert benches timed out with twenty simulations on the machine. The convert bench now has 75 minutes, the settle bench 60 and the trim bench 90, and no `.ci/run` has finished on this design.
+The last `.ci/run` that landed passed in 5315 s, on the design before the present bias followers and decoupling, against a budget of about 85 minutes and a limit of 120. A clean-clone `.ci/run` of this design on this machine ran for 9329 s, past that limit, and failed, because the outer chains of the convert bench at tt and ss_cold did not finish within its 75 minutes while up to twenty simulations shared the eight cores (doc/failures.rst, conversions under load). Every other row of `signoff run signoff/asadel.toml` in that run gave the figures of the table above or stood in signoff/pending, and `make signoff` stopped there, before the configuration of the drawn integrator. The convert bench now has 100 minutes, the settle bench 60 and the trim bench 90, and no `.ci/run` has passed on this design.
 
 ## Files
 

@@ -78,7 +78,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes 145,832 iterations. In `signoff sim signoff/asadel.toml convert --corner tt --samples 0`, with its three decks side by side and other runs on the machine, it took 384 s, 2.6 ms an iteration. Run by hand from the same deck with one other simulation beside it, it used 275 s of CPU, 1.88 ms an iteration. The first circuit took 0.59 ms an iteration on an idle machine, and its own deck took 1.39 ms and 1.69 ms of CPU an iteration here, so most of the rise is the load on the machine. The rest is the size of the circuit, 538 transistors against 432, which costs 1.2 to 1.3 times as much an iteration. ngspice spends 70 % of an iteration loading the matrix, where the transistor models are evaluated, and 17 % factoring it, and less than 0.2 % in d_cosim and the bridges. No solver setting tried gave the same code at a lower cost, and the deck keeps the trtol of 1 that ngspice sets for decks with XSPICE devices, because looser settings moved the codes (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
 
-The last `.ci/run` that landed passed in 5315 s, on the design before the present bias followers and decoupling, against a budget of about 85 minutes and a limit of 120. A clean-clone `.ci/run` of this design on this machine ran for 9329 s, past that limit, and failed, because the outer chains of the convert bench at tt and ss_cold did not finish within its 75 minutes while up to twenty simulations shared the eight cores (doc/failures.rst, conversions under load). Every other row of `signoff run signoff/asadel.toml` in that run gave the figures of the table above or stood in signoff/pending, and `make signoff` stopped there, before the configuration of the drawn integrator. The convert bench now has 100 minutes, the settle bench 60 and the trim bench 90, and no `.ci/run` has passed on this design.
+The last `.ci/run` that landed passed in 5315 s, on the design before the present bias followers and decoupling, against a budget of about 85 minutes and a limit of 120. A clean-clone `.ci/run` of this design on this machine ran for 9329 s, past that limit, and failed, because the outer chains of the convert bench at tt and ss_cold did not finish within its 75 minutes while up to twenty simulations shared the eight cores (doc/failures.rst, conversions under load). Every other row of `signoff run signoff/asadel.toml` in that run gave the figures of the table above or stood in signoff/pending, and `make signoff` stopped there, before the configuration of the drawn integrator. `signoff run signoff/asadel_integ1.toml`, run alone on the same clone afterwards, ended SIGNOFF OPEN in 747 s, with only settle open. The convert bench now has 100 minutes, the settle bench 60 and the trim bench 90, and no `.ci/run` has passed on this design.
 
 ## Files
 

@@ -31,12 +31,10 @@ Wide inverter pfets
    Inverter pfets of W = 4 um and L = 2 um raised the settling error at tt to 1.7 %. The inverters are now built of units with pfets of W = 2 um and L = 1.5 um.
 
 First frame after the operating point
-   The convert bench's chain of 5 %, 95 % and 5 % read 225, 3917 and 228 at tt (``signoff sim signoff/asadel.toml convert --corner tt``, extracted), and frames missed by 3 LSB. Its deck was run by hand with 5 % in two frames, which read 225 and 227, so most of the miss was the first frame itself and not the memory of 95 %. The saved waveforms of that run showed both integrators reset to the same levels in clock 6 of either frame, and their first transfers then parting by 2.4 mV on v1 and 7.8 mV on v2. The summing node x floats outside the transfer and after the operating point sat 45 mV above the level where the transfers of a running frame leave it, for integ1, and 112 mV above for integ2. With x set to an ideal 0.9 V in auto-zero, by hand in the extracted netlist of the offset deck, integ1's offset a cycle moved from +3.12 mV to -1.10 mV at tt. An lvt gate from x to vmid on the auto-zero phase now sets it in both integrators. With those gates on the self-cascode amplifier and on the servo's vmid, the chain read 181, 3873 and 181 at tt (the deck run by hand, extracted). integ_offset gives integ1 -0.23 mV and integ2 -9.33 mV a cycle at tt, against +3.12 mV and -0.98 mV without the gates, and +28.6 mV and -7.39 mV at ff_hot, against +32.5 mV and +7.96 mV with v2 at the supply (``signoff sim signoff/asadel.toml integ_offset --corner CORNER``, extracted). integ2's larger offset at tt was hidden by the floating node's charge, and its cause is not yet known. Half-size dummies on x, driven against the transfer, were tried by hand in the extracted netlist first. They took only 10 mV of the 59 mV move at tt and raised integ1's offset to +5.77 mV a cycle, so they were not kept. On the servo's vmid the gates' charge raised the extracted settling error at tt from 0.0165 % to 0.0404 %, and with 5 pF added to vmid by hand the same deck gave 0.0192 %, so the gates now take vmid from a divider of their own (bias.rst).
+   Cause: the summing node x floated outside the transfer, and after the operating point it sat 45 mV (integ1) and 112 mV (integ2) above where a running frame leaves it, so the first frame's transfers parted by 2.4 mV on v1 and 7.8 mV on v2 and frames missed by 3 LSB at tt (convert deck run by hand with waveforms, extracted). Fix: an lvt gate from x to vmid_clamp on the auto-zero phase in both integrators, on a divider of its own, because on the servo's vmid its charge raised the settling error at tt from 0.0165 % to 0.0404 %. Half-size dummies on x took only 10 mV of the 59 mV move and were not kept. The gates uncovered integ2's offset of -9.33 mV a cycle at tt (integ_offset, extracted), whose cause is not yet known.
 
 Windows at the hot corners
-   The first amplifier, lvt units of 0.5/1.5 and 2/1.5 over nfet starving devices on vbn, gave 35 dB windows that missed the swings by 70.8 mV at tt, 207.0 mV at ss_hot and 243.9 mV at ff_hot for integ1 and by 110.1 mV at ss_hot and 222.7 mV at ff_hot for integ2 (stability, schematic), and function read 10.3 LSB at ff_hot (convert, schematic). Its inverters ran in strong inversion, with gm/ID near 5 at tt and 3 at ff_hot, and the gain peaked at 35.4 dB at ff_hot, where the lvt pfet's threshold is 0.17 V (DC operating points with the bias, design runs). Two attempts with the first bias are recorded from before. A servo floor of a quarter unit gave 8.54 LSB at ff_hot with settle at 0.161 %, and inverters of L = 2 um gave 5.41 LSB with an offset of 20.8 mV.
-
-   Each attempt below ran ``signoff sim signoff/asadel.toml stability --corner CORNER --schematic`` at ss_hot and ff_hot, and ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic`` where its windows improved. The table gives each window margin and the transfer's unity-gain frequency of integ1.
+   Cause: the first amplifier, lvt units over nfet starving devices on vbn, ran in strong inversion (gm/ID near 3 at ff_hot, DC operating points), and its 35 dB windows missed integ1's swing by 207.0 mV at ss_hot and 243.9 mV at ff_hot (stability, schematic). Fix: none of the tries below. The third attempt of "Trip point at the supply ends" meets both windows at every corner. Each try ran ``signoff sim signoff/asadel.toml stability --corner CORNER --schematic`` and, where its windows improved, ``settle --schematic``.
 
    =====  ==============================================  ===============  ===============  =============  ==========================
    try    amplifier and servo                             integ1 ss_hot,   integ2 ss_hot,   unity gain     settle
@@ -59,56 +57,35 @@ Windows at the hot corners
           unit, pfet 3/1.5, first servo
    =====  ==============================================  ===============  ===============  =============  ==========================
 
-   Limiting the pull-up current with the servo (tries 1 to 4) opened the window at ff_hot but took most of the pfet's transconductance out of the loop, and the unity-gain frequency fell to 10 MHz to 20 MHz. With it near 30 MHz, tries 3 and 4 still missed settle at ff_hot by an error of alike size in both polarities that was still closing 55 ns into the transfer. Try 4 read v1 0.84 mV from its final value at 55 ns and moved less than 0.01 mV between 345 ns and 395 ns. The cause of that slow part is not yet known. Try 6 placed a cascode node in each unit, and make layout stopped on that net, which has no track in the drawn layout. Tries 7 to 9 share one bottom device on sn instead, and leave vbn on no device of the amplifier, so make layout then stopped on vbn until a minimum gate on vbn kept its pin. The self-cascode slows settling at ss_cold, from 0.0165 % with the first amplifier to between 0.0474 % and 0.0613 %, more as the pfet widens, although the unity-gain frequency there is 30.5 MHz in try 7 (stability, ss_cold). The cause is not yet known.
-
-   The design carries try 9. It meets settle, settle_450, settle_largest, integ1_zero, stability and startup at all four corners, integ1's window at tt and ss_cold and integ2's at every corner (figures in integrators.rst). integ1's window still misses by 80.6 mV at ss_hot and 9.6 mV at ff_hot, and integ2_zero misses at ss_hot and ff_hot as it did with the first amplifier. The conversion's linearity improves at ff_hot from 10.30 LSB to 3.88 LSB but worsens at tt from 1.09 LSB to 2.70 LSB, past function_tt's 2 LSB, and frames reads 5 LSB at tt and -4 LSB at ff_hot (``ASADEL_JOBS=1 signoff sim signoff/asadel.toml convert --corner CORNER --schematic --samples 0``). The cause of the tt linearity is not yet known. The window and function rows stay in signoff/pending. Try 9 has since given way to the third attempt of "Trip point at the supply ends", which meets both windows at every corner.
+   Limiting the pull-up current (tries 1 to 4) opened the window at ff_hot but cut the unity-gain frequency to 10 MHz to 20 MHz. The self-cascode tries 7 to 9 slowed settling at ss_cold to between 0.0474 % and 0.0613 %, for a reason not yet known. Try 9 worsened function at tt from 1.09 LSB to 2.70 LSB (convert, schematic).
 
 Drift after trim
    Over supply and temperature at tt, integ1's offset per cycle moves 7.9 mV against the 1.4 mV that the drift budget allows (offset deck, schematic). At 1.62 V and -40 C the servo reaches its strong limit and at 1.98 V it rests on its floor, so the trip point leaves vmid by -124 mV to +139 mV. A further -2 mV to -4 mV at -40 C at either supply has a cause not yet known. trimmed_error reads 1.61 % of full scale at tt, 1.40 % at ss_cold and 1.70 % at ff_hot against 0.5 % and stays in signoff/pending.
 
 Trip point at the supply ends
-   With the servo on the starving pfets alone, the trip point of integ1 rested at one end of the servo's range at 1.62 V and -40 C and at 1.98 V, where the half-unit floor held the pull-ups. The settle bench read it as start_gap_mv of +53.8 mV at tt, -76.6 mV at ss_cold, -5.4 mV at ss_hot and +189.5 mV at ff_hot (extracted). A DC operating point of the replica and one integ1 inverter (design run) showed why. With the input at vmid, the pull-downs of integ1's six units drew 27 uA to 35 uA at every corner, while the fully-on pull-ups drew 3 uA at ss_cold and 153 uA at ff_hot. The same deck found the servo on its floor already at tt, 1.8 V and 27 C, with control at 0.36 V and the replica 48 mV above vmid. A well servo on the inverter pfets was tried on the same deck first. It moved the trip point by 8.5 mV for each 100 mV of well bias at tt, and 0.4 V of forward bias gave only +34 mV, so it was not carried further. Three attempts followed, each with a servo that moves the trip point at both supply ends.
+   Cause: with the servo on the starving pfets alone, integ1's trip point rested at an end of the servo's range at 1.62 V, -40 C and at 1.98 V (start gap +53.8 mV at tt, -76.6 mV at ss_cold, +189.5 mV at ff_hot, extracted). A DC deck of the replica and one inverter showed the pull-downs drawing 27 uA to 35 uA while the pull-ups drew 3 uA at ss_cold and 153 uA at ff_hot. Fix: attempt 3 below, which holds the trip point between +3.7 mV and +5.8 mV (``integ_offset --schematic``) and meets both windows at every corner. A well servo moved the trip point only 8.5 mV per 100 mV and was dropped. Attempts, schematic:
 
-   #. Nine units, each an lvt nfet over a standard nfet, an lvt pfet of 2/1.5 under an lvt starving pfet of 2/2, and a standard feed pfet of 6/2 from avdd to the output on the servoed line. The servo drives its line through an lvt source follower, and the replica holds one copy of each device at its own size, which shares the integrators' model bins. The DC deck put the trip point between +5 mV and +8 mV at the four corners and at the four ends of supply and temperature at tt. ``signoff sim signoff/asadel.toml stability --corner CORNER --schematic`` gave an integ1 window margin of +61.6 mV at tt but -42.2 mV at ss_hot, where the window stopped at +277.8 mV. The window ends where the pfet on g leaves saturation, about one pfet threshold above the input. With the trip point at vmid, an lvt pfet leaves too little room at the hot corners.
-   #. Twelve units with a standard pfet of 1/1 on g, which is nearly off at 1.62 V, where the feed pfets carry the current. The stability bench gave window margins of +214.5 mV at tt, +45.7 mV at ss_hot and +144.0 mV at ff_hot, with a transfer unity-gain frequency of 32.8 MHz at ss_hot (schematic). The settle bench missed at ss_cold with 0.271 % (``signoff sim signoff/asadel.toml settle --corner ss_cold --schematic``). The run's deck, run again with more nodes saved, showed v1 still 1.09 mV from its final value 55 ns into the transfer. vbp_integ took a kick of 1.7 mV from the feed pfets' gates as v1 stepped, and the servo answered it over about 100 ns. vmid also moved by 0.3 mV with the references within the transfer, and the servo moved the integrators with it.
-   #. As 2, with its own follower and line for the replica, sixteen decoupling units on vmid and a servo tail of 1.25 uA. With the gate line of 2 the settle bench gave 0.0155 % at ss_cold but 0.0518 % at tt (schematic), where vbp_integ returned from each kick with a time constant near 18 ns. Starving pfets of 1/1 and feed pfets of 4.5/1.5 on a line without decoupling took the error at tt to 0.0205 %.
+   #. Nine units with an lvt pfet on g and a feed pfet on the servoed line. integ1's window missed at ss_hot by 42.2 mV, since an lvt pfet on g leaves saturation too early.
+   #. Twelve units with a standard pfet on g, windows met, but settle read 0.271 % at ss_cold. v1 was 1.09 mV off at 55 ns, and vbp_integ took a 1.7 mV kick that the servo answered over about 100 ns.
+   #. As 2 with its own follower for the replica, sixteen units on vmid and starving pfets of 1/1 and feed pfets of 4.5/1.5 on an undecoupled line. Settle met at every corner (0.021 % or less), and integ1's offset per cycle still moved 6.5 mV over supply and temperature, for a reason not yet known.
 
-   Attempt 3 met settle, settle_450, settle_largest and integ1_zero at all four corners on the schematic, with errors of 0.021 % or less and zeros within 7.5 mV, and both window rows, with integ1 margins from +14.8 mV at ss_hot to +211.2 mV at tt (``signoff sim signoff/asadel.toml settle`` and ``stability --corner CORNER --schematic``). The trip point at the end of the reset read +5.8 mV at ss_cold, +4.1 mV at ss_hot and +4.0 mV at ff_hot, and stayed between +3.7 mV and +5.5 mV at tt over supply and temperature (``signoff sim signoff/asadel.toml integ_offset --corner CORNER --schematic``, with ``--at vdd=V --at temp=T``), but integ1's offset per cycle still moved by 6.5 mV over the same conditions, from -3.79 mV at 1.98 V and -40 C to +2.74 mV at 1.62 V and 105 C, for a reason not yet known. It drew 58.2 uA in integ1 and 29.5 uA in the bias at tt.
-
-   With the first integrator drawn and extracted (``signoff sim signoff/asadel.toml settle --corner CORNER`` and ``stability --corner CORNER``, after ``make layout`` and a clean DRC and LVS), attempt 3 gave the figures below against those of the design.
-
-   =======  ================  ====================  ==================  ================
-   corner   start gap         settle                integ1_zero         integ1 window
-   =======  ================  ====================  ==================  ================
-   tt       +4.6 (+53.8) mV   0.0080 (0.0165) %     -9.46 (-10.2) mV    +211 (+71.4) mV
-   ss_cold  +7.9 (-76.6) mV   0.882 (0.841) %       -5.48 (-6.02) mV    +121 (+128) mV
-   ss_hot   -1.9 (-5.4) mV    0.0502 (0.0265) %     +20.1 (-2.80) mV    +17.6 (-73.6) mV
-   ff_hot   +3.4 (+189.5) mV  0.0182 (0.0329) %     +20.1 (+19.8) mV    +143 (-14.2) mV
-   =======  ================  ====================  ==================  ================
-
-   Each cell gives attempt 3 first and, in brackets, the design's figure from ``signoff run signoff/asadel.toml`` on this tree, both extracted. The transfer's unity-gain frequency of the extracted integ1 was 24.7 MHz at tt, 19.5 MHz at ss_cold, 16.6 MHz at ss_hot and 32.3 MHz at ff_hot, about half the schematic's.
-
-   The settle decks of attempt 3 at ss_hot, run again from their run folders with g saved, gave the same trip point at the end of the reset, schematic and extracted, to 0.1 mV. On the extracted integrator g stood 2.9 mV lower before the first transfer, after the auto-zero switch opened, and v1 ended the transfer 12.4 mV to 13.0 mV higher in both polarities. The cause of that shift is not yet known.
-
-   It met integ1's window at ss_hot and ff_hot and integ1_zero at tt, but lost settle by 0.0002 % and integ1_zero by 10.1 mV at ss_hot, and settle at ss_cold stayed near 0.9 %. With the summing-node clamps of "First frame after the operating point" on a divider of their own, attempt 3 gives 0.0285 %, 0.934 %, 0.0737 % and 0.0284 % of settling error and integ1 zeros of -9.64 mV, -8.41 mV, -7.21 mV and -10.72 mV at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/asadel.toml settle --corner CORNER``, extracted). The self-cascode amplifier with the clamps on their own divider was run as well and gave 1.11 % at ss_cold, 0.0447 % at ss_hot, integ1 zeros within 10 mV at every corner (-9.97 mV at ss_cold) and integ2 zeros of -10.9 mV at tt and -14.7 mV at ff_hot. With the clamps on the servo's vmid, attempt 3 read 0.381 % at tt. The design carries attempt 3 with the clamps, because it holds the trip point at vmid and meets both windows at every corner. settle stays in signoff/pending, now missed at ss_hot as well as at ss_cold, and so do the zeros, which now lie between -7 mV and -14 mV at every corner. The hold bench (``signoff sim signoff/asadel.toml hold --corner CORNER``, extracted) reads residue_scale as -4.49 %, -3.53 %, -17.6 % and -5.99 % at tt, ss_cold, ss_hot and ff_hot, where the earlier amplifier gave -0.12 %, -1.48 %, -3.07 % and -1.77 %. At ss_hot the follower gain of the hold read 0.870 in that run, and the causes of the fall are not yet known.
+   Extracted, attempt 3 read settle 0.0080 %, 0.882 %, 0.0502 % and 0.0182 % at tt, ss_cold, ss_hot and ff_hot, with about half the schematic's transfer bandwidth. With the summing-node clamps on their own divider it read 0.0285 %, 0.934 %, 0.0737 % and 0.0284 %, and the hold's residue_scale fell to between -3.5 % and -17.6 %, for reasons not yet known.
 
 Settling inside a conversion
-   The settle bench first read only the first transfer after a reset, where vmid_clamp and the bias lines rest. A 400 mV fall in the middle of a conversion read 0.0948 % at tt against 0.0286 % for the first transfer (``signoff sim signoff/asadel.toml settle --corner tt``, extracted, on the design before the changes below), and the bench now runs that case in both polarities. Changes were run in turn at tt, extracted.
+   Cause: a 400 mV fall in the middle of a conversion read 0.0948 % at tt against 0.0286 % for the first transfer, while vmid_clamp and vbp_integ were still recovering from the kicks of the cycle before (copies of the deck with each made ideal, ``signoff sim signoff/asadel.toml settle --corner tt``, extracted). Fix: ground between x and vmid in the layout, 80 units on vmid_clamp, 32 on vmid and four followers on vbp_integ, which give 0.0347 % at tt and 0.0316 % at ff_hot. Attempts at tt:
 
-   #. Ground between x and vmid in the layout took their coupling from 12.5 fF to 1.3 fF. The fall read 0.0764 %.
-   #. A clamp divider of 2 x 40 kOhm as well, whose 8 ns let vmid_clamp recover early in the transfer, gave 0.0522 %. Copies of that run's deck read 0.0523 % with vmid_clamp ideal and 0.0109 % with vbp_integ ideal.
-   #. Four followers onto vbp_integ as well gave 0.0181 %, but the first transfer's rise went from 0.0067 % to 0.0516 %. Its waveforms showed vmid taking 0.08 mV from the DAC's kick on vrefn through its divider, and the servo moving vbp_integ with it over about 160 ns. 32 units on vmid instead of 16 gave 0.0339 %.
+   #. Ground between x and vmid alone (12.5 fF to 1.3 fF), 0.0764 %.
+   #. A clamp divider of 2 x 40 kOhm as well, 0.0522 %, with the converter's offset at ff_hot moved to -21.8 mV.
+   #. Four followers on vbp_integ as well, 0.0181 %, with the first transfer's rise at 0.0516 % until vmid had 32 units.
 
-   The 40 kOhm clamp divider also moved the converter's offset from -18.4 mV to -21.8 mV at ff_hot (convert), past its 20 mV. It was replaced by the divider of 400 kOhm with 80 units on vmid_clamp instead of 8, whose clamp kicks are ten times smaller, and with the layout, the four followers and the 32 units the settle row reads 0.0347 % at tt and 0.0316 % at ff_hot and the offset -19.4 mV at ff_hot (both extracted). With 8 units on vmid_clamp it read 0.0461 % at tt and 0.0526 % at tt, 1.98 V, -40 C.
-
-   On this design frames reads -5 LSB at ss_hot, where the design before these changes read 0 LSB, and +1 LSB at ss_cold, where it read -4 LSB (``signoff sim signoff/asadel.toml convert --corner CORNER --samples 0``, extracted). The cause is not yet known, and the row stays in signoff/pending.
+   With 8 units on vmid_clamp instead of 80 the design read 0.0461 % at tt. With this design frames reads -5 LSB at ss_hot, where it read 0 LSB before, for a reason not yet known.
 
 Rise of the first transfer at ff_slow_hot
-   At ff, 1.62 V, 105 C the first transfer's 400 mV rise reads 0.116 % (``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_slow_hot``, extracted), where the design before the changes above read 0.0178 % and 0.0449 % for the whole row. On the design with the 40 kOhm clamp divider, which read 0.123 % there, a copy of the run's deck with more nodes saved showed vmid 0.11 mV and v1 0.49 mV above their final values 55 ns into the transfer, both falling over a few hundred ns. With a single follower the same copy read 0.0194 %, because the follower's slower recovery from its kick offset part of that drift. Three attempts are recorded, each on that copy.
+   At ff, 1.62 V, 105 C the first transfer's rise reads 0.116 % (``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_slow_hot``, extracted), where the design before read 0.0449 %. On the design with the 40 kOhm clamp divider, vmid and v1 sat 0.11 mV and 0.49 mV above their final values 55 ns into the transfer. Attempts, on a copy of the deck:
 
-   #. 16 units on vmid instead of 32 gave 0.0706 %.
-   #. The servo's divider at 2 x 800 kOhm gave 0.339 %, with vmid 0.43 mV from its final value before the transfer.
-   #. The four followers fed from control through 400 kOhm and 16 units gave 0.388 %, with vbp_integ 0.33 mV off at 55 ns.
+   #. 16 units on vmid instead of 32, 0.0706 %.
+   #. The servo's divider at 2 x 800 kOhm, 0.339 %.
+   #. The followers fed from control through 400 kOhm and 16 units, 0.388 %.
 
 Clock generator
 ---------------
@@ -216,37 +193,11 @@ Clock generator size
    The first clock generator drove every phase through its own two-inverter driver and had 328 transistors, half the converter, which set the cost of a conversion. Each gated phase now takes its complement straight from its nand and lines with the same logic share one driver, which leaves 218.
 
 Decision time at ff_hot
-   The comparator bench gave a decision time of 21.6 ns at ff_hot against 8 ns, in the sign-off run of this tree and again with ``signoff sim signoff/asadel.toml comparator --corner ff_hot`` (schematic). The other corners read 2.40 ns to 3.96 ns. The bench was at fault, not the comparator or the clock generator.
+   Cause: the bench, not the comparator. It read 21.6 ns at ff_hot because one long time step let the latch flip 0.6 ns after p1d, a flip that a 0.02 ns step ceiling removed, and the deck took the last crossing of bit without regard to p1d (deck rerun by hand with the latch nodes saved). Its bisection's trip point also moved with the solver settings by up to 3.7 mV, more than the overdrive. Fix: a decision counts only when bit last crosses between fire and p1d and ends on the right side, with a 0.2 ns ceiling, reltol 1e-5 and the bisection in the third clock. decision now reads 2.26 ns to 3.89 ns (``signoff sim signoff/asadel.toml comparator --corner CORNER``, schematic). Attempts:
 
-   The deck that this command wrote was run again by hand in ngspice with the waveforms of p2b, y, ycm, bit, dac_p, dac_n and the latch nodes saved. In the run 1 mV below the trip point the latch regenerated towards a high bit about 1.8 ns after fire, so bit stayed high until 282.2 ns, 21.6 ns after fire and 0.6 ns after p1d rose, when the latch flipped within a single time step of 0.78 ns. That step lay outside the 10 ns of 0.2 ns breakpoints that followed each firing edge. The same run with a step ceiling of 0.02 ns held the latch through p1d, so the flip was numerical. The bisection also read bit at the end of phase 1, after p1d, and its trip point of -1.42 mV lay 2.5 mV from the one that the finest settings give. The deck counted the flip as the decision because it took the last crossing of bit without regard to p1d.
-
-   The clock generator did not change the comparator. With the two-inverter cross-coupling put back into the deck's netlist, the same deck gave 2.26 ns and an offset of -4.85 mV at ff_hot, and p1d rose 20.2 ns after fire instead of 21.1 ns. The earlier edge fell where the time steps happened to hold the latch.
-
-   The trip point on y - ycm also moved with the solver settings by as much as the overdrive. Hand bisections of the second decision at ff_hot in the same run folder gave the figures below, and the first row is the deck's own. Five settings, down to a 0.01 ns ceiling and reltol 1e-5, agree within 0.07 mV. The cause of the two outlying rows at 0.05 ns is not yet known.
-
-   =======  ============================  ==================
-   reltol   step ceiling                  trip on y - ycm
-   =======  ============================  ==================
-   1e-3     none, breakpoints for 10 ns   -1.42 mV
-   1e-3     0.2 ns                        +0.21 mV
-   1e-3     0.1 ns                        -3.90 to -3.93 mV
-   1e-3     0.05 ns                       below -4.58 mV
-   1e-3     0.02 ns                       -3.90 to -3.93 mV
-   1e-3     0.01 ns                       -3.90 to -3.93 mV
-   1e-4     none                          -5.05 to -5.09 mV
-   1e-4     0.2 ns                        -3.93 to -3.97 mV
-   1e-4     0.1 ns                        -4.22 to -4.26 mV
-   1e-4     0.05 ns                       below -4.30 mV
-   1e-5     0.2 ns                        -3.90 to -3.93 mV
-   =======  ============================  ==================
-
-   Three attempts were made, each with ``signoff sim signoff/asadel.toml comparator --corner CORNER`` on the schematic. Each counts a decision only when bit last crosses between fire and the rise of p1d and ends the clock on the right side.
-
-   #. A step ceiling of 0.2 ns over every run in place of the breakpoints gave an offset of +0.21 mV at ff_hot and no decision, because bit did not cross after fire in one of the two runs.
-   #. The same ceiling with reltol 1e-4 gave an offset of -3.58 mV at ff_hot and no decision, because the run 1 mV below the trip point kept bit high.
-   #. The same ceiling with reltol 1e-5 gave an offset of -3.90 mV and 2.26 ns at ff_hot, 2.39 ns at tt and 2.93 ns at ss_cold, but no decision at ss_hot. There y - ycm at the same vin read -1.32 mV before the second decision and -2.41 mV before the third, so 1 mV above the trip point of the second clock lay below that of the third. A preset of 0.2 V either way in the clock before moved the third clock's y - ycm by 0.06 mV only. The bisection therefore decides in the third clock now, as the runs at 1 mV do.
-
-   With the third attempt completed in this way, decision is met at every corner (doc/comparator.rst). From a previous high and a previous low decision the trip point of the third clock at ff_hot lay between -3.89 mV and -3.93 mV alike (hand bisection, reltol 1e-5, 0.1 ns ceiling), so the latch keeps no measurable memory of its last decision. A corner of the bench takes about five minutes where it took 40 s. tests/test_comparator_measures.py drives the deck's control section with an ideal comparator of known trip point, delays and window.
+   #. A 0.2 ns ceiling alone, no decision at ff_hot.
+   #. With reltol 1e-4 as well, no decision at ff_hot.
+   #. With reltol 1e-5, met except at ss_hot, where the second and third clocks' trip points differed by 1.1 mV. The bisection now decides in the third clock.
 
 Decision at ff_cold
    In make crossed the comparator deck printed no decision time at ff_cold, and ``signoff sim signoff/crossed/asadel_crossed.toml comparator --corner ff_cold`` gave the same (schematic). With its waveforms saved by hand, the run 1 mV below the trip point decided low, and bit fell 1.5 ns after fire. The latch then flipped high in a time step of 1.2 ns as p1d reset y, 13.6 ns after fire, and the deck found bit on the wrong side at the end of the clock. The cause is the time step of the entry above. The third attempt there gave a decision of 1.57 ns at ff_cold, and the bench as it now stands gives 1.57 ns with an offset of -4.24 mV (same command).

@@ -28,11 +28,19 @@ unit-test: cosim
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-test
 
+# the smaller configurations run beside the converter's, which leaves cores idle at its end,
+# and their logs follow its own
 signoff: cosim
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build; status=0; pids=""; logs=""; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml|signoff/asadel.toml) continue;; esac; \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; logs="$$logs $$log"; \
+	done; \
+	signoff run signoff/asadel.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in $$logs; do cat $$log; done; \
+	exit $$status
 
 test: unit-test signoff
 

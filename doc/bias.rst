@@ -22,7 +22,7 @@ Each divider draws 1.25 uA from the references. Its current only moves the gain,
 Decoupling
 ----------
 
-Four 50 fF units decouple vbn to avss and four decouple vbp to avdd. Twenty-four set the servo's dominant pole on control and eighty hold vmid_clamp. Thirty-two hold vmid, because the DAC's kicks on a reference reach vmid through its divider, and the servo then moves the integrators' trip point with vmid through a transfer. vbp_integ has no decoupling. v1 kicks it through the feed pfets' gates in every transfer, and its four followers, each with a sink of half an nfet unit, drive it back. With them a 400 mV fall inside a conversion settled to 0.0181 % at tt, where one follower gave 0.0522 % (doc/failures.rst, settling inside a conversion). Each group of units is one instance of the kit's capacitor with m and mf both set to the count, so that the group's mismatch shrinks with the square root of the count as it would for separate units. The worst-input deck that ``signoff sim signoff/asadel.toml convert --corner tt`` writes, run by hand with ngspice, gave the same code (933), supply current and iteration count either way.
+Four 50 fF units decouple vbn to avss and four decouple vbp to avdd. Twenty-four set the servo's dominant pole on control and eighty hold vmid_clamp. Thirty-two hold vmid, because the DAC's kicks on a reference reach vmid through its divider, and the servo then moves the integrators' trip point with vmid through a transfer. vbp_integ has no decoupling. v1 kicks it through the feed pfets' gates in every transfer, and its four followers, each with a sink of half an nfet unit, drive it back. With them a 400 mV fall inside a conversion settled to 0.0181 % at tt, where one follower gave 0.0522 % (doc/failures.rst, settling inside a conversion).
 
 Ports
 -----

@@ -76,9 +76,23 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 ## Conversion cost
 
-One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes 145,832 iterations. In `signoff sim signoff/asadel.toml convert --corner tt --samples 0`, with its three decks side by side and other runs on the machine, it took 384 s, 2.6 ms an iteration. Run by hand from the same deck with one other simulation beside it, it used 275 s of CPU, 1.88 ms an iteration. The first circuit took 0.59 ms an iteration on an idle machine, and its own deck took 1.39 ms and 1.69 ms of CPU an iteration here, so most of the rise is the load on the machine. The rest is the size of the circuit, 538 transistors against 432, which costs 1.2 to 1.3 times as much an iteration. ngspice spends 70 % of an iteration loading the matrix, where the transistor models are evaluated, and 17 % factoring it, and less than 0.2 % in d_cosim and the bridges. No solver setting tried gave the same code at a lower cost, and the deck keeps the trtol of 1 that ngspice sets for decks with XSPICE devices, because looser settings moved the codes (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
+One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes about 145,000 iterations. On the machine of the last clean-clone run it used 737 s of CPU with nine simulations on the eight cores, 5.1 ms an iteration, and 4.5 ms an iteration alone. An earlier machine ran the same deck at 1.88 ms an iteration with one other simulation beside it and about 2.5 times as much with every core busy, so a frame costs 11 to 12 CPU-minutes on a full machine of either kind. ngspice spends about 70 % of an iteration loading the matrix, where the transistor models are evaluated, and the clock generator holds 242 of the 538 transistors. No solver setting tried gave the same code at a lower cost (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
 
-The last `.ci/run` that landed passed in 5315 s, on the design before the present bias followers and decoupling, against a budget of about 85 minutes and a limit of 120. A clean-clone `.ci/run` of this design on this machine ran for 9329 s, past that limit, and failed, because the outer chains of the convert bench at tt and ss_cold did not finish within its 75 minutes while up to twenty simulations shared the eight cores (doc/failures.rst, conversions under load). Every other row of `signoff run signoff/asadel.toml` in that run gave the figures of the table above or stood in signoff/pending, and `make signoff` stopped there, before the configuration of the drawn integrator. `signoff run signoff/asadel_integ1.toml`, run alone on the same clone afterwards, ended SIGNOFF OPEN in 747 s, with only settle open. The convert bench now has 100 minutes, the settle bench 60 and the trim bench 90, and no `.ci/run` has passed on this design.
+A CI run needs 64 frames for the locked rows (convert at four corners, five mismatch samples at tt, trim at three process corners) and the other benches at the four corners, some of them more than once. The table gives the CPU of one run of each at tt, from `signoff sim signoff/asadel.toml BENCH --corner tt` with nine simulations on the eight cores of that machine.
+
+| run | CPU at tt | runs a CI run | CPU-hours |
+|---|---|---|---|
+| one frame | 737 s | 64 | 13.1 |
+| settle | 621 s | 12 (the converter's, its planted fault, the drawn integrator's) | 2.1 |
+| hold | 687 s | 8 (the converter's and its planted fault) | 1.5 |
+| comparator | 490 s | 4 | 0.5 |
+| startup | 342 s | 4 | 0.4 |
+| stability | 229 s | 4 | 0.3 |
+| clkgen | 144 s | 4 | 0.2 |
+
+The sum, about 18 CPU-hours, takes at least 135 minutes on eight cores, past both the plan's budget of about 85 minutes and CI's limit of 120. `make signoff` runs the drawn integrator's configuration beside the converter's, so that its settle runs use cores that would otherwise stand idle at the end of the converter's run.
+
+A clean-clone `.ci/run` on that machine, of a netlist that differed from this tree only in drawing each group of bias decoupling units as one instance, ran for 8409 s and failed. Its `signoff run signoff/asadel.toml` took 7410 s for the rows, with no bench timed out, and 959 s for the planted faults, and the drawn integrator's configuration ended SIGNOFF OPEN beside it in its first 30 minutes. Every row gave the figures of the table above or stood in signoff/pending, except offset_mismatch, whose samples that netlist changed (doc/failures.rst, offset with mismatch). The last `.ci/run` that landed passed in 5315 s, on the design before the present bias followers and decoupling, and no `.ci/run` has passed on this design.
 
 ## Files
 

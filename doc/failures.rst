@@ -78,7 +78,18 @@ Settling inside a conversion
    #. A clamp divider of 2 x 40 kOhm as well, 0.0522 %, with the converter's offset at ff_hot moved to -21.8 mV.
    #. Four followers on vbp_integ as well, 0.0181 %, with the first transfer's rise at 0.0516 % until vmid had 32 units.
 
-   With 8 units on vmid_clamp instead of 80 the design read 0.0461 % at tt. With this design frames reads -5 LSB at ss_hot, where it read 0 LSB before, for a reason not yet known.
+   With 8 units on vmid_clamp instead of 80 the design read 0.0461 % at tt. With this design frames reads -5 LSB at ss_hot, where it read 0 LSB before (frames at ss_hot).
+
+Frames at ss_hot
+   Cause: the 80 units on vmid_clamp put the miss in the first frame after the operating point. The outer chain of the convert deck at ss_hot (5 %, 95 % and 5 % in one transient), run by hand with ngspice from the folder of a clean-clone run, read the codes below. With the 80 units the first frame reads 4 codes above the same input with eight units, and the frame after 95 % reads alike with both. Fix: not yet made, since the 80 units hold the settling inside a conversion.
+
+   ============================================  =====  =====  ===========  ======
+   vmid_clamp                                    5 %    95 %   5 % again    frames
+   ============================================  =====  =====  ===========  ======
+   80 units (the design)                         146    3838   141          -5
+   8 units                                       142    3834   142          0
+   ideal source at the references' midpoint      136    3835   137          +1
+   ============================================  =====  =====  ===========  ======
 
 Rise of the first transfer at ff_slow_hot
    At ff, 1.62 V, 105 C the first transfer's rise reads 0.116 % (``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_slow_hot``, extracted), where the design before read 0.0449 %. On the design with the 40 kOhm clamp divider, vmid and v1 sat 0.11 mV and 0.49 mV above their final values 55 ns into the transfer. Attempts, on a copy of the deck:

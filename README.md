@@ -54,7 +54,7 @@ The figures below come from `signoff sim signoff/asadel.toml BENCH --corner CORN
 | logic_bench, logic_reset | 0 | 0 and 0 |  |  |  | logic |
 | sndr, model_agreement, flow rows |  | not built |  |  |  |  |
 
-startup reads the time after the end of the 1 us ramp until every node stays within 5 mV of its final value. The extracted first integrator settles at ss_cold to 1.14 %, and doc/failures.rst gives the experiments and attempts at the slow corners. frames reads -5 LSB at ss_hot, where the design before the present decoupling of vmid_clamp read 0 LSB, for a reason not yet known. The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml --only drc,lvs` (30,464 um2, 1695 fF of wiring in the extraction of the settle bench). The settle deck at the crossed corners is in doc/corners.rst, and the codes of make edges in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot.
+startup reads the time after the end of the 1 us ramp until every node stays within 5 mV of its final value. The extracted first integrator settles at ss_cold to 1.14 %, and doc/failures.rst gives the experiments and attempts at the slow corners. frames reads -5 LSB at ss_hot, where the design before the present decoupling of vmid_clamp read 0 LSB. With the 80 units on vmid_clamp the first frame after the operating point reads high there (doc/failures.rst, frames at ss_hot). The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml --only drc,lvs` (30,464 um2, 1695 fF of wiring in the extraction of the settle bench). The settle deck at the crossed corners is in doc/corners.rst, and the codes of make edges in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot.
 
 ## Building and testing
 
@@ -92,7 +92,7 @@ A CI run needs 64 frames for the locked rows (convert at four corners, five mism
 
 The sum, about 18 CPU-hours, takes at least 135 minutes on eight cores, past both the plan's budget of about 85 minutes and CI's limit of 120. `make signoff` runs the drawn integrator's configuration beside the converter's, so that its settle runs use cores that would otherwise stand idle at the end of the converter's run.
 
-A clean-clone `.ci/run` on that machine, of a netlist that differed from this tree only in drawing each group of bias decoupling units as one instance, ran for 8409 s and failed. Its `signoff run signoff/asadel.toml` took 7410 s for the rows, with no bench timed out, and 959 s for the planted faults, and the drawn integrator's configuration ended SIGNOFF OPEN beside it in its first 30 minutes. Every row gave the figures of the table above or stood in signoff/pending, except offset_mismatch, whose samples that netlist changed (doc/failures.rst, offset with mismatch). The last `.ci/run` that landed passed in 5315 s, on the design before the present bias followers and decoupling, and no `.ci/run` has passed on this design.
+A clean-clone `.ci/run` on that machine, of a netlist that differed from this tree only in drawing each group of bias decoupling units as one instance, ran for 8409 s and failed. Its `signoff run signoff/asadel.toml` took 7410 s for the rows, with no bench timed out, and 959 s for the planted faults, and the drawn integrator's configuration ended SIGNOFF OPEN beside it in its first 30 minutes. Every row gave the figures of the table above or stood in signoff/pending, except offset_mismatch, whose samples that netlist changed (doc/failures.rst, offset with mismatch). With the separate units of this tree the five samples read -19.7 mV to -13.1 mV again (`signoff sim signoff/asadel.toml convert --corner tt --samples 5`). The last `.ci/run` that landed passed in 5315 s, on the design before the present bias followers and decoupling, and no `.ci/run` has passed on this design.
 
 ## Files
 

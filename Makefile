@@ -28,8 +28,7 @@ unit-test: cosim
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-test
 
-# the smaller configurations run beside the converter's, which leaves cores idle at its end,
-# and their logs follow its own
+# the smaller configurations run beside the converter's instead of after it, and their logs follow its own
 signoff: cosim
 	@mkdir -p build; status=0; pids=""; logs=""; \
 	for config in signoff/*.toml; do \

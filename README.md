@@ -90,7 +90,7 @@ A CI run needs 64 frames for the locked rows (convert at four corners, five mism
 | stability | 229 s | 4 | 0.3 |
 | clkgen | 144 s | 4 | 0.2 |
 
-The sum, about 18 CPU-hours, takes at least 135 minutes on eight cores, past both the plan's budget of about 85 minutes and CI's limit of 120. `make signoff` runs the drawn integrator's configuration beside the converter's, so that its settle runs use cores that would otherwise stand idle at the end of the converter's run.
+The sum, about 18 CPU-hours, takes at least 135 minutes on eight cores, past both the plan's budget of about 85 minutes and CI's limit of 120. `make signoff` runs the drawn integrator's configuration beside the converter's, instead of after it, which takes its run alone, 747 s in an earlier clean clone, off the end of CI.
 
 A clean-clone `.ci/run` on that machine, of a netlist that differed from this tree only in drawing each group of bias decoupling units as one instance, ran for 8409 s and failed. Its `signoff run signoff/asadel.toml` took 7410 s for the rows, with no bench timed out, and 959 s for the planted faults, and the drawn integrator's configuration ended SIGNOFF OPEN beside it in its first 30 minutes. Every row gave the figures of the table above or stood in signoff/pending, except offset_mismatch, whose samples that netlist changed (doc/failures.rst, offset with mismatch). With the separate units of this tree the five samples read -19.7 mV to -13.1 mV again (`signoff sim signoff/asadel.toml convert --corner tt --samples 5`). The last `.ci/run` that landed passed in 5315 s, on the design before the present bias followers and decoupling, and no `.ci/run` has passed on this design.
 

@@ -78,7 +78,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes about 145,000 iterations. On the machine of the last clean-clone run it used 737 s of CPU with nine simulations on the eight cores, 5.1 ms an iteration, and 4.5 ms an iteration alone. An earlier machine ran the same deck at 1.88 ms an iteration with one other simulation beside it and about 2.5 times as much with every core busy, so a frame costs 11 to 12 CPU-minutes on a full machine of either kind. ngspice spends about 70 % of an iteration loading the matrix, where the transistor models are evaluated, and the clock generator holds 242 of the 538 transistors. No solver setting tried gave the same code at a lower cost (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
 
-A CI run needs 64 frames for the locked rows (convert at four corners, five mismatch samples at tt, trim at three process corners) and the other benches at the four corners, some of them more than once. The table gives the CPU of one run of each at tt, from `signoff sim signoff/asadel.toml BENCH --corner tt` with nine simulations on the eight cores of that machine.
+A CI run needs 64 frames for the locked rows (convert at four corners, five mismatch samples at tt, trim at three process corners) and the other benches at the four corners, some of them more than once. The table gives the CPU of one run of each at tt, from `signoff sim signoff/asadel.toml BENCH --corner tt` with nine simulations on the eight cores of that machine, the first integrator extracted wherever a bench holds it and every other block as its schematic. The frame is the worst-input deck that the convert bench writes, run by hand with ngspice.
 
 | run | CPU at tt | runs a CI run | CPU-hours |
 |---|---|---|---|
@@ -92,7 +92,7 @@ A CI run needs 64 frames for the locked rows (convert at four corners, five mism
 
 The sum, about 18 CPU-hours, takes at least 135 minutes on eight cores, past both the plan's budget of about 85 minutes and CI's limit of 120. `make signoff` runs the drawn integrator's configuration beside the converter's, instead of after it, which takes its run alone, 747 s in an earlier clean clone, off the end of CI.
 
-A clean-clone `.ci/run` on that machine, of a netlist that differed from this tree only in drawing each group of bias decoupling units as one instance, ran for 8409 s and failed. Its `signoff run signoff/asadel.toml` took 7410 s for the rows, with no bench timed out, and 959 s for the planted faults, and the drawn integrator's configuration ended SIGNOFF OPEN beside it in its first 30 minutes. Every row gave the figures of the table above or stood in signoff/pending, except offset_mismatch, whose samples that netlist changed (doc/failures.rst, offset with mismatch). With the separate units of this tree the five samples read -19.7 mV to -13.1 mV again (`signoff sim signoff/asadel.toml convert --corner tt --samples 5`). The last `.ci/run` that landed passed in 5315 s, on the design before the present bias followers and decoupling, and no `.ci/run` has passed on this design.
+A clean-clone `.ci/run` on that machine, of a netlist that differed from this tree only in drawing each group of bias decoupling units as one instance, ran for 8409 s and failed. Its `signoff run signoff/asadel.toml` took 7410 s for the rows, with no bench timed out, and 959 s for the planted faults, and the drawn integrator's configuration ended SIGNOFF OPEN beside it in its first 30 minutes. Every row gave the figures of the table above or stood in signoff/pending, except offset_mismatch, whose samples that netlist changed (doc/failures.rst, offset with mismatch). With the separate units of this tree the five samples read -19.7 mV to -13.1 mV again (`signoff sim signoff/asadel.toml convert --corner tt --samples 5`, extracted). The last `.ci/run` that landed passed in 5315 s, on the design before the present bias followers and decoupling, and no `.ci/run` has passed on this design.
 
 ## Files
 

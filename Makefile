@@ -31,6 +31,7 @@ unit-test: cosim
 # the smaller configurations run beside the converter's instead of after it, and their logs follow its own
 signoff: cosim
 	@mkdir -p build; status=0; pids=""; logs=""; \
+	trap 'kill $$pids 2>/dev/null; exit 1' INT TERM; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml|signoff/asadel.toml) continue;; esac; \
 		log=build/$$(basename $$config .toml).signoff.log; \

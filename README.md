@@ -76,7 +76,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 ## Conversion cost
 
-One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes about 145,000 iterations. On the machine of the last clean-clone run it used 737 s of CPU with nine simulations on the eight cores, 5.1 ms an iteration, and 4.5 ms an iteration alone. An earlier machine ran the same deck at 1.88 ms an iteration with one other simulation beside it and about 2.5 times as much with every core busy, so a frame costs 11 to 12 CPU-minutes on a full machine of either kind. ngspice spends about 70 % of an iteration loading the matrix, where the transistor models are evaluated, and the clock generator holds 242 of the 538 transistors. No solver setting tried gave the same code at a lower cost (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
+One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes about 145,000 iterations. On the machine of the last clean-clone run it used 737 s of CPU with nine simulations on the eight cores, 5.1 ms an iteration, and 4.5 ms an iteration alone over its first 2.2 us. An earlier machine ran the same deck at 1.88 ms an iteration with one other simulation beside it and about 2.5 times as much with every core busy, so a frame costs 11 to 12 CPU-minutes on a full machine of either kind. ngspice spends about 70 % of an iteration loading the matrix, where the transistor models are evaluated, and the clock generator holds 242 of the 538 transistors. No solver setting tried gave the same code at a lower cost (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
 
 A CI run needs 64 frames for the locked rows (convert at four corners, five mismatch samples at tt, trim at three process corners) and the other benches at the four corners, some of them more than once. The table gives the CPU of one run of each at tt, from `signoff sim signoff/asadel.toml BENCH --corner tt` with nine simulations on the eight cores of that machine, the first integrator extracted wherever a bench holds it and every other block as its schematic. The frame is the worst-input deck that the convert bench writes, run by hand with ngspice.
 

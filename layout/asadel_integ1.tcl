@@ -137,9 +137,9 @@ set trunk_pitch 1.4
 set column_pitch 8.3
 set row_gap 1.5
 
-# without it the n halves of the plate pairs come out 5.1 fF lighter to static nets than the p halves in extraction,
-# about -5 mV of integ1 offset a cycle, so each tsn track runs on beside its vrefn shield until the halves match
-set balance 18.5
+# each tsn track runs on beside its vrefn shield, since the wiring charge of the n half cancels integ1's offset a cycle
+# 18.5 um evens the plate halves and leaves -6.5 mV a cycle at tt, and 33 um also cancels that rest, whose cause is not known
+set balance 33
 
 proc dbu {um} { expr {round($um / 0.005)} }
 

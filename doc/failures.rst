@@ -233,7 +233,7 @@ Logic bench exit status
    The testbench returned a failing status whenever a check failed, so under the planted late hold_en the sign-off logic bench read as a crash and caught nothing. With +figures, which the logic-bench target passes, a finished run returns 0 and the printed failures carry the verdict. make logic-test still fails on any failed check.
 
 Fault on a row that fails elsewhere
-   The starved first integrator was first planted against the settle row, which already fails at ss_cold, so the fault could catch nothing. It now targets function_tt, which it moves from 0.54 LSB to 7.0 LSB at tt, and the hold gained a fault of its own against hold_settle.
+   The starved first integrator was planted against the settle row, which already fails at ss_cold, so the fault could catch nothing. It now targets integ1_window, whose stability deck stops at tt on the patched copy because integ1's output no longer falls to 0.35 V, and the hold has a fault of its own against hold_settle.
 
 Design checks as goals
    The transfer length, the comparator window and the hold's settling and droop were first goals on bench figures. Goals see only the row figures of a run, and a bench that no row uses is not run, so they were errors and the hold bench never ran. They are rows of signoff/asadel.toml now.

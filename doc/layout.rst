@@ -62,7 +62,7 @@ Building
 Checks
 ------
 
-signoff/asadel_integ1.toml is the configuration of kind analog. It includes the locked signoff/asadel_integ1.limits.toml, lists asadel_integ1 with its GDS and parasitics = "c", and takes the other blocks that the settle bench instantiates as schematics through spice.include. signoff/asadel.toml gives asadel_integ1 the same layout key, so every bench of the converter simulates the extracted integrator. The estimated wire capacitors of the schematic were removed when the layout came.
+signoff/asadel_integ1.toml is the configuration of kind analog. It includes the locked signoff/asadel_integ1.limits.toml, lists asadel_integ1 with its GDS and parasitics = "c", and takes the other blocks that the settle bench instantiates as schematics through spice.include. Its only row is settle, so spice.init sets settle_400_only and the settle deck runs the 400 mV steps and the steps inside a conversion without the 450 mV and largest steps. signoff/asadel.toml gives asadel_integ1 the same layout key, so every bench of the converter simulates the extracted integrator. The estimated wire capacitors of the schematic were removed when the layout came.
 
 The figures below come from ``signoff run signoff/asadel_integ1.toml`` on this design, extracted layout.
 
@@ -119,4 +119,4 @@ Planted faults
 
 tests/faults/integ1_layout_ci_on_cx.patch draws one Ci unit of the upper half as a unit of Cx on the vrefp side, and the reflection repeats it, so Ci has six units. ``make layout`` rebuilds it, and the faults check of ``signoff run signoff/asadel_integ1.toml`` finds it in lvs.
 
-tests/faults/integ1_starved_at_unit.patch makes the bottom nfet of the first integrator's inverter one unit instead of twelve, in the schematic and in the device table alike, since the converter simulates the layout. Its [[fault]] in signoff/asadel.toml aims at the settle row, which already misses without it at ss_cold and ss_hot, so the fault stands in signoff/pending. The patched copy has not been simulated with this amplifier.
+tests/faults/integ1_starved_at_unit.patch makes the bottom nfet of the first integrator's inverter one unit instead of twelve, in the schematic and in the device table alike, since the converter simulates the layout. Its [[fault]] in signoff/asadel.toml aims at integ1_window, whose stability deck is the shortest bench that catches it. With the patch integ1's output no longer falls to 0.35 V in the deck's DC sweep, and the deck stops there (``signoff sim signoff/asadel.toml stability --corner tt`` on a patched copy, extracted).

@@ -163,7 +163,12 @@ end
 * further by the ratio it missed by, since the step is not linear in vin toward the ends of the swing
 * vin stays within the rails, and a step that needs more is run at the rail and printed as it came
 alterparam stretch = 337.5n
-foreach index 1 2 3 4 5 6
+set step_cases = ( 1 2 3 4 5 6 )
+* a configuration whose rows read only the 400 mV figure sets settle_400_only and skips the larger steps
+if $?settle_400_only
+  set step_cases = ( 1 2 )
+end
+foreach index $step_cases
   if $index = 1
     set case = rise_400
     set wanted = 0.4
@@ -361,20 +366,29 @@ foreach value $error_fall_400 $error_rise_frame $error_fall_frame
   end
 end
 echo "error_pct = $&worse"
-let worse = $error_rise_450
-if $error_fall_450 > worse
-  let worse = $error_fall_450
+if $?error_rise_450
+  let worse = $error_rise_450
+  if $error_fall_450 > worse
+    let worse = $error_fall_450
+  end
+  echo "error_450_pct = $&worse"
+  let worse = $error_rise_largest
+  if $error_fall_largest > worse
+    let worse = $error_fall_largest
+  end
+  echo "error_largest_pct = $&worse"
 end
-echo "error_450_pct = $&worse"
-let worse = $error_rise_largest
-if $error_fall_largest > worse
-  let worse = $error_fall_largest
-end
-echo "error_largest_pct = $&worse"
 let worse = 0
-foreach value $drift_rise_400 $drift_fall_400 $drift_rise_450 $drift_fall_450 $drift_rise_largest $drift_fall_largest $drift_rise_frame $drift_fall_frame
+foreach value $drift_rise_400 $drift_fall_400 $drift_rise_frame $drift_fall_frame
   if $value > worse
     let worse = $value
+  end
+end
+if $?drift_rise_450
+  foreach value $drift_rise_450 $drift_fall_450 $drift_rise_largest $drift_fall_largest
+    if $value > worse
+      let worse = $value
+    end
   end
 end
 echo "final_drift_pct = $&worse"

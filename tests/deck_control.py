@@ -90,13 +90,15 @@ class Run:
         return self
 
 
-def run(tmp_path, bench, circuit, timeout=120):
+def run(tmp_path, bench, circuit, timeout=120, init=()):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     circuit = "\n".join(wrapped(line) for line in circuit.strip().splitlines())
     deck = f"Synthetic signals for benches/{bench}\n{HEADER}{circuit}\n{control_section(bench)}\n.end\n"
     path = tmp_path / bench
     path.write_text(deck)
+    if init:
+        (tmp_path / ".spiceinit").write_text("".join(f"{line}\n" for line in init))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
                             timeout=timeout)
     return Run(result, deck)

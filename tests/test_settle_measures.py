@@ -157,6 +157,18 @@ def test_worst_step_in_either_order(tmp_path, shape, larger, worst_400, drift):
     check(result, known)
 
 
+def test_400_mv_figure_alone(tmp_path):
+    # the largest fall drifts most here, so a drift taken over every case would not match
+    known = expected()
+    steps = ("rise_400", "fall_400", *FRAME_CASES)
+    assert max(known[f"drift_{case}"] for case in steps) < known["drift_fall_largest"]
+    result = run(tmp_path, "settle.sp", circuit(), init=["set settle_400_only"]).passed()
+    assert result["error_pct"] == pytest.approx(max(known[f"error_{case}_pct"] for case in steps), rel=0.01)
+    assert result["final_drift_pct"] == pytest.approx(max(known[f"drift_{case}"] for case in steps), rel=0.01)
+    for name in ("error_rise_450_pct", "error_450_pct", "error_largest_pct"):
+        assert name not in result.figures
+
+
 def test_short_transfer_is_read_before_its_end(tmp_path):
     known = expected(length=50e-9)
     result = run(tmp_path, "settle.sp", circuit(length=50e-9)).passed()

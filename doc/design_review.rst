@@ -226,6 +226,16 @@ Findings in verification
      - major
      - More decoupling on vmid_clamp and vmid, four followers on vbp_integ, ground between x and vmid.
      - settle's frame cases (exist)
+   * - V2
+     - The untrimmed offset read -17.8 mV at tt and -19.4 mV at ff_hot, and two of five mismatch samples of one netlist fell past 20 mV.
+     - major
+     - The tsn track of integ1 cancels the transfer-switch charge that the summing-node clamps discard.
+     - offset, offset_mismatch (exist)
+   * - V3
+     - A clean-clone CI run took 8409 s against its limit of 7200 s.
+     - major
+     - A clock generator of 160 transistors instead of 242.
+     - CI time in the README
 
 Cases checked and found sound
 -----------------------------

@@ -79,19 +79,19 @@ sm2, p1 and their b         input      sampling and return phases (integ2)
 Figures
 -------
 
-The present design was measured with the first integrator extracted (``signoff sim signoff/asadel.toml settle --corner CORNER`` and ``stability`` after ``make layout``). The settle error is the worst of the 400 mV steps in the first transfer after a reset, where v1 steps from vmid, and of the 400 mV steps in either polarity in the middle of a conversion at 8 MHz, where only the measured transfer is stretched so that its end can be read. The conversion cases take the decisions that the converter makes at the input that gives the step.
+The present design was measured with the first integrator extracted, in the clean-clone ``.ci/run`` of this design (the settle and stability benches of ``signoff run signoff/asadel.toml``). The settle error is the worst of the 400 mV steps in the first transfer after a reset, where v1 steps from vmid, and of the 400 mV steps in either polarity in the middle of a conversion at 8 MHz, where only the measured transfer is stretched so that its end can be read. The conversion cases take the decisions that the converter makes at the input that gives the step.
 
 =======  ============  ===========  ===========  ==============  ==============
 corner   settle error  integ1 zero  integ2 zero  integ1 window   integ2 window
                                                  margin          margin
 =======  ============  ===========  ===========  ==============  ==============
-tt       0.0347 %      -9.97 mV     -10.48 mV    +211 mV         +234 mV
-ss_cold  1.14 %        -8.58 mV     -7.30 mV     +121 mV         +218 mV
-ss_hot   0.0719 %      -7.21 mV     -8.00 mV     +14.8 mV        +112 mV
-ff_hot   0.0316 %      -10.96 mV    -13.67 mV    +143 mV         +166 mV
+tt       0.0355 %      -2.87 mV     -11.21 mV    +211 mV         +234 mV
+ss_cold  1.12 %        -2.33 mV     -8.08 mV     +121 mV         +218 mV
+ss_hot   0.110 %       -1.90 mV     -10.39 mV    +14.8 mV        +112 mV
+ff_hot   0.0359 %      -3.11 mV     -15.53 mV    +143 mV         +166 mV
 =======  ============  ===========  ===========  ==============  ==============
 
-At tt the first transfer reads 0.0347 % on its rise and 0.0023 % on its fall, and the conversion cases 0.0322 % on the fall and 0.0277 % on the rise. The settle error misses at ss_cold and ss_hot. Both zeros lie between -7 mV and -14 mV at every corner, and integ2's misses its 10 mV at tt and ff_hot and integ1's at ff_hot. The tables that follow were measured on earlier amplifiers, as each says.
+In the drawn integrator's configuration, the same deck at tt reads 0.0355 % on the rise of the first transfer and 0.0009 % on its fall, and the conversion cases 0.0342 % on the fall and 0.0285 % on the rise. The settle error misses at ss_cold and ss_hot. integ1's zero lies between -1.9 mV and -3.1 mV, since the half-plate balance of the layout cancels the charge that its summing-node clamp discards (doc/layout.rst, offset). integ2's zero misses its 10 mV at tt, ss_hot and ff_hot, and at ss_hot it read -8.00 mV on the design before the present clock generator and half-plate balance. The tables that follow were measured on earlier amplifiers, as each says.
 
 The figures of the self-cascode amplifier with lvt pfets are from the schematic. The settle bench (benches/settle.sp) runs integ1 with the clock generator, the bias, integ2 as its load and the adder, steps v1 by 400 mV, by 450 mV and by 450 mV plus the gap from the trip point to vmid in both polarities, and compares the output 55 ns into the transfer with the final value of a run whose transfer is stretched to 400 ns. It also reads each integrator's zero against vmid after a reset and one transfer at vin = vmid. Each row comes from ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic``.
 

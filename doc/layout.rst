@@ -112,11 +112,15 @@ Offset
 #. Tracks of the n halves that start as far left as those of the p halves gave -7.15 mV.
 #. With the summing-node nets between the reference shields, the p halves of the plate pairs came out 5.1 fF heavier to static nets than the n halves, and integ_offset gave -8.90 mV. The longer tsn track that evens them gives -2.83 mV and a gain of 0.484.
 
-The converter's offset at tt moved with it, from -21.7 mV to -8.2 mV (``signoff sim signoff/asadel.toml convert --corner tt --samples 0``, extracted, first amplifier). The rest of the difference from the schematic has a cause not yet known.
+The converter's offset at tt moved with it, from -21.7 mV to -8.2 mV (``signoff sim signoff/asadel.toml convert --corner tt --samples 0``, extracted, first amplifier).
+
+With the present amplifier the even halves left -6.54 mV per cycle at tt, extracted, and the schematic read -6.33 mV. The summing-node clamp resets x to vmid_clamp in every auto-zero and so throws away the channel charge that the transfer switches leave on x (doc/failures.rst, half-plate offset). The tsn track now runs 33 um past its partner instead of 18.5 um, and its wiring charge cancels the clamp's.
+
+On this design integ_offset gives +0.75 mV per cycle and a gain of 0.476 for integ1 at tt, extracted, and the clean-clone ``.ci/run`` reads a converter offset of -2.23 mV, -2.93 mV, +1.12 mV and -1.07 mV at tt, ss_cold, ss_hot and ff_hot, and five mismatch samples at tt from -5.91 mV to +1.49 mV.
 
 Planted faults
 --------------
 
 tests/faults/integ1_layout_ci_on_cx.patch draws one Ci unit of the upper half as a unit of Cx on the vrefp side, and the reflection repeats it, so Ci has six units. ``make layout`` rebuilds it, and the faults check of ``signoff run signoff/asadel_integ1.toml`` finds it in lvs.
 
-tests/faults/integ1_starved_at_unit.patch makes the bottom nfet of the first integrator's inverter one unit instead of twelve, in the schematic and in the device table alike, since the converter simulates the layout. Its [[fault]] in signoff/asadel.toml aims at integ1_window, whose stability deck is the shortest bench that catches it. With the patch integ1's output no longer falls to 0.35 V in the deck's DC sweep, and the deck stops there (``signoff sim signoff/asadel.toml stability --corner tt`` on a patched copy, extracted).
+tests/faults/integ1_starved_at_unit.patch makes the bottom nfet of the first integrator's inverter one unit instead of twelve, in the schematic and in the device table alike, since the converter simulates the layout. Its [[fault]] in signoff/asadel.toml aims at the settle row, which already misses without it at ss_cold and ss_hot, so the fault stands in signoff/pending. Aimed at integ1_window, whose stability deck is the shorter bench, the patched copy made the deck stop at every corner because integ1's output no longer falls to 0.35 V, and signoff counts a run without a value as an error, not as a failure that the fault caused.

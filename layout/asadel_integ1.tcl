@@ -137,8 +137,9 @@ set trunk_pitch 1.4
 set column_pitch 8.3
 set row_gap 1.5
 
-# each tsn track runs on beside its vrefn shield, since the wiring charge of the n half cancels integ1's offset a cycle
-# 18.5 um evens the plate halves and leaves -6.5 mV a cycle at tt, and 33 um also cancels that rest, whose cause is not known
+# each tsn track runs on beside its vrefn shield, and the extra wiring charge of the n half cancels integ1's offset a cycle
+# 18.5 um evens the plate halves, and the rest to 33 um cancels the -6.5 mV a cycle at tt that the summing-node clamp makes
+# when it throws away, in every auto-zero, the channel charge that the transfer switches leave on x
 set balance 33
 
 proc dbu {um} { expr {round($um / 0.005)} }

@@ -21,40 +21,40 @@ clk --[clkgen]<-- reset_int, step2, hold_en, run
 
 ## Results
 
-The figures below come from `signoff sim signoff/asadel.toml BENCH --corner CORNER` on the design of this tree, one bench and corner at a time, with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. The settle figures are the worst of the 400 mV steps in the first transfer after a reset, where v1 steps from vmid, and of the 400 mV steps in either polarity in the middle of a conversion at 8 MHz. The comparator figures come from the same command on the comparator bench, which holds no integrator. The mismatch rows come from `signoff sim signoff/asadel.toml convert --corner tt --samples 5`. trimmed_error comes from the trim bench of a clean-clone `.ci/run` of this design. A bold figure misses its limit.
+The figures below come from the clean-clone `.ci/run` of this tree (`signoff run signoff/asadel.toml`), with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. `signoff sim signoff/asadel.toml BENCH --corner CORNER` runs one bench at one corner. The settle figures are the worst of the 400 mV steps in the first transfer after a reset, where v1 steps from vmid, and of the 400 mV steps in either polarity in the middle of a conversion at 8 MHz. The comparator figures come from the comparator bench, which holds no integrator, and the mismatch rows from five samples at tt. A bold figure misses its limit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| settle | at most 0.05 % | 0.0347 % | **1.14 %** | **0.0719 %** | 0.0316 % | settle |
-| settle_450 (own) | at most 0.05 % | 0.0313 % | **1.02 %** | **0.0747 %** | 0.0283 % | settle |
-| settle_largest (own) | at most 0.05 % | 0.0311 % | **0.994 %** | **0.0745 %** | 0.0293 % | settle |
-| transfer (own) | at least 55 ns | 60.2 ns | 59.4 ns | 58.9 ns | 60.6 ns | settle |
-| integ1_zero (own) | within 10 mV | -9.97 mV | -8.58 mV | -7.21 mV | **-11.0 mV** | settle |
-| integ2_zero (own) | within 10 mV | **-10.5 mV** | -7.30 mV | -8.00 mV | **-13.7 mV** | settle |
-| decision | at most 8 ns | 2.39 ns | 2.85 ns | 3.89 ns | 2.26 ns | comparator |
-| window (own) | at least 8 ns | 25.3 ns | 35.0 ns | 45.6 ns | 21.3 ns | comparator |
-| offset | within 20 mV | -17.8 mV | -16.8 mV | -11.5 mV | -19.4 mV | convert |
-| gain | within 4 % | 0.29 % | 0.15 % | 0.15 % | 0.34 % | convert |
+| settle | at most 0.05 % | 0.0355 % | **1.12 %** | **0.110 %** | 0.0359 % | settle |
+| settle_450 (own) | at most 0.05 % | 0.0327 % | **1.01 %** | **0.100 %** | 0.0331 % | settle |
+| settle_largest (own) | at most 0.05 % | 0.0326 % | **0.947 %** | **0.0914 %** | 0.0325 % | settle |
+| transfer (own) | at least 55 ns | 60.5 ns | 58.9 ns | 58.6 ns | 61.0 ns | settle |
+| integ1_zero (own) | within 10 mV | -2.87 mV | -2.33 mV | -1.90 mV | -3.11 mV | settle |
+| integ2_zero (own) | within 10 mV | **-11.2 mV** | -8.08 mV | **-10.4 mV** | **-15.5 mV** | settle |
+| decision | at most 8 ns | 2.34 ns | 2.77 ns | 3.82 ns | 2.23 ns | comparator |
+| window (own) | at least 8 ns | 25.9 ns | 35.6 ns | 49.0 ns | 21.7 ns | comparator |
+| offset | within 20 mV | -2.23 mV | -2.93 mV | +1.12 mV | -1.07 mV | convert |
+| gain | within 4 % | 0.31 % | 0.10 % | 0.23 % | 0.34 % | convert |
 | supply_current | at most 360 uA | 169 uA |  |  |  | convert |
-| function_tt | at most 2 LSB | **3.62 LSB** |  |  |  | convert |
-| function | at most 2 LSB | **3.62 LSB** | **3.14 LSB** | **6.44 LSB** | **5.73 LSB** | convert |
-| frames (own) | within 1 LSB | 0 LSB | 1 LSB | **-5 LSB** | -1 LSB | convert |
-| offset_mismatch, worst of 5 | within 20 mV | -19.7 mV |  |  |  | convert |
-| gain_mismatch, worst of 5 | within 4 % | 0.31 % |  |  |  | convert |
-| trimmed_error | at most 0.5 % FS | **0.85 %** | **0.76 %** |  | **1.05 %** | trim |
-| stability | at least 60 deg | 85.4 deg | 70.2 deg | 80.1 deg | 88.4 deg | stability |
+| function_tt | at most 2 LSB | **4.83 LSB** |  |  |  | convert |
+| function | at most 2 LSB | **4.83 LSB** | **4.25 LSB** | **3.51 LSB** | **9.73 LSB** | convert |
+| frames (own) | within 1 LSB | **+2 LSB** | 0 LSB | **-2 LSB** | -1 LSB | convert |
+| offset_mismatch, worst of 5 | within 20 mV | -5.91 mV |  |  |  | convert |
+| gain_mismatch, worst of 5 | within 4 % | 0.26 % |  |  |  | convert |
+| trimmed_error | at most 0.5 % FS | **0.81 %** | **0.63 %** |  | **0.93 %** | trim |
+| stability | at least 60 deg | 85.5 deg | 70.2 deg | 80.2 deg | 88.5 deg | stability |
 | integ1_window (own) | at least 0 mV | 211 mV | 121 mV | 14.8 mV | 143 mV | stability |
 | integ2_window (own) | at least 0 mV | 234 mV | 218 mV | 112 mV | 166 mV | stability |
 | startup | at most 5 us | 1.5 us | 1.875 us | 2 us | 1.125 us | startup |
-| phase_gap (own) | at least 0.2 ns | 0.757 ns | 1.08 ns | 1.41 ns | 0.683 ns | clkgen |
-| hold_settle (own) | at most 0.5 % | 0.0087 % | 0.040 % | 0.040 % | 0.0043 % | hold |
-| hold_settle_zero (own) | at most 0.5 % | 0.012 % | 0.019 % | 0.0100 % | 0.0093 % | hold |
-| hold_droop (own) | within 1 mV | 0.006 mV | -0.105 mV | -0.070 mV | 0.042 mV | hold |
-| residue_scale (own) | -3 % to 0 % | **-4.44 %** | **-3.22 %** | **-5.95 %** | **-5.89 %** | hold |
+| phase_gap (own) | at least 0.2 ns | 0.753 ns | 0.778 ns | 2.29 ns | 0.754 ns | clkgen |
+| hold_settle (own) | at most 0.5 % | 0.0057 % | 0.069 % | 0.051 % | 0.0040 % | hold |
+| hold_settle_zero (own) | at most 0.5 % | 0.0035 % | 0.0056 % | 0.0088 % | 0.036 % | hold |
+| hold_droop (own) | within 1 mV | -0.011 mV | -0.091 mV | -0.402 mV | 0.041 mV | hold |
+| residue_scale (own) | -3 % to 0 % | **-4.25 %** | **-3.10 %** | **-6.87 %** | **-5.79 %** | hold |
 | logic_bench, logic_reset | 0 | 0 and 0 |  |  |  | logic |
 | sndr, model_agreement, flow rows |  | not built |  |  |  |  |
 
-startup reads the time after the end of the 1 us ramp until every node stays within 5 mV of its final value. The extracted first integrator settles at ss_cold to 1.14 %, and doc/failures.rst gives the experiments and attempts at the slow corners. frames reads -5 LSB at ss_hot, where the design before the present decoupling of vmid_clamp read 0 LSB. With the 80 units on vmid_clamp the first frame after the operating point reads high there (doc/failures.rst, frames at ss_hot). The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml --only drc,lvs` (30,464 um2, 1695 fF of wiring in the extraction of the settle bench). The settle deck at the crossed corners is in doc/corners.rst, and the codes of make edges in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot.
+startup reads the time after the end of the 1 us ramp until every node stays within 5 mV of its final value. The extracted first integrator settles at ss_cold to 1.12 %, and doc/failures.rst gives the experiments and attempts at the slow corners. This design broke two rows at corners where the design before it met them, frames at tt (0 LSB before) and integ2_zero at ss_hot (-8.00 mV before). The present clock generator and the half-plate balance of integ1 came together, which of them moved each row has not been run apart, and both rows stand in signoff/pending until they are mended (doc/failures.rst, rows moved with the leaner clock generator). The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml` (30,464 um2). The settle deck at the crossed corners is in doc/corners.rst, and the codes of make edges in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot, both on earlier designs.
 
 ## Building and testing
 
@@ -76,23 +76,18 @@ The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator
 
 ## Conversion cost
 
-One frame of the worst input at tt (25 % of full scale, extracted first integrator) takes about 145,000 iterations. On the machine of the last clean-clone run it used 737 s of CPU with nine simulations on the eight cores, 5.1 ms an iteration, and 4.5 ms an iteration alone over its first 2.2 us. An earlier machine ran the same deck at 1.88 ms an iteration with one other simulation beside it and about 2.5 times as much with every core busy, so a frame costs 11 to 12 CPU-minutes on a full machine of either kind. ngspice spends about 70 % of an iteration loading the matrix, where the transistor models are evaluated, and the clock generator holds 242 of the 538 transistors. No solver setting tried gave the same code at a lower cost (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
+ngspice evaluates every transistor of the converter at every solver iteration, and about 70 % of an iteration goes to loading the matrix, where the transistor models are evaluated. The clock generator holds 160 of the converter's 497 transistors. In the clean-clone `.ci/run` of this design the worst-input deck at tt (25 % of full scale, one frame, extracted first integrator) took 124,176 iterations and 1192 s of transient analysis with the machine full, against 145,306 iterations and 1728 s with the clock generator of 242 transistors in the run before. The first 2.2 us of the same deck, run by hand side by side, took 25,682 iterations and 96 s against 30,934 and 144 s. No solver setting tried gave the same code at a lower cost (doc/failures.rst, cost of an iteration and solver tolerance of the conversion).
 
-A CI run needs 64 frames for the locked rows (convert at four corners, five mismatch samples at tt, trim at three process corners) and the other benches at the four corners, some of them more than once. The table gives the CPU of one run of each at tt, from `signoff sim signoff/asadel.toml BENCH --corner tt` with nine simulations on the eight cores of that machine, the first integrator extracted wherever a bench holds it and every other block as its schematic. The frame is the worst-input deck that the convert bench writes, run by hand with ngspice.
+A CI run needs 64 frames for the locked rows (convert at four corners, five mismatch samples at tt, trim at three process corners) and the other benches at the four corners, some of them more than once. `make signoff` runs the drawn integrator's configuration beside the converter's.
 
-| run | CPU at tt | runs a CI run | CPU-hours |
-|---|---|---|---|
-| one frame | 737 s | 64 | 13.1 |
-| settle | 621 s | 12 (the converter's, its planted fault, the drawn integrator's) | 2.1 |
-| hold | 687 s | 8 (the converter's and its planted fault) | 1.5 |
-| comparator | 490 s | 4 | 0.5 |
-| startup | 342 s | 4 | 0.4 |
-| stability | 229 s | 4 | 0.3 |
-| clkgen | 144 s | 4 | 0.2 |
+| clean-clone `.ci/run` on the eight cores of this machine | clock generator of 242 transistors | this design |
+|---|---|---|
+| `signoff run signoff/asadel.toml`, rows | 7410 s | 5245 s |
+| `signoff run signoff/asadel.toml`, planted faults | 959 s | 726 s |
+| `signoff run signoff/asadel_integ1.toml`, beside it | 1545 s | 529 s |
+| whole `.ci/run` | 8409 s | 6008 s |
 
-The sum, about 18 CPU-hours, takes at least 135 minutes on eight cores, past both the plan's budget of about 85 minutes and CI's limit of 120. `make signoff` runs the drawn integrator's configuration beside the converter's, instead of after it, which takes its run alone, 747 s in an earlier clean clone, off the end of CI.
-
-A clean-clone `.ci/run` on that machine, of a netlist that differed from this tree only in drawing each group of bias decoupling units as one instance, ran for 8409 s and failed. Its `signoff run signoff/asadel.toml` took 7410 s for the rows, with no bench timed out, and 959 s for the planted faults, and the drawn integrator's configuration ended SIGNOFF OPEN beside it in its first 30 minutes. Every row gave the figures of the table above or stood in signoff/pending, except offset_mismatch, whose samples that netlist changed (doc/failures.rst, offset with mismatch). With the separate units of this tree the five samples read -19.7 mV to -13.1 mV again (`signoff sim signoff/asadel.toml convert --corner tt --samples 5`, extracted). The last `.ci/run` that landed passed in 5315 s, on the design before the present bias followers and decoupling, and no `.ci/run` has passed on this design.
+The run of this design aimed the starved-integrator fault at integ1_window. That fault is aimed at settle again in this tree (doc/failures.rst, fault on a row that fails elsewhere), where the faults check runs the settle deck instead of the stability deck at four corners, 959 s in the run before. The plan's budget is about 85 minutes and CI's limit 120.
 
 ## Files
 

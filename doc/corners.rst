@@ -57,25 +57,25 @@ Fast silicon at 1.62 V and 105 C is the hardest crossing. Both amplifier windows
 
 The droop at ff_slow_hot was the leak of the hold's top-plate pfets, whose gates on avdd sit only 0.22 V above vrefp at 1.62 V (doc/failures.rst, leak of the top-plate pfets). With the series pfets of the present hold, ``signoff sim signoff/crossed/asadel_crossed.toml hold --corner ff_slow_hot`` reads a droop of +0.0067 mV, hold_settle 0.0026 %, hold_settle_zero 0.020 % and residue_scale -5.03 %, first integrator extracted. The hold bench also read its settled follower levels inside the kick of the top plates until then, which is where the hold_settle misses of the table come from. With the present hold and bench the same command reads hold_settle 0.0032 % and residue_scale +0.63 % at ss_fast_cold, and hold_settle 0.0033 % and residue_scale -2.81 % at ss_cold_passives_low, so of the hold's rows only the residue scale still misses at ff_slow_hot and ss_fast_cold. The other benches have not been run again at the crossings.
 
-Settling on the design before the present clock generator
----------------------------------------------------------
+Settling on the present design
+------------------------------
 
-The settle deck was run at every crossing on the design before the present clock generator and the present half-plate balance of integ1, with ``signoff sim signoff/crossed/asadel_crossed.toml settle --corner CORNER``, first integrator extracted. The settle figure is the worst of the 400 mV steps in the first transfer after a reset and of those in the middle of a conversion, and the table gives each of them. No bench has been run at the crossings on the present design, and ss_fast_hot, the four tt crossings and ff_slow_cold have no figures in the table above.
+The settle deck was run at every crossing on the present design with ``signoff sim signoff/crossed/asadel_crossed.toml settle --corner CORNER``, first integrator extracted. The settle figure is the worst of the 400 mV steps in the first transfer after a reset and of those in the middle of a conversion, and the table gives each of them. No other bench has been run at the crossings on the present design, and ss_fast_hot, the four tt crossings and ff_slow_cold have no figures in the table above.
 
 ============  ===========  ===========  ==========  ==========  ==========  ===========  ==============
 corner        settle       first rise   first fall  frame fall  frame rise  settle_450   settle_largest
 ============  ===========  ===========  ==========  ==========  ==========  ===========  ==============
-tt_slow_cold  0.0313 %     0.0012 %     0.0054 %    0.0313 %    0.0035 %    0.0064 %     0.0065 %
-tt_slow_hot   0.0312 %     0.0312 %     0.0184 %    0.0015 %    0.0269 %    0.0177 %     0.0177 %
-tt_fast_cold  0.0369 %     0.0342 %     0.0048 %    0.0369 %    0.0294 %    0.0317 %     0.0313 %
-tt_fast_hot   0.0249 %     0.0182 %     0.0060 %    0.0249 %    0.0179 %    0.0159 %     0.0157 %
-ff_slow_cold  0.0457 %     0.0457 %     0.0237 %    0.0074 %    0.0353 %    0.0423 %     0.0423 %
-ff_slow_hot   **0.116 %**  **0.116 %**  0.0002 %    0.0008 %    0.0271 %    **0.182 %**  **0.198 %**
-ff_cold       0.0489 %     0.0489 %     0.0171 %    0.0285 %    0.0456 %    0.0463 %     0.0459 %
-ss_fast_cold  0.0396 %     0.0045 %     0.0055 %    0.0396 %    0.0125 %    0.0163 %     0.0149 %
-ss_fast_hot   0.0271 %     0.0172 %     0.0017 %    0.0271 %    0.0100 %    0.0166 %     0.0164 %
+tt_slow_cold  0.0369 %     0.0010 %     0.0025 %    0.0369 %    0.0042 %    0.0039 %     0.0040 %
+tt_slow_hot   0.0353 %     0.0353 %     0.0149 %    0.0077 %    0.0322 %    0.0197 %     0.0187 %
+tt_fast_cold  0.0387 %     0.0375 %     0.0036 %    0.0387 %    0.0294 %    0.0339 %     0.0335 %
+tt_fast_hot   0.0299 %     0.0220 %     0.0006 %    0.0299 %    0.0207 %    0.0193 %     0.0189 %
+ff_slow_cold  0.0490 %     0.0490 %     0.0210 %    0.0146 %    0.0405 %    0.0449 %     0.0441 %
+ff_slow_hot   **0.0591 %** **0.0591 %** 0.0189 %    0.0081 %    0.0310 %    **0.159 %**  **0.161 %**
+ff_cold       **0.0535 %** **0.0535 %** 0.0160 %    0.0299 %    0.0472 %    **0.0507 %** **0.0503 %**
+ss_fast_cold  0.0404 %     0.0192 %     0.0089 %    0.0404 %    0.0155 %    0.0171 %     0.0163 %
+ss_fast_hot   0.0297 %     0.0092 %     0.0090 %    0.0297 %    0.0130 %    0.0075 %     0.0072 %
 ============  ===========  ===========  ==========  ==========  ==========  ===========  ==============
 
-Every crossing with typical and fast silicon meets the settle row except ff_slow_hot, where the rise of the first transfer after a reset reads 0.116 %, against 0.0178 % on the design before the present bias followers and decoupling (doc/failures.rst, rise of the first transfer at ff_slow_hot). Slow silicon at 1.98 V meets it at both temperatures. ff_slow_cold and ff_cold meet it with less than 0.005 % to spare.
+Every crossing with typical and fast silicon meets the settle row except ff_slow_hot and ff_cold, where the rise of the first transfer after a reset reads 0.0591 % and 0.0535 %. Slow silicon at 1.98 V meets it at both temperatures. On the design before the present clock generator and half-plate balance the same deck read 0.116 % and 0.0489 % at ff_slow_hot and ff_cold (doc/failures.rst, rise of the first transfer at ff_slow_hot). integ1_zero lies between -1.8 mV and -4.7 mV at every crossing, and integ2_zero misses its 10 mV at tt_fast_cold, tt_fast_hot, ff_slow_cold, ff_slow_hot, ff_cold and ss_fast_hot (-10.6 mV to -15.3 mV).
 
 No other crossing is mended yet, so no row of this configuration is a row of the converter's configuration, and every miss stands in signoff/pending under crossed_corners. The locked corners stay as they are.

@@ -73,7 +73,7 @@ Frames at ss_hot
    The table is of the clock generator before the present one. The present design reads 211, 3906 and 209 at ss_hot in the clean-clone ``.ci/run`` (-2 LSB), and 194, 3892 and 196 at tt (+2 LSB), where the design before read 0 LSB (rows moved with the leaner clock generator). frames stands in signoff/pending at both corners.
 
 Rise of the first transfer at ff_slow_hot
-   At ff, 1.62 V, 105 C the first transfer's rise reads 0.116 % (``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_slow_hot``, extracted), where the design before read 0.0449 %. On the design with the 40 kOhm clamp divider, vmid and v1 sat 0.11 mV and 0.49 mV above their final values 55 ns into the transfer. Attempts, on a copy of the deck:
+   At ff, 1.62 V, 105 C the first transfer's rise read 0.116 % (``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_slow_hot``, extracted) on the design before the present clock generator and half-plate balance, where the design before that read 0.0449 %. The present design reads 0.0591 % there and 0.0535 % at ff_cold. On the design with the 40 kOhm clamp divider, vmid and v1 sat 0.11 mV and 0.49 mV above their final values 55 ns into the transfer. Attempts, on a copy of the deck:
 
    #. 16 units on vmid instead of 32, 0.0706 %.
    #. The servo's divider at 2 x 800 kOhm, 0.339 %.

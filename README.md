@@ -87,7 +87,7 @@ A CI run needs 64 frames for the locked rows (convert at four corners, five mism
 | `signoff run signoff/asadel_integ1.toml`, beside it | 1545 s | 529 s |
 | whole `.ci/run` | 8409 s | 6008 s |
 
-The run of this design aimed the starved-integrator fault at integ1_window. That fault is aimed at settle again in this tree (doc/failures.rst, fault on a row that fails elsewhere), where the faults check runs the settle deck instead of the stability deck at four corners, 959 s in the run before. The plan's budget is about 85 minutes and CI's limit 120.
+The run of this design aimed the starved-integrator fault at integ1_window. That fault is aimed at settle again in this tree (doc/failures.rst, fault on a row that fails elsewhere), where the faults check runs the settle deck instead of the stability deck at four corners, and the faults check took 959 s in the run before. The plan's budget is about 85 minutes and CI's limit 120.
 
 ## Files
 

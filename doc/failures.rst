@@ -70,7 +70,7 @@ Frames at ss_hot
    ideal source at the references' midpoint      136    3835   137          +1
    ============================================  =====  =====  ===========  ======
 
-   The table is of the clock generator before the present one. The present design reads 211, 3906 and 209 at ss_hot in the clean-clone ``.ci/run`` (-2 LSB), and 194, 3892 and 196 at tt (+2 LSB), where the design before read 0 LSB (rows moved with the leaner clock generator). frames stands in signoff/pending at both corners.
+   The table is of the clock generator before the present one. The present design reads 211, 3906 and 209 at ss_hot in the clean-clone ``.ci/run``, extracted (-2 LSB), and 194, 3892 and 196 at tt (+2 LSB), where the design before read 0 LSB (rows moved with the leaner clock generator). frames stands in signoff/pending at both corners.
 
 Rise of the first transfer at ff_slow_hot
    At ff, 1.62 V, 105 C the first transfer's rise read 0.116 % (``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_slow_hot``, extracted) on the design before the present clock generator and half-plate balance, where the design before that read 0.0449 %. The present design reads 0.0591 % there and 0.0535 % at ff_cold. On the design with the 40 kOhm clamp divider, vmid and v1 sat 0.11 mV and 0.49 mV above their final values 55 ns into the transfer. Attempts, on a copy of the deck:
@@ -98,17 +98,20 @@ Cost of the sweep
    make linearity ran the 91 inputs at tt as eight chains of 11 or 12 back-to-back frames on the redesigned schematic. After 54 minutes, with other runs sharing the machine, each chain had used 41 to 43 minutes of CPU and none had finished, so a frame of this circuit costs more than 3.5 minutes of CPU against 68 s for the first circuit. The sweep was stopped and nothing is recorded. Cost of an iteration gives the measured cost of a frame and where it goes.
 
 Cost of an iteration
-   Cause: a frame takes about 145,000 iterations, 73 % of its accepted timepoints lie within 5 ns after a clock edge while the phases ripple through the clock generator, and about 70 % of an iteration evaluates the kit's transistor models, so the cost follows the transistor count (242 of the converter's 538 in the clock generator). Fix: none within the solver. The deck's settings matched a reference at reltol = 1e-4 code for code (913, on the design before the present bias). The clock generator of 160 transistors took the frame to 124,176 iterations (clock generator size). Attempts on the worst-input deck of ``signoff sim signoff/asadel.toml convert --corner tt``, extracted, run by hand with ngspice:
+   Cause: a frame takes about 145,000 iterations, 73 % of its accepted timepoints lie within 5 ns after a clock edge while the phases ripple through the clock generator, and about 70 % of an iteration evaluates the kit's transistor models, so the cost follows the transistor count (242 of the converter's 538 in the clock generator). Fix: none within the solver. The deck's settings matched a reference at reltol = 1e-4 code for code (913, on the design before the present bias). The clock generator of 160 transistors took the frame to 124,176 iterations (clock generator size, clean-clone ``.ci/run``, extracted). Attempts on the worst-input deck of ``signoff sim signoff/asadel.toml convert --corner tt``, extracted, run by hand with ngspice:
 
    #. bypass = 1 cut the load time by a quarter and moved the code to 925, and gear took 33 % more iterations.
    #. chgtol = 1e-13 took 54 % of the iterations and moved the code by -1 to +2 LSB at the four corners (934, 938, 962 and 927 at tt, ss_cold, ss_hot and ff_hot, against 933, 939, 960 and 926).
    #. A step ceiling of 10 ns or 25 ns, no output bridges, or the bias decoupling as multiplier instances left the iterations within 1 %, and the last changed the mismatch samples (offset with mismatch).
 
 Offset with mismatch
-   Cause: the untrimmed offset stood at -17.8 mV at tt and -19.4 mV at ff_hot, close to the 20 mV limit. The five mismatch samples at tt read -19.7 mV to -13.1 mV (``signoff sim signoff/asadel.toml convert --corner tt --samples 5``, extracted), and a netlist that drew each group of bias decoupling units as one instance changed every sample, and two of them read -23.4 mV and -26.0 mV in a clean-clone run. Fix: the half-plate balance of integ1 cancels the charge that the summing-node clamps discard (half-plate offset). The clean-clone ``.ci/run`` of the present design reads offsets of -2.23 mV to +1.12 mV over the corners and samples from -5.91 mV to +1.49 mV.
+   Cause: the untrimmed offset stood near -18 mV (half-plate offset), so mismatch samples fell on either side of 20 mV, and a netlist that drew each group of bias decoupling units as one instance read -23.4 mV and -26.0 mV in two of five samples in a clean-clone run. Fix: the half-plate balance. The clean-clone ``.ci/run`` of the present design, extracted, reads samples from -5.91 mV to +1.49 mV.
 
 Clock generator size
    The first clock generator drove every phase through its own two-inverter driver and had 328 transistors, half the converter, which set the cost of a conversion. Each gated phase took its complement straight from its nand and lines with the same logic shared one driver, which left 218, and later 242 with static retiming latches and slow cross-coupling chains. The halves now come from a nand and a nor of clk and one delayed copy, three inverters make each phase's lines, and the latches are transmission gates, which leaves 160. The first 2.2 us of the worst-input conversion deck at tt then took 25,682 iterations and 96 s of transient analysis against 30,934 and 144 s, run side by side by hand, extracted.
+
+Amplifier units as one instance
+   Cause: integ2's six amplifier units drawn as one instance each (mult = 6, m = 6) are not the same circuit in ngspice as six instances. Over the first 2.2 us of the worst-input deck at tt, extracted, v1 moved by up to 0.55 mV and v2 by up to 1.8 mV against the separate units, and the iterations rose by 1.3 %. Fix: none, the units stay separate instances.
 
 Rows moved with the leaner clock generator
    Cause: not yet known. The clock generator of 160 transistors came with the present half-plate balance, and together they moved integ2_zero at ss_hot from -8.00 mV to -10.39 mV and frames at tt from 0 LSB to +2 LSB, both past their limits, and function from 3.62, 3.14, 6.44 and 5.73 LSB to 4.83, 4.25, 3.51 and 9.73 LSB at tt, ss_cold, ss_hot and ff_hot (clean-clone ``.ci/run``, extracted). The settle bench at tt gave integ2_zero -11.21 mV with the new clock generator both with and without the balance, and the balance alone left frames at 0 LSB at ss_cold and -1 LSB at ff_hot, but the two changes have not been run apart at tt and ss_hot. The clock generator's gap now follows the clock edge instead of the other phase, the early lines and axr switch up to 100 ps later, and phase 1 and tr2 are 0.9 ns shorter at ss_hot (clock generator bench, schematic). Fix: none yet. Both rows stand in signoff/pending.
@@ -192,7 +195,11 @@ Bias kicks
    The extraction gave 5.1 fF from dac_n to vbp and 4.9 fF to vbn, whose gate tracks ran side by side. In the hold bench res and res0 moved together by up to 3 mV some 13 ns after each decision edge and recovered over tens of ns, and hold_settle read 0.99 % at tt. With shields in every channel and res and res0 beside avss, those couplings are below 0.2 fF and hold_settle reads 0.74 % at tt (hold bench, extracted). The rest of the miss was the bench's read inside the plate kick (follower level read inside the plate kick).
 
 Half-plate offset
-   The static wiring of a top plate is charged to vrefp or vrefn in auto-zero and moves to vmid in transfer, so a difference between the p and n halves is an offset in every cycle. The extraction gave the p halves 5.1 fF more than the n halves, and integ_offset read an integ1 offset of -8.90 mV a cycle at tt. The same deck on the same netlist with those couplings deleted by hand gave -3.71 mV. A longer tsn track evened the halves at 75.1 fF, and integ_offset gave -2.83 mV a cycle and a gain of 0.484 at tt with the first amplifier (extracted), against +0.78 mV and 0.480 on the schematic. With the couplings of the DAC lines to the summing-node nets also deleted by hand the deck gave -5.56 mV, so those add about +1.9 mV. The cause of the rest is not yet known. With the present amplifier the same track left -6.54 mV a cycle, and the converter's offset read -17.8 mV at tt and -19.4 mV at ff_hot, so that two of five mismatch samples of one netlist fell past 20 mV. Hand conversions at tt showed the cause of that rest. The summing-node clamp resets x to vmid_clamp in every auto-zero and so throws away the channel charge that the transfer switches leave on x. Without integ1's clamp the converter read -8.0 mV instead of -17.8 mV, and on the schematic integ_offset read +0.04 mV a cycle instead of -6.33 mV. The clamps of both integrators on the reset phase alone gave -6.1 mV, but they were not run against the settling inside a conversion or the frames row, for which it sits on auto-zero. The tsn track now runs 33 um past its partner instead of 18.5 um, and its charge cancels that of the clamp. On the clock generator before the present one integ_offset read -1.00 mV a cycle at 30 um, +0.55 mV at 33 um and +3.43 mV at 40 um (extracted, tt).
+   Cause: the summing-node clamp resets x to vmid_clamp in every auto-zero and throws away the channel charge that the transfer switches leave on x. With the plate halves even, integ_offset read -6.54 mV a cycle at tt extracted and -6.33 mV on the schematic, +0.04 mV on the schematic without the clamp, and the converter -17.8 mV at tt, -8.0 mV without integ1's clamp (hand conversions, extracted). Fix: the tsn track runs 33 um past its partner instead of 18.5 um, and the wiring charge of the n half cancels the clamp's. Attempts at tt, extracted, on the clock generator before the present one:
+
+   #. 30 um gave -1.00 mV a cycle.
+   #. 33 um gave +0.55 mV a cycle and a converter offset of -2.59 mV (-1.84 mV at ff_hot).
+   #. 40 um gave +3.43 mV a cycle.
 
 Stability operating point
    With the servoed bias, the stability deck found no operating point at ss_hot and ff_hot (gmin and source stepping failed, schematic and extracted). The deck's servo set the inverter input to the input itself plus 100 times the output's error, so its equation depended on the input only through the inverter's output, and the matrix was singular wherever the inverter saturated. A hand run of the ff_hot operating point with that servo failed after gmin, source and transient stepping, and with the input set to the output plus 1000 times its error it converged in 2.5 s. The deck now uses that servo, which leaves the output within 0.3 mV of its target. With the first amplifier, ``signoff sim signoff/asadel.toml stability --corner CORNER --schematic`` then gave a phase margin of 84.3 deg at ss_hot and 91.9 deg at ff_hot.
@@ -238,7 +245,7 @@ Logic bench exit status
    The testbench returned a failing status whenever a check failed, so under the planted late hold_en the sign-off logic bench read as a crash and caught nothing. With +figures, which the logic-bench target passes, a finished run returns 0 and the printed failures carry the verdict. make logic-test still fails on any failed check.
 
 Fault on a row that fails elsewhere
-   The starved first integrator was planted against the settle row, which already fails at ss_cold, so the fault can catch nothing and stands in signoff/pending. Aimed at integ1_window, the stability deck stopped at every corner on the patched copy, because integ1's output no longer falls to 0.35 V, and signoff's faults check counts a run without a value as an error rather than as a failure, so the fault stays on the settle row. The hold has a fault of its own against hold_settle.
+   The starved first integrator was planted against the settle row, which already fails at ss_cold, so the fault can catch nothing and stands in signoff/pending. Aimed at integ1_window, the stability deck stopped at every corner on the patched copy in the clean-clone ``.ci/run`` of the present design, extracted, because integ1's output no longer falls to 0.35 V, and signoff's faults check counts a run without a value as an error rather than as a failure, so the fault stays on the settle row. The hold has a fault of its own against hold_settle.
 
 Design checks as goals
    The transfer length, the comparator window and the hold's settling and droop were first goals on bench figures. Goals see only the row figures of a run, and a bench that no row uses is not run, so they were errors and the hold bench never ran. They are rows of signoff/asadel.toml now.

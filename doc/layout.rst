@@ -114,7 +114,7 @@ Offset
 
 The converter's offset at tt moved with it, from -21.7 mV to -8.2 mV (``signoff sim signoff/asadel.toml convert --corner tt --samples 0``, extracted, first amplifier).
 
-With the present amplifier the even halves left -6.54 mV per cycle at tt, extracted, and the schematic read -6.33 mV. The summing-node clamp resets x to vmid_clamp in every auto-zero and so throws away the channel charge that the transfer switches leave on x (doc/failures.rst, half-plate offset). The tsn track now runs 33 um past its partner instead of 18.5 um, and its wiring charge cancels the clamp's.
+With the present amplifier the even halves left an offset a cycle that the summing-node clamp makes (doc/failures.rst, half-plate offset), and the tsn track now runs 33 um past its partner instead of 18.5 um, so that the wiring charge of the n half cancels it.
 
 On this design integ_offset gives +0.75 mV per cycle and a gain of 0.476 for integ1 at tt, extracted, and the clean-clone ``.ci/run`` reads a converter offset of -2.23 mV, -2.93 mV, +1.12 mV and -1.07 mV at tt, ss_cold, ss_hot and ff_hot, and five mismatch samples at tt from -5.91 mV to +1.49 mV.
 

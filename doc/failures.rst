@@ -33,6 +33,11 @@ Wide inverter pfets
 First frame after the operating point
    Cause: the summing node x floated outside the transfer, and after the operating point it sat 45 mV (integ1) and 112 mV (integ2) above where a running frame leaves it, so the first frame's transfers parted by 2.4 mV on v1 and 7.8 mV on v2 and frames missed by 3 LSB at tt (convert deck run by hand with waveforms, extracted). Fix: an lvt gate from x to vmid_clamp on the auto-zero phase in both integrators, on a divider of its own, because on the servo's vmid its charge raised the settling error at tt from 0.0165 % to 0.0404 %. Half-size dummies on x took only 10 mV of the 59 mV move and were not kept. The gates uncovered integ2's offset of -9.33 mV a cycle at tt (integ_offset, extracted), whose cause is not yet known.
 
+Zero of the second integrator
+   Cause: tr2b leads tr2 by about 0.2 ns at both edges, so the transfer pfets switch while the transfer nfets still join x to every plate, and only the nfets open with x alone on their far side. x fell by about 100 mV each time tr2 opened, and the summing-node clamp threw that charge away in every auto-zero. integ_offset read -9.33 mV a cycle at tt, and -1.0 mV on a copy of the deck without the clamp (``signoff sim signoff/asadel.toml integ_offset --corner tt``, first integrator extracted). Fix: three nfet dummies on x, gated by tr2b and together half the width of the transfer nfets, hold that charge through the auto-zero and return it as the transfer closes. integ_offset then reads +0.24 mV a cycle at tt, and the settle bench reads integ2_zero -0.98 mV, -1.74 mV, -3.69 mV and +0.33 mV at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/asadel.toml settle --corner CORNER``, first integrator extracted), with settle at 0.0360 %, 1.108 %, 0.1091 % and 0.0342 %. Attempt:
+
+   #. The same nfet dummies with pfet dummies on tr2 beside them read -9.06 mV a cycle, because a pfet dummy turns on only after the transfer pfets are off and takes its charge from x alone.
+
 Windows at the hot corners
    Cause: the first amplifier, lvt units over nfet starving devices on vbn, ran in strong inversion (gm/ID near 3 at ff_hot), and its windows missed integ1's swing by 207.0 mV at ss_hot and 243.9 mV at ff_hot (stability, schematic). Fix: the third attempt of trip point at the supply ends, which meets both windows at every corner. Of nine amplifier tries (``signoff sim signoff/asadel.toml stability --corner CORNER --schematic``, and settle where the windows improved):
 
@@ -60,7 +65,7 @@ Settling inside a conversion
    With 8 units on vmid_clamp instead of 80 the design read 0.0461 % at tt. With this design frames reads -5 LSB at ss_hot, where it read 0 LSB before (frames at ss_hot).
 
 Frames at ss_hot
-   Cause: the 80 units on vmid_clamp put the miss in the first frame after the operating point. The outer chain of the convert deck at ss_hot (5 %, 95 % and 5 % in one transient), run by hand with ngspice from the folder of a clean-clone run, first integrator extracted, read the codes below. With the 80 units the first frame reads 4 codes above the same input with eight units, and the frame after 95 % reads alike with both. Fix: not yet made, since the 80 units hold the settling inside a conversion.
+   Cause: the 80 units on vmid_clamp put the miss in the first frame after the operating point. The outer chain of the convert deck at ss_hot (5 %, 95 % and 5 % in one transient), run by hand with ngspice from the folder of a clean-clone run, first integrator extracted, read the codes below. With the 80 units the first frame reads 4 codes above the same input with eight units, and the frame after 95 % reads alike with both. Fix: the summing-node dummies of integ2 (zero of the second integrator), since the 80 units hold the settling inside a conversion.
 
    ============================================  =====  =====  ===========  ======
    vmid_clamp                                    5 %    95 %   5 % again    frames
@@ -70,7 +75,7 @@ Frames at ss_hot
    ideal source at the references' midpoint      136    3835   137          +1
    ============================================  =====  =====  ===========  ======
 
-   The table is of the clock generator before the present one. The present design reads 211, 3906 and 209 at ss_hot in the clean-clone ``.ci/run``, extracted (-2 LSB), and 194, 3892 and 196 at tt (+2 LSB), where the design before read 0 LSB (rows moved with the leaner clock generator). frames stands in signoff/pending at both corners.
+   The table is of the clock generator before the present one. The present design reads 211, 3906 and 209 at ss_hot in the clean-clone ``.ci/run``, extracted (-2 LSB), and 194, 3892 and 196 at tt (+2 LSB), where the design before read 0 LSB (rows moved with the leaner clock generator). frames then stood in signoff/pending at both corners, until the summing-node dummies of integ2 brought it to 0 LSB at tt and -1 LSB at ss_hot (rows moved with the leaner clock generator).
 
 Rise of the first transfer at ff_slow_hot
    At ff, 1.62 V, 105 C the first transfer's rise read 0.116 % (``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_slow_hot``, extracted) on the design before the present clock generator and half-plate balance, where the design before that read 0.0449 %. The present design reads 0.0591 % there and 0.0535 % at ff_cold. On the design with the 40 kOhm clamp divider, vmid and v1 sat 0.11 mV and 0.49 mV above their final values 55 ns into the transfer. Attempts, on a copy of the deck:
@@ -90,6 +95,28 @@ Converter
 
 Residue weight
    The sequencer first assumed a residue gain GR of 1.0, while the product of the follower gain and the two integrators' transfer gains is 0.894 at tt. The inner codes then sat 2.6 LSB off the end line. STEP2_WEIGHT now assumes 0.90, the top of the spread, and the same inputs give 0.5 LSB.
+
+Bow of the inner codes
+   Cause: not yet known. The drawn first integrator bends the transfer curve. Hand conversions of ten inputs from 5 % to 95 % at tt, each one frame of the conversion deck through python/asadel/conversion.py, put every inner code within 0.80 LSB of the line through the outer two with the schematic, and up to 4.67 LSB below it with the extracted first integrator, whose codes are those of the sign-off run. The bow is largest near mid-scale and smaller by about a third at 25 % and 75 %. The same deck with groups of integ1's extracted capacitors deleted, at 5 %, 25 %, 45.25 %, 54.75 %, 75 % and 95 %, gave the largest distance from the line below.
+
+   ================================================  ========
+   capacitors deleted                                distance
+   ================================================  ========
+   none                                              4.38 LSB
+   all                                               0.56 LSB
+   those on g, x and ci                              5.20 LSB
+   those on v1, vin, bsp, bsn, sn and sp             5.28 LSB
+   those on tsp, tsn, cxp, cxn, trp, trn and br      1.49 LSB
+   those from these plate nets to static nets        5.62 LSB
+   those on trp, trn and br                          2.07 LSB
+   those on trp and trn                              6.07 LSB
+   those from br to bsp, bsn, v1 and vin             5.38 LSB
+   ================================================  ========
+
+   Only the whole wiring of Cr's nets, trp, trn and br, takes most of the bow away, and no part of it does alone. The first four transfers of the 45.25 % deck, run by hand, gave integ1 steps within 7 % and offsets a cycle within 12 mV of each other across these netlists, with no difference that parts the bent ones from the straight ones. Fix: none yet, and function_tt, which the schematic designs met, stands in signoff/pending. Attempts at tt, extracted netlist edited by hand, the same six inputs:
+
+   #. br joined to res0 by an lvt transmission gate on in1, so that it no longer floats in the sampling phases of step 1, 5.93 LSB.
+   #. Cr's top plates joined to x on r01 instead of tr1, which keeps Cr out of step 1, 4.51 LSB.
 
 Solver tolerance of the conversion
    ngspice holds trtol at 1 in any deck that holds an XSPICE device, which doubles the timepoints, and the conversion deck first restored the analog default with set xtrtol=7. Hand runs of the four convert inputs at tt on the schematic, eight conversions side by side, then compared trtol = 1, 3 and 7 with a reference at trtol = 1 and reltol = 1e-4. They took 84 s, 46 s and 40 s of transient analysis. trtol = 7 moved the codes by up to 3 LSB and trtol = 3 by 1 LSB, and with trtol = 7 the inner codes read 1.5 LSB off their line instead of 0.5 LSB. trtol = 1 matched the reference code for code, so the deck keeps it.
@@ -114,7 +141,7 @@ Amplifier units as one instance
    Cause: integ2's six amplifier units drawn as one instance each (mult = 6, m = 6) are not the same circuit in ngspice as six instances. Over the first 2.2 us of the worst-input deck at tt, extracted, v1 moved by up to 0.55 mV and v2 by up to 1.8 mV against the separate units, and the iterations rose by 1.3 %. Fix: none, the units stay separate instances.
 
 Rows moved with the leaner clock generator
-   Cause: not yet known. The clock generator of 160 transistors came with the present half-plate balance, and together they moved integ2_zero at ss_hot from -8.00 mV to -10.39 mV and frames at tt from 0 LSB to +2 LSB, both past their limits, and function from 3.62, 3.14, 6.44 and 5.73 LSB to 4.83, 4.25, 3.51 and 9.73 LSB at tt, ss_cold, ss_hot and ff_hot (clean-clone ``.ci/run``, extracted). The settle bench at tt gave integ2_zero -11.21 mV with the new clock generator both with and without the balance, and the balance alone left frames at 0 LSB at ss_cold and -1 LSB at ff_hot, but the two changes have not been run apart at tt and ss_hot. The clock generator's gap now follows the clock edge instead of the other phase, the early lines and axr switch up to 100 ps later, and phase 1 and tr2 are 0.9 ns shorter at ss_hot (clock generator bench, schematic). Fix: none yet. Both rows stand in signoff/pending.
+   Cause: not yet known. The clock generator of 160 transistors came with the present half-plate balance, and together they moved integ2_zero at ss_hot from -8.00 mV to -10.39 mV and frames at tt from 0 LSB to +2 LSB, both past their limits, and function from 3.62, 3.14, 6.44 and 5.73 LSB to 4.83, 4.25, 3.51 and 9.73 LSB at tt, ss_cold, ss_hot and ff_hot (clean-clone ``.ci/run``, extracted). The settle bench at tt gave integ2_zero -11.21 mV with the new clock generator both with and without the balance, and the balance alone left frames at 0 LSB at ss_cold and -1 LSB at ff_hot, but the two changes have not been run apart at tt and ss_hot. The clock generator's gap now follows the clock edge instead of the other phase, the early lines and axr switch up to 100 ps later, and phase 1 and tr2 are 0.9 ns shorter at ss_hot (clock generator bench, schematic). Fix: the summing-node dummies of integ2 (zero of the second integrator). With them the convert bench reads frames 0, 0, -1 and -1 LSB at tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/asadel.toml convert --corner CORNER``, first integrator extracted), and the settle bench reads integ2_zero within 3.7 mV at the four corners.
 
 Decision time at ff_hot
    Cause: the bench, not the comparator. It read 21.6 ns at ff_hot because one long time step let the latch flip 0.6 ns after p1d, a flip that a 0.02 ns step ceiling removed, and the deck took the last crossing of bit without regard to p1d (deck rerun by hand with the latch nodes saved). Its bisection's trip point also moved with the solver settings by up to 3.7 mV, more than the overdrive. Fix: a decision counts only when bit last crosses between fire and p1d and ends on the right side, with a 0.2 ns ceiling, reltol 1e-5 and the bisection in the third clock. decision now reads 2.26 ns to 3.89 ns (``signoff sim signoff/asadel.toml comparator --corner CORNER``, schematic). Attempts:

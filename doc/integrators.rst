@@ -37,6 +37,8 @@ A transfer switch between x and a plate of Cs, Cx or Cr takes its channel from t
 
 Outside the transfer the summing node x connects to nothing but switch terminals and wiring, about 39 fF in the extracted integ1. Left floating, it moved about 55 mV from the level where the transfer left it, and the next transfer took that charge from Ci. Half-size dummies on x took only 10 mV of the move at tt, so most of it has another cause, not yet known. The first transfer after the operating point found x at another level, so the first frame of a run converted differently from every later frame at the same input. A minimum lvt transmission gate on the auto-zero phase now sets x to vmid before every transfer. The level comes from a divider of its own in asadel_bias, because the clamps' charge on the servo's vmid raised the settling error (bias.rst).
 
+The clamp throws away whatever charge the transfer switches leave on x as they open. In integ2 tr2b leads tr2 by about 0.2 ns at both edges, so the transfer pfets switch while the nfets still join x to the plates, and the nfets alone leave their channel charge on x. Three nfet dummies on x, on while the transfer is off and together half the width of the transfer nfets, take that charge up as the transfer opens and return it as it closes. In integ1 the half-plate balance of the layout cancels the same charge instead (layout.rst, offset).
+
 The clock generator keeps auto-zero and transfer of each integrator apart in its gates, as clkgen.rst describes.
 
 Sizes

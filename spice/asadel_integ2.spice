@@ -100,6 +100,13 @@ xd_tsp_p tsp az2b tsp avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=
 xd_tsn_n tsn az2 tsn avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the switch's nfet
 xd_tsn_p tsn az2b tsn avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the switch's pfet
 
+* summing node dummies, on while the transfer is off
+* nfets only, because tr2b leads tr2 at both edges and the transfer pfets share their charge with every plate
+* they take up the charge that the transfer nfets leave on x as they open and return it as the transfer closes, which the clamp would otherwise discard
+xd_x_n1 x tr2b x avss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ one of three, together half the 3.78 um of transfer nfets
+xd_x_n2 x tr2b x avss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ as xd_x_n1
+xd_x_n3 x tr2b x avss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ as xd_x_n1
+
 * wire estimates
 cw_g g avss 8f
 cw_x x avss 10f

@@ -54,7 +54,7 @@ The figures below come from the clean-clone `.ci/run` of this tree (`signoff run
 | logic_bench, logic_reset | 0 | 0 and 0 |  |  |  | logic |
 | sndr, model_agreement, flow rows |  | not built |  |  |  |  |
 
-startup reads the time after the end of the 1 us ramp until every node stays within 5 mV of its final value. The extracted first integrator settles at ss_cold to 1.12 %, and doc/failures.rst gives the experiments and attempts at the slow corners. This design broke two rows at corners where the design before it met them, frames at tt (0 LSB before) and integ2_zero at ss_hot (-8.00 mV before). The present clock generator and the half-plate balance of integ1 came together, which of them moved each row has not been run apart, and both rows stand in signoff/pending until they are mended (doc/failures.rst, rows moved with the leaner clock generator). The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml` (30,464 um2). The settle deck at the crossed corners is in doc/corners.rst, where ff_slow_hot and ff_cold miss the settle row, and the codes of make edges, on an earlier design, in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot.
+startup reads the time after the end of the 1 us ramp until every node stays within 5 mV of its final value. The extracted first integrator settles at ss_cold to 1.12 %, and doc/failures.rst gives the experiments and attempts at the slow corners. The drawn first integrator bends the transfer curve, so function_tt, which the schematic met, misses (doc/failures.rst, bow of the inner codes). integ2's summing-node dummies bring integ2_zero within 3.7 mV and frames within 1 LSB at the four corners (doc/failures.rst, zero of the second integrator). The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml` (30,464 um2). The settle deck at the crossed corners is in doc/corners.rst, where ff_slow_hot and ff_cold miss the settle row, and the codes of make edges, on an earlier design, in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot.
 
 ## Building and testing
 

@@ -65,17 +65,7 @@ Settling inside a conversion
    With 8 units on vmid_clamp instead of 80 the design read 0.0461 % at tt. With this design frames reads -5 LSB at ss_hot, where it read 0 LSB before (frames at ss_hot).
 
 Frames at ss_hot
-   Cause: the 80 units on vmid_clamp put the miss in the first frame after the operating point. The outer chain of the convert deck at ss_hot (5 %, 95 % and 5 % in one transient), run by hand with ngspice from the folder of a clean-clone run, first integrator extracted, read the codes below. With the 80 units the first frame reads 4 codes above the same input with eight units, and the frame after 95 % reads alike with both. Fix: the summing-node dummies of integ2 (zero of the second integrator), since the 80 units hold the settling inside a conversion.
-
-   ============================================  =====  =====  ===========  ======
-   vmid_clamp                                    5 %    95 %   5 % again    frames
-   ============================================  =====  =====  ===========  ======
-   80 units (the design)                         146    3838   141          -5
-   8 units                                       142    3834   142          0
-   ideal source at the references' midpoint      136    3835   137          +1
-   ============================================  =====  =====  ===========  ======
-
-   The table is of the clock generator before the present one. The present design reads 211, 3906 and 209 at ss_hot in the clean-clone ``.ci/run``, extracted (-2 LSB), and 194, 3892 and 196 at tt (+2 LSB), where the design before read 0 LSB (rows moved with the leaner clock generator). frames then stood in signoff/pending at both corners, until the summing-node dummies of integ2 brought it to 0 LSB at tt and -1 LSB at ss_hot (rows moved with the leaner clock generator).
+   Cause: with 80 units on vmid_clamp the first frame after the operating point read 4 codes above the same input with 8 units, -5 LSB in all (outer chain of the convert deck at ss_hot run by hand, extracted, clock generator before the present one). Fix: the summing-node dummies of integ2 (zero of the second integrator), which bring frames to -1 LSB at ss_hot and 0 LSB at tt with the 80 units kept for the settling inside a conversion.
 
 Rise of the first transfer at ff_slow_hot
    At ff, 1.62 V, 105 C the first transfer's rise read 0.116 % (``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_slow_hot``, extracted) on the design before the present clock generator and half-plate balance, where the design before that read 0.0449 %. The present design reads 0.0591 % there and 0.0535 % at ff_cold. On the design with the 40 kOhm clamp divider, vmid and v1 sat 0.11 mV and 0.49 mV above their final values 55 ns into the transfer. Attempts, on a copy of the deck:
@@ -97,26 +87,10 @@ Residue weight
    The sequencer first assumed a residue gain GR of 1.0, while the product of the follower gain and the two integrators' transfer gains is 0.894 at tt. The inner codes then sat 2.6 LSB off the end line. STEP2_WEIGHT now assumes 0.90, the top of the spread, and the same inputs give 0.5 LSB.
 
 Bow of the inner codes
-   Cause: not yet known. The drawn first integrator bends the transfer curve. Hand conversions of ten inputs from 5 % to 95 % at tt, each one frame of the conversion deck through python/asadel/conversion.py, put every inner code within 0.80 LSB of the line through the outer two with the schematic, and up to 4.67 LSB below it with the extracted first integrator, whose codes are those of the sign-off run. The bow is largest near mid-scale and smaller by about a third at 25 % and 75 %. The same deck with groups of integ1's extracted capacitors deleted, at 5 %, 25 %, 45.25 %, 54.75 %, 75 % and 95 %, gave the largest distance from the line below.
+   Cause: not yet known. Hand conversions of ten inputs at tt (python/asadel/conversion.py) lie within 0.80 LSB of the line through the outer two with integ1's schematic and up to 4.67 LSB below it with its extracted netlist. Of the groups of extracted capacitors deleted by hand, only all those on Cr's nets trp, trn and br take most of the bow away (2.07 LSB left, 4.38 LSB with none deleted, six inputs). Fix: none yet, and function_tt stands in signoff/pending. Attempts, extracted netlist edited by hand:
 
-   ================================================  ========
-   capacitors deleted                                distance
-   ================================================  ========
-   none                                              4.38 LSB
-   all                                               0.56 LSB
-   those on g, x and ci                              5.20 LSB
-   those on v1, vin, bsp, bsn, sn and sp             5.28 LSB
-   those on tsp, tsn, cxp, cxn, trp, trn and br      1.49 LSB
-   those from these plate nets to static nets        5.62 LSB
-   those on trp, trn and br                          2.07 LSB
-   those on trp and trn                              6.07 LSB
-   those from br to bsp, bsn, v1 and vin             5.38 LSB
-   ================================================  ========
-
-   Only the whole wiring of Cr's nets, trp, trn and br, takes most of the bow away, and no part of it does alone. The first four transfers of the 45.25 % deck, run by hand, gave integ1 steps within 7 % and offsets a cycle within 12 mV of each other across these netlists, with no difference that parts the bent ones from the straight ones. Fix: none yet, and function_tt, which the schematic designs met, stands in signoff/pending. Attempts at tt, extracted netlist edited by hand, the same six inputs:
-
-   #. br joined to res0 by an lvt transmission gate on in1, so that it no longer floats in the sampling phases of step 1, 5.93 LSB.
-   #. Cr's top plates joined to x on r01 instead of tr1, which keeps Cr out of step 1, 4.51 LSB.
+   #. br joined to res0 by an lvt gate on in1 in the sampling phases of step 1, 5.93 LSB.
+   #. Cr's top plates joined to x on r01 instead of tr1, keeping Cr out of step 1, 4.51 LSB.
 
 Solver tolerance of the conversion
    ngspice holds trtol at 1 in any deck that holds an XSPICE device, which doubles the timepoints, and the conversion deck first restored the analog default with set xtrtol=7. Hand runs of the four convert inputs at tt on the schematic, eight conversions side by side, then compared trtol = 1, 3 and 7 with a reference at trtol = 1 and reltol = 1e-4. They took 84 s, 46 s and 40 s of transient analysis. trtol = 7 moved the codes by up to 3 LSB and trtol = 3 by 1 LSB, and with trtol = 7 the inner codes read 1.5 LSB off their line instead of 0.5 LSB. trtol = 1 matched the reference code for code, so the deck keeps it.

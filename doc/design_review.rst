@@ -236,6 +236,11 @@ Findings in verification
      - major
      - A clock generator of 160 transistors instead of 242.
      - CI time in the README
+   * - V4
+     - The README's results table and the first figures table of doc/integrators.rst kept figures of the design before integ2's summing-node dummies.
+     - minor
+     - Both tables give the clean-clone CI run of this design.
+     - documents
 
 Cases checked and found sound
 -----------------------------

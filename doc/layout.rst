@@ -116,7 +116,7 @@ The converter's offset at tt moved with it, from -21.7 mV to -8.2 mV (``signoff 
 
 With the present amplifier the even halves left an offset a cycle that the summing-node clamp makes (doc/failures.rst, half-plate offset), and the tsn track now runs 33 um past its partner instead of 18.5 um, so that the wiring charge of the n half cancels it.
 
-On this design integ_offset gives +0.75 mV per cycle and a gain of 0.476 for integ1 at tt, extracted, and the clean-clone ``.ci/run`` reads a converter offset of -2.23 mV, -2.93 mV, +1.12 mV and -1.07 mV at tt, ss_cold, ss_hot and ff_hot, and five mismatch samples at tt from -5.91 mV to +1.49 mV.
+On the design before integ2's summing-node dummies integ_offset gave +0.75 mV per cycle and a gain of 0.476 for integ1 at tt, extracted. On this design the clean-clone ``.ci/run`` reads a converter offset of +0.31 mV, -1.57 mV, +2.25 mV and +2.64 mV at tt, ss_cold, ss_hot and ff_hot, and five mismatch samples at tt from -3.58 mV to +3.82 mV.
 
 Planted faults
 --------------

@@ -26,9 +26,9 @@ The phase lengths and gaps at each corner come from the clean-clone ``.ci/run`` 
 =========================================  =======  =======  =======  =======
 quantity                                   tt       ss_cold  ss_hot   ff_hot
 =========================================  =======  =======  =======  =======
-integ1 transfer (settle, transfer_ns)      60.4 ns  59.0 ns  58.9 ns  61.0 ns
+integ1 transfer (settle, transfer_ns)      60.4 ns  58.8 ns  58.8 ns  61.0 ns
 comparator window (comparator, window_ns)  25.9 ns  35.6 ns  49.0 ns  21.7 ns
-phase gap (clkgen, gap_ns)                 0.76 ns  0.78 ns  2.18 ns  0.73 ns
+phase gap (clkgen, gap_ns)                 0.71 ns  0.76 ns  2.28 ns  0.73 ns
 =========================================  =======  =======  =======  =======
 
 The rows transfer, window and phase_gap of signoff/asadel.toml hold the transfer to 55 ns, the window to 8 ns and the gap to 0.2 ns at least.

@@ -57,10 +57,10 @@ Fast silicon at 1.62 V and 105 C is the hardest crossing. Both amplifier windows
 
 The droop at ff_slow_hot was the leak of the hold's top-plate pfets, whose gates on avdd sit only 0.22 V above vrefp at 1.62 V (doc/failures.rst, leak of the top-plate pfets). With the series pfets of the present hold, ``signoff sim signoff/crossed/asadel_crossed.toml hold --corner ff_slow_hot`` reads a droop of +0.0067 mV, hold_settle 0.0026 %, hold_settle_zero 0.020 % and residue_scale -5.03 %, first integrator extracted. The hold bench also read its settled follower levels inside the kick of the top plates until then, which is where the hold_settle misses of the table come from. With the present hold and bench the same command reads hold_settle 0.0032 % and residue_scale +0.63 % at ss_fast_cold, and hold_settle 0.0033 % and residue_scale -2.81 % at ss_cold_passives_low, so of the hold's rows only the residue scale still misses at ff_slow_hot and ss_fast_cold. The other benches have not been run again at the crossings.
 
-Settling on the present design
-------------------------------
+Settling before the summing-node dummies
+----------------------------------------
 
-The settle deck was run at every crossing on the present design with ``signoff sim signoff/crossed/asadel_crossed.toml settle --corner CORNER``, first integrator extracted. The settle figure is the worst of the 400 mV steps in the first transfer after a reset and of those in the middle of a conversion, and the table gives each of them. No other bench has been run at the crossings on the present design, and ss_fast_hot, the four tt crossings and ff_slow_cold have no figures in the table above.
+The settle deck was run at every crossing on the design before integ2's summing-node dummies with ``signoff sim signoff/crossed/asadel_crossed.toml settle --corner CORNER``, first integrator extracted. The settle figure is the worst of the 400 mV steps in the first transfer after a reset and of those in the middle of a conversion, and the table gives each of them. No crossing has been run on the present design, and ss_fast_hot, the four tt crossings and ff_slow_cold have no figures in the table above.
 
 ============  ===========  ===========  ==========  ==========  ==========  ===========  ==============
 corner        settle       first rise   first fall  frame fall  frame rise  settle_450   settle_largest

@@ -241,6 +241,11 @@ Findings in verification
      - minor
      - Both tables give the clean-clone CI run of this design.
      - documents
+   * - V5
+     - The drawn first integrator bent the inner codes 5.6 LSB below the end line at tt, through the floating nodes of its DAC gates beside br's switches.
+     - major
+     - The DAC gates' nfets stand at the end of the nfet row.
+     - function_tt, function (exist)
 
 Cases checked and found sound
 -----------------------------

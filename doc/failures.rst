@@ -68,7 +68,7 @@ Frames at ss_hot
    Cause: with 80 units on vmid_clamp the first frame after the operating point read 4 codes above the same input with 8 units, -5 LSB in all (outer chain of the convert deck at ss_hot run by hand, extracted, clock generator before the present one). Fix: the summing-node dummies of integ2 (zero of the second integrator), which bring frames to -1 LSB at ss_hot and 0 LSB at tt with the 80 units kept for the settling inside a conversion.
 
 Rise of the first transfer at ff_slow_hot
-   At ff, 1.62 V, 105 C the first transfer's rise read 0.116 % (``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_slow_hot``, extracted) on the design before the present clock generator and half-plate balance, where the design before that read 0.0449 %. The present design reads 0.0591 % there and 0.0535 % at ff_cold. On the design with the 40 kOhm clamp divider, vmid and v1 sat 0.11 mV and 0.49 mV above their final values 55 ns into the transfer. Attempts, on a copy of the deck:
+   At ff, 1.62 V, 105 C the first transfer's rise read 0.116 % (``signoff sim signoff/crossed/asadel_crossed.toml settle --corner ff_slow_hot``, extracted) on the design before the present clock generator and half-plate balance, where the design before that read 0.0449 %. The design before integ2's summing-node dummies read 0.0591 % there and 0.0535 % at ff_cold, and no crossing has been run on the present design. On the design with the 40 kOhm clamp divider, vmid and v1 sat 0.11 mV and 0.49 mV above their final values 55 ns into the transfer. Attempts, on a copy of the deck:
 
    #. 16 units on vmid instead of 32, 0.0706 %.
    #. The servo's divider at 2 x 800 kOhm, 0.339 %.
@@ -87,10 +87,11 @@ Residue weight
    The sequencer first assumed a residue gain GR of 1.0, while the product of the follower gain and the two integrators' transfer gains is 0.894 at tt. The inner codes then sat 2.6 LSB off the end line. STEP2_WEIGHT now assumes 0.90, the top of the spread, and the same inputs give 0.5 LSB.
 
 Bow of the inner codes
-   Cause: not yet known. Hand conversions of ten inputs at tt (python/asadel/conversion.py) lie within 0.80 LSB of the line through the outer two with integ1's schematic and up to 4.67 LSB below it with its extracted netlist. Of the groups of extracted capacitors deleted by hand, only all those on Cr's nets trp, trn and br take most of the bow away (2.07 LSB left, 4.38 LSB with none deleted, six inputs). Fix: none yet, and function_tt stands in signoff/pending. Attempts, extracted netlist edited by hand:
+   Cause: the NAND gates that drive the first integrator's DAC switches stood in its nfet row beside br's switches and under the x track. The node between each NAND's series nfets (dpm, dnm) floats while tr1 and the decision line are low, so it swung by about 1.2 V only in the first transfer after a decision change, and its charge reached x through br and through straps of about 0.1 fF. Hand conversions at tt through python/asadel/conversion.py put the 25 % and 50 % codes 2.38 and 2.01 LSB below the line through the 5 % and 95 % codes with the extracted integrator, 2.25 and 1.89 LSB of it from step 1, against +0.13 and +0.54 LSB with the schematic. Deleting from the extracted netlist the 0.68 fF between br and dpm left -1.15 and -0.94 LSB, deleting every coupling of dpm, dnm and the decision lines to analog nets left -0.78 and -0.35 LSB, and 70 fF from br to avss on the schematic gave no bow. Fix: the DAC gates' nfets stand at the end of the nfet row, past the starving device, where dpm and dnm have no coupling to br or x. Hand conversions then read -0.15 and +0.03 LSB, and the clean-clone ``.ci/run`` of the present design gives function 0.11, 1.20, 1.89 and 1.51 LSB at tt, ss_cold, ss_hot and ff_hot, extracted. The converter's offset at tt moved from +0.31 mV to +2.30 mV with the fix. Attempts, extracted netlist edited by hand:
 
    #. br joined to res0 by an lvt gate on in1 in the sampling phases of step 1, 5.93 LSB.
    #. Cr's top plates joined to x on r01 instead of tr1, keeping Cr out of step 1, 4.51 LSB.
+   #. The NAND's series nfets swapped so that the decision nfet sits on top, +2.55 and +4.15 LSB at 25 % and 50 %.
 
 Solver tolerance of the conversion
    ngspice holds trtol at 1 in any deck that holds an XSPICE device, which doubles the timepoints, and the conversion deck first restored the analog default with set xtrtol=7. Hand runs of the four convert inputs at tt on the schematic, eight conversions side by side, then compared trtol = 1, 3 and 7 with a reference at trtol = 1 and reltol = 1e-4. They took 84 s, 46 s and 40 s of transient analysis. trtol = 7 moved the codes by up to 3 LSB and trtol = 3 by 1 LSB, and with trtol = 7 the inner codes read 1.5 LSB off their line instead of 0.5 LSB. trtol = 1 matched the reference code for code, so the deck keeps it.
@@ -106,7 +107,7 @@ Cost of an iteration
    #. A step ceiling of 10 ns or 25 ns, no output bridges, or the bias decoupling as multiplier instances left the iterations within 1 %, and the last changed the mismatch samples (offset with mismatch).
 
 Offset with mismatch
-   Cause: the untrimmed offset stood near -18 mV (half-plate offset), so mismatch samples fell on either side of 20 mV, and a netlist that drew each group of bias decoupling units as one instance read -23.4 mV and -26.0 mV in two of five samples in a clean-clone run. Fix: the half-plate balance. The clean-clone ``.ci/run`` of the present design, extracted, reads samples from -5.91 mV to +1.49 mV.
+   Cause: the untrimmed offset stood near -18 mV (half-plate offset), so mismatch samples fell on either side of 20 mV, and a netlist that drew each group of bias decoupling units as one instance read -23.4 mV and -26.0 mV in two of five samples in a clean-clone run. Fix: the half-plate balance. The clean-clone ``.ci/run`` of the present design, extracted, reads samples from -0.04 mV to +4.65 mV.
 
 Clock generator size
    The first clock generator drove every phase through its own two-inverter driver and had 328 transistors, half the converter, which set the cost of a conversion. Each gated phase took its complement straight from its nand and lines with the same logic shared one driver, which left 218, and later 242 with static retiming latches and slow cross-coupling chains. The halves now come from a nand and a nor of clk and one delayed copy, three inverters make each phase's lines, and the latches are transmission gates, which leaves 160. The first 2.2 us of the worst-input conversion deck at tt then took 25,682 iterations and 96 s of transient analysis against 30,934 and 144 s, run side by side by hand, extracted.
@@ -246,7 +247,7 @@ Logic bench exit status
    The testbench returned a failing status whenever a check failed, so under the planted late hold_en the sign-off logic bench read as a crash and caught nothing. With +figures, which the logic-bench target passes, a finished run returns 0 and the printed failures carry the verdict. make logic-test still fails on any failed check.
 
 Fault on a row that fails elsewhere
-   The starved first integrator was planted against the settle row, which already fails at ss_cold, so the fault can catch nothing and stands in signoff/pending. Aimed at integ1_window, the stability deck stopped at every corner on the patched copy in the clean-clone ``.ci/run`` of the present design, extracted, because integ1's output no longer falls to 0.35 V, and signoff's faults check counts a run without a value as an error rather than as a failure, so the fault stays on the settle row. The hold has a fault of its own against hold_settle.
+   The starved first integrator was planted against the settle row, which already fails at ss_cold, so the fault can catch nothing and stands in signoff/pending. Aimed at integ1_window, the stability deck stopped at every corner on the patched copy in the clean-clone ``.ci/run`` of the design before integ2's summing-node dummies, extracted, because integ1's output no longer falls to 0.35 V, and signoff's faults check counts a run without a value as an error rather than as a failure, so the fault stays on the settle row. The hold has a fault of its own against hold_settle.
 
 Design checks as goals
    The transfer length, the comparator window and the hold's settling and droop were first goals on bench figures. Goals see only the row figures of a run, and a bench that no row uses is not run, so they were errors and the hold bench never ran. They are rows of signoff/asadel.toml now.

@@ -87,7 +87,7 @@ ff_hot       1.98 V   105 C    4.08 mV   0.9850  0.03 mV   0.0035 %  0.0090 %  0
 ff_slow_hot  1.62 V   105 C    5.96 mV   0.9830  0.01 mV   0.0026 %  0.020 %   0.71 V
 ===========  =======  =======  ========  ======  ========  ========  ========  =======
 
-The table was taken with the earlier integrator amplifier. With the present amplifier, the hold bench of the clean-clone ``.ci/run`` of this design gives g = 0.985 at tt, 0.982 at ss_cold, 0.984 at ss_hot and 0.985 at ff_hot, zeros of 0.45 mV, 2.61 mV, 3.26 mV and 4.26 mV, settling of 0.0056 %, 0.072 %, 0.051 % and 0.0041 % on res and 0.0035 %, 0.0039 %, 0.013 % and 0.036 % on res0, and droops of -0.013 mV, -0.100 mV, -0.010 mV and 0.040 mV.
+The table was taken with the earlier integrator amplifier. With the present amplifier, the hold bench of the clean-clone ``.ci/run`` of this design gives g = 0.985 at tt, 0.982 at ss_cold, 0.984 at ss_hot and 0.985 at ff_hot, zeros of 0.46 mV, 2.39 mV, 3.24 mV and 4.26 mV, settling of 0.0065 %, 0.072 %, 0.055 % and 0.0063 % on res and 0.0037 %, 0.0017 %, 0.0076 % and 0.032 % on res0, and droops of -0.018 mV, -0.060 mV, -0.021 mV and 0.013 mV.
 
 The hold draws 13.5 uA to 20.1 uA in that run, against its budget of 30 uA. Device mismatch is not yet included in these figures.
 

@@ -87,13 +87,13 @@ The present design was measured with the first integrator extracted, in the clea
 corner   settle error  integ1 zero  integ2 zero  integ1 window   integ2 window
                                                  margin          margin
 =======  ============  ===========  ===========  ==============  ==============
-tt       0.0360 %      -2.88 mV     -0.98 mV     +211 mV         +234 mV
-ss_cold  1.11 %        -2.35 mV     -1.74 mV     +121 mV         +218 mV
-ss_hot   0.109 %       -1.90 mV     -3.69 mV     +17.6 mV        +115 mV
-ff_hot   0.0342 %      -3.11 mV     +0.33 mV     +143 mV         +166 mV
+tt       0.0260 %      -1.13 mV     -0.97 mV     +211 mV         +234 mV
+ss_cold  1.10 %        -1.06 mV     -1.84 mV     +121 mV         +218 mV
+ss_hot   0.0818 %      -0.53 mV     -3.88 mV     +14.8 mV        +112 mV
+ff_hot   0.0238 %      -0.77 mV     +0.32 mV     +143 mV         +166 mV
 =======  ============  ===========  ===========  ==============  ==============
 
-At tt the first transfer reads 0.0360 % on its rise and 0.0012 % on its fall, and the conversion cases 0.0333 % on the fall and 0.0280 % on the rise. The settle error misses at ss_cold and ss_hot. integ1's zero lies between -1.9 mV and -3.1 mV, since the half-plate balance of the layout cancels the charge that its summing-node clamp discards (doc/layout.rst, offset), and integ2's zero within 3.7 mV, since its summing-node dummies cancel the same charge. The tables that follow were measured on earlier amplifiers, as each says.
+At tt the first transfer reads 0.0143 % on its rise and 0.0083 % on its fall, and the conversion cases 0.0260 % on the fall and 0.0037 % on the rise. The settle error misses at ss_cold and ss_hot. integ1's zero lies between -0.5 mV and -1.2 mV, since the half-plate balance of the layout cancels the charge that its summing-node clamp discards (doc/layout.rst, offset), and integ2's zero within 3.9 mV, since its summing-node dummies cancel the same charge. The tables that follow were measured on earlier amplifiers, as each says.
 
 The figures of the self-cascode amplifier with lvt pfets are from the schematic. The settle bench (benches/settle.sp) runs integ1 with the clock generator, the bias, integ2 as its load and the adder, steps v1 by 400 mV, by 450 mV and by 450 mV plus the gap from the trip point to vmid in both polarities, and compares the output 55 ns into the transfer with the final value of a run whose transfer is stretched to 400 ns. It also reads each integrator's zero against vmid after a reset and one transfer at vin = vmid. Each row comes from ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic``.
 

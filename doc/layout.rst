@@ -31,7 +31,7 @@ quiet              avss res res0 vmid
 
 Every channel also carries avdd, vrefp, vrefn and avss as shields along its whole width, so that no switched track runs beside a bias line and no driven plate beside a net of the summing node. A driven net beside a top-plate net adds to the capacitor it couples into, and a switched line beside a bias line kicks the bias. The halves of Cx, Cs1 and Cr sit mirrored about g, so that each p side has the same neighbours as its n side, and the tracks of a pair, with the vrefp and vrefn shields beside them, start at the outer trunk of the pair and end together.
 
-The static wiring of a top plate matters because it is charged to the plate's reference in auto-zero and joins the summing node, which sits at vmid, in transfer. A difference between the p and n halves is an offset of the integrator in every cycle. With the tracks as above, the extraction still gave the p halves 5.1 fF more to static nets than the n halves, and each tsn track therefore runs 18.5 um further beside its vrefn shield. The halves then read 77.5 fF and 77.4 fF in the extraction of the present design.
+The static wiring of a top plate matters because it is charged to the plate's reference in auto-zero and joins the summing node, which sits at vmid, in transfer. A difference between the p and n halves is an offset of the integrator in every cycle. With the tracks as above, the extraction still gave the p halves 5.1 fF more to static nets than the n halves, and each tsn track therefore ran 18.5 um further beside its vrefn shield, after which the halves read 77.5 fF and 77.4 fF. The offset section gives the present length.
 
 Capacitor array
 ---------------
@@ -52,7 +52,7 @@ Device table
 
 Every transistor is one line of the table at the top of the script, with its instance name, device, total width W, length L, fingers, row and its drain, gate and source nets. The fingers share W evenly. A size change is a one-line edit, and a new device is a new line. The rows, channels and trunks follow from the table on the next build. The capacitor units come from the table of plates and the core above.
 
-The table follows spice/asadel_integ1.spice device for device. The inverter is six units of each polarity, each its own line, and each starving device is one line of twelve fingers. The NAND gates and inverters that drive the DAC switches, subcircuits in the schematic, are flat lines of the table (xpna, xpnb and xpin with their pfets on the vrefp side, xnna, xnnb and xnin on the vrefn side), and LVS matches them against the subcircuits. Each plate-side dummy of a transmission gate has its source and drain on the plate, and both reach the plate's track.
+The table follows spice/asadel_integ1.spice device for device. The inverter is six units of each polarity, each its own line, and each starving device is one line of twelve fingers. The NAND gates and inverters that drive the DAC switches, subcircuits in the schematic, are flat lines of the table (xpna, xpnb and xpin with their pfets on the vrefp side, xnna, xnnb and xnin on the vrefn side), and LVS matches them against the subcircuits. Their nfets stand at the right end of the nfet row, past the starving device. The node between the two series nfets of each NAND floats while tr1 is low and the decision line is low, so it swings only in the first transfer after the decision changes, and beside br's switches and under the x track that charge bent the inner codes (doc/failures.rst, bow of the inner codes). Each plate-side dummy of a transmission gate has its source and drain on the plate, and both reach the plate's track.
 
 Building
 --------
@@ -64,25 +64,25 @@ Checks
 
 signoff/asadel_integ1.toml is the configuration of kind analog. It includes the locked signoff/asadel_integ1.limits.toml, lists asadel_integ1 with its GDS and parasitics = "c", and takes the other blocks that the settle bench instantiates as schematics through spice.include. Its only row is settle, so spice.init sets settle_400_only and the settle deck runs the 400 mV steps and the steps inside a conversion without the 450 mV and largest steps. signoff/asadel.toml gives asadel_integ1 the same layout key, so every bench of the converter simulates the extracted integrator. The estimated wire capacitors of the schematic were removed when the layout came.
 
-The figures below come from ``signoff run signoff/asadel_integ1.toml`` on this design, extracted layout.
+The figures below come from ``signoff run signoff/asadel_integ1.toml`` in the clean-clone ``.ci/run`` of this design, extracted layout.
 
 ==============================  ==================================================================
 check                           result
 ==============================  ==================================================================
 drc                             no violation in the kit's KLayout deck or in Magic's full rules
 lvs                             154 devices and 24 ports match, after parallel devices are merged
-pex                             1695 fF of wiring capacitance, capacitance only
+pex                             1706 fF of wiring capacitance, capacitance only
 area                            30,464 um2
 ==============================  ==================================================================
 
-The wiring capacitance of the charge nodes, summed over every coupling, is given below from the extraction that ``signoff sim signoff/asadel.toml settle --corner tt`` made of the present design. Of these, 2.5 fF between the plates and 1.7 fF from the bottom plate to the substrate belong to each MIM unit itself, as a Magic extraction of one unit drawn alone (ext2spice with cthresh 0) gave. Between the plates of a unit the extraction now gives 2.8 fF to 3.0 fF for every capacitor, so the ratios of Cs1, Cr and Ci hold, where the alphabetical and the first ordered tracks gave up to 10.7 fF a unit of Cs1 and 3.0 fF a unit of Cr.
+The wiring capacitance of the charge nodes, summed over every coupling, is given below from the extraction of the same run (build/signoff/asadel_integ1/netlists/asadel_integ1.spice). Of these, 2.5 fF between the plates and 1.7 fF from the bottom plate to the substrate belong to each MIM unit itself, as a Magic extraction of one unit drawn alone (ext2spice with cthresh 0) gave. Between the plates of a unit the extraction now gives 2.8 fF to 3.0 fF for every capacitor, so the ratios of Cs1, Cr and Ci hold, where the alphabetical and the first ordered tracks gave up to 10.7 fF a unit of Cs1 and 3.0 fF a unit of Cr.
 
 =====  =======  =====  =======  =====  =======
 net    fF       net    fF       net    fF
 =====  =======  =====  =======  =====  =======
-v1     200      g      131      x      54
+v1     200      g      130      x      53
 ci     90       cxp    91       cxn    91
-tsp    70       tsn    79       bsp    93
+tsp    70       tsn    85       bsp    93
 trp    60       trn    60       bsn    91
 br     76
 =====  =======  =====  =======  =====  =======
@@ -90,15 +90,15 @@ br     76
 Settling
 --------
 
-The extracted figures come from ``signoff sim signoff/asadel.toml settle --corner CORNER`` on the present design, the worst of the first transfer after a reset and of 400 mV steps in the middle of a conversion, and the schematic figures, of the first transfer only, from ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic`` on the same amplifier before the summing-node clamps were added.
+The extracted figures come from the settle bench in the clean-clone ``.ci/run`` of this design, the worst of the first transfer after a reset and of 400 mV steps in the middle of a conversion, and the schematic figures, of the first transfer only, from ``signoff sim signoff/asadel.toml settle --corner CORNER --schematic`` on the same amplifier before the summing-node clamps were added.
 
 =========  ==================  ===================
 corner     extracted error %   schematic error %
 =========  ==================  ===================
-tt         0.0347              0.0205
-ss_cold    1.14                0.0147
-ss_hot     0.0719              0.0185
-ff_hot     0.0316              0.0164
+tt         0.0260              0.0205
+ss_cold    1.10                0.0147
+ss_hot     0.0818              0.0185
+ff_hot     0.0238              0.0164
 =========  ==================  ===================
 
 The limit is 0.05 %. The extracted layout misses it at ss_cold and ss_hot, which stands in signoff/pending with the attempts of doc/failures.rst (extracted settling at the slow corners).
@@ -116,7 +116,7 @@ The converter's offset at tt moved with it, from -21.7 mV to -8.2 mV (``signoff 
 
 With the present amplifier the even halves left an offset a cycle that the summing-node clamp makes (doc/failures.rst, half-plate offset), and the tsn track now runs 33 um past its partner instead of 18.5 um, so that the wiring charge of the n half cancels it.
 
-On the design before integ2's summing-node dummies integ_offset gave +0.75 mV per cycle and a gain of 0.476 for integ1 at tt, extracted. On this design the clean-clone ``.ci/run`` reads a converter offset of +0.31 mV, -1.57 mV, +2.25 mV and +2.64 mV at tt, ss_cold, ss_hot and ff_hot, and five mismatch samples at tt from -3.58 mV to +3.82 mV.
+On the design before integ2's summing-node dummies integ_offset gave +0.75 mV per cycle and a gain of 0.476 for integ1 at tt, extracted. On this design the clean-clone ``.ci/run`` reads a converter offset of +2.30 mV, -0.18 mV, +3.84 mV and +5.40 mV at tt, ss_cold, ss_hot and ff_hot, and five mismatch samples at tt from -0.04 mV to +4.65 mV.
 
 Planted faults
 --------------

@@ -1,5 +1,7 @@
 # devices of asadel_integ1, one a line
 # W is the total width, split evenly over the fingers, and place is the row, filled from the left
+# the dac gates come last in the nfet row, away from br's switches and the x track, because the node between
+# each nand's series nfets swings only in the first transfer after a decision change
 set devices {
     xmn1      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
     xmn2      nfet_01v8_lvt  1.5   0.5   1  n  v1    g      sn
@@ -41,14 +43,14 @@ set devices {
     xd4n      nfet_01v8      0.84  0.15  1  n  bsn   dn     vrefn
     xc1n      nfet_01v8_lvt  1     0.35  1  n  br    md1    res
     xc2n      nfet_01v8_lvt  1     0.35  1  n  br    r01    res0
+    xz1n      nfet_01v8_lvt  0.42  0.15  1  n  x     az1    vmid
+    xsn       nfet_01v8      6     1     12 n  sn    g      avss
     xpna      nfet_01v8      1.26  0.15  1  n  dpn   tr1    dpm
     xpnb      nfet_01v8      1.26  0.15  1  n  dpm   dac_p  avss
     xpin      nfet_01v8      1.26  0.15  1  n  dp    dpn    avss
     xnna      nfet_01v8      1.26  0.15  1  n  dnn   tr1    dnm
     xnnb      nfet_01v8      1.26  0.15  1  n  dnm   dac_n  avss
     xnin      nfet_01v8      1.26  0.15  1  n  dn    dnn    avss
-    xz1n      nfet_01v8_lvt  0.42  0.15  1  n  x     az1    vmid
-    xsn       nfet_01v8      6     1     12 n  sn    g      avss
 
     xmp       pfet_01v8      12    1     12 p  v1    g      sp
     xr1p      pfet_01v8_lvt  0.84  0.35  1  p  g     rs1b   v1

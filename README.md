@@ -21,40 +21,40 @@ clk --[clkgen]<-- reset_int, step2, hold_en, run
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of this design (`signoff run signoff/asadel.toml`), with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. `signoff sim signoff/asadel.toml BENCH --corner CORNER` runs one bench at one corner, and gave the same settle and convert figures on this design. The settle figures are the worst of the 400 mV steps in the first transfer after a reset, where v1 steps from vmid, and of the 400 mV steps in either polarity in the middle of a conversion at 8 MHz. The comparator figures come from the comparator bench, which holds no integrator, and the mismatch rows from five samples at tt. A bold figure misses its limit.
+The figures below come from the clean-clone `.ci/run` of this design (`signoff run signoff/asadel.toml`), with the first integrator extracted from its layout, every other block as its schematic, and the sequencer's RTL acting in the conversions through d_cosim. `signoff sim signoff/asadel.toml BENCH --corner CORNER` runs one bench at one corner. The settle figures are the worst of the 400 mV steps in the first transfer after a reset, where v1 steps from vmid, and of the 400 mV steps in either polarity in the middle of a conversion at 8 MHz. The comparator figures come from the comparator bench, which holds no integrator, and the mismatch rows from five samples at tt. A bold figure misses its limit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| settle | at most 0.05 % | 0.0360 % | **1.11 %** | **0.109 %** | 0.0342 % | settle |
-| settle_450 (own) | at most 0.05 % | 0.0320 % | **1.00 %** | **0.101 %** | 0.0322 % | settle |
-| settle_largest (own) | at most 0.05 % | 0.0315 % | **0.959 %** | **0.0986 %** | 0.0321 % | settle |
-| transfer (own) | at least 55 ns | 60.4 ns | 59.0 ns | 58.9 ns | 61.0 ns | settle |
-| integ1_zero (own) | within 10 mV | -2.88 mV | -2.35 mV | -1.90 mV | -3.11 mV | settle |
-| integ2_zero (own) | within 10 mV | -0.98 mV | -1.74 mV | -3.69 mV | +0.33 mV | settle |
+| settle | at most 0.05 % | 0.0260 % | **1.10 %** | **0.0818 %** | 0.0238 % | settle |
+| settle_450 (own) | at most 0.05 % | 0.0127 % | **0.982 %** | **0.0806 %** | 0.0220 % | settle |
+| settle_largest (own) | at most 0.05 % | 0.0127 % | **0.934 %** | **0.0809 %** | 0.0216 % | settle |
+| transfer (own) | at least 55 ns | 60.4 ns | 58.8 ns | 58.8 ns | 61.0 ns | settle |
+| integ1_zero (own) | within 10 mV | -1.13 mV | -1.06 mV | -0.53 mV | -0.77 mV | settle |
+| integ2_zero (own) | within 10 mV | -0.97 mV | -1.84 mV | -3.88 mV | +0.32 mV | settle |
 | decision | at most 8 ns | 2.34 ns | 2.77 ns | 3.82 ns | 2.23 ns | comparator |
 | window (own) | at least 8 ns | 25.9 ns | 35.6 ns | 49.0 ns | 21.7 ns | comparator |
-| offset | within 20 mV | +0.31 mV | -1.57 mV | +2.25 mV | +2.64 mV | convert |
-| gain | within 4 % | 0.29 % | 0.12 % | 0.31 % | 0.31 % | convert |
+| offset | within 20 mV | +2.30 mV | -0.18 mV | +3.84 mV | +5.40 mV | convert |
+| gain | within 4 % | 0.21 % | 0.07 % | 0.23 % | 0.23 % | convert |
 | supply_current | at most 360 uA | 169 uA |  |  |  | convert |
-| function_tt | at most 2 LSB | **5.62 LSB** |  |  |  | convert |
-| function | at most 2 LSB | **5.62 LSB** | **4.30 LSB** | **4.83 LSB** | **8.17 LSB** | convert |
-| frames (own) | within 1 LSB | 0 LSB | 0 LSB | -1 LSB | -1 LSB | convert |
-| offset_mismatch, worst of 5 | within 20 mV | +3.82 mV |  |  |  | convert |
-| gain_mismatch, worst of 5 | within 4 % | 0.29 % |  |  |  | convert |
-| trimmed_error | at most 0.5 % FS | **0.80 %** | **0.63 %** |  | **0.87 %** | trim |
+| function_tt | at most 2 LSB | 0.11 LSB |  |  |  | convert |
+| function | at most 2 LSB | 0.11 LSB | 1.20 LSB | 1.89 LSB | 1.51 LSB | convert |
+| frames (own) | within 1 LSB | +1 LSB | 0 LSB | 0 LSB | -1 LSB | convert |
+| offset_mismatch, worst of 5 | within 20 mV | +4.65 mV |  |  |  | convert |
+| gain_mismatch, worst of 5 | within 4 % | 0.21 % |  |  |  | convert |
+| trimmed_error | at most 0.5 % FS | **0.73 %** | **0.59 %** |  | **0.88 %** | trim |
 | stability | at least 60 deg | 85.5 deg | 70.2 deg | 80.2 deg | 88.5 deg | stability |
-| integ1_window (own) | at least 0 mV | 211 mV | 121 mV | 17.6 mV | 143 mV | stability |
-| integ2_window (own) | at least 0 mV | 234 mV | 218 mV | 115 mV | 166 mV | stability |
+| integ1_window (own) | at least 0 mV | 211 mV | 121 mV | 14.8 mV | 143 mV | stability |
+| integ2_window (own) | at least 0 mV | 234 mV | 218 mV | 112 mV | 166 mV | stability |
 | startup | at most 5 us | 1.5 us | 1.875 us | 2 us | 1.125 us | startup |
-| phase_gap (own) | at least 0.2 ns | 0.760 ns | 0.776 ns | 2.18 ns | 0.733 ns | clkgen |
-| hold_settle (own) | at most 0.5 % | 0.0056 % | 0.072 % | 0.051 % | 0.0041 % | hold |
-| hold_settle_zero (own) | at most 0.5 % | 0.0035 % | 0.0039 % | 0.013 % | 0.036 % | hold |
-| hold_droop (own) | within 1 mV | -0.013 mV | -0.100 mV | -0.010 mV | 0.040 mV | hold |
-| residue_scale (own) | -3 % to 0 % | **-4.23 %** | **-3.10 %** | **-6.81 %** | **-5.84 %** | hold |
+| phase_gap (own) | at least 0.2 ns | 0.713 ns | 0.760 ns | 2.28 ns | 0.728 ns | clkgen |
+| hold_settle (own) | at most 0.5 % | 0.0065 % | 0.072 % | 0.055 % | 0.0063 % | hold |
+| hold_settle_zero (own) | at most 0.5 % | 0.0037 % | 0.0017 % | 0.0076 % | 0.032 % | hold |
+| hold_droop (own) | within 1 mV | -0.018 mV | -0.060 mV | -0.021 mV | 0.013 mV | hold |
+| residue_scale (own) | -3 % to 0 % | **-3.91 %** | -2.92 % | **-6.55 %** | **-5.35 %** | hold |
 | logic_bench, logic_reset | 0 | 0 and 0 |  |  |  | logic |
 | sndr, model_agreement, flow rows |  | not built |  |  |  |  |
 
-startup reads the time after the end of the 1 us ramp until every node stays within 5 mV of its final value. The extracted first integrator settles at ss_cold to 1.11 %, and doc/failures.rst gives the experiments and attempts at the slow corners. The drawn first integrator bends the transfer curve, so function_tt, which the schematic met, misses (doc/failures.rst, bow of the inner codes). integ2's summing-node dummies bring integ2_zero within 3.7 mV and frames within 1 LSB at the four corners (doc/failures.rst, zero of the second integrator). The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml` (30,464 um2). The settle deck at the crossed corners is in doc/corners.rst, where ff_slow_hot and ff_cold miss the settle row, and the codes of make edges, on an earlier design, in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot.
+startup reads the time after the end of the 1 us ramp until every node stays within 5 mV of its final value. The extracted first integrator settles at ss_cold to 1.10 %, and doc/failures.rst gives the experiments and attempts at the slow corners. function is the largest distance of the inner codes from the line through the outer two (doc/failures.rst, bow of the inner codes). The drawn first integrator passes DRC and LVS in `signoff run signoff/asadel_integ1.toml` (30,464 um2). The settle deck at the crossed corners, on the design before integ2's summing-node dummies, is in doc/corners.rst, where ff_slow_hot and ff_cold miss the settle row, and the codes of make edges, on an earlier design, in doc/records/edges.txt, where 1.32 V clamps to 4095 at tt and ff_hot.
 
 ## Building and testing
 
@@ -80,14 +80,14 @@ ngspice evaluates every transistor of the converter at every solver iteration, a
 
 A CI run needs 64 frames for the locked rows (convert at four corners, five mismatch samples at tt, trim at three process corners) and the other benches at the four corners, some of them more than once. `make signoff` runs the drawn integrator's configuration beside the converter's.
 
-| clean-clone `.ci/run` on the eight cores of this machine | clock generator of 242 transistors | clock generator of 160 transistors | present design |
+| clean-clone `.ci/run` on the eight cores of this machine | clock generator of 242 transistors | clock generator of 160 transistors | DAC gates beside br's switches |
 |---|---|---|---|
 | `signoff run signoff/asadel.toml`, rows | 7410 s | 5245 s | 1594 s |
 | `signoff run signoff/asadel.toml`, planted faults | 959 s | 726 s | 252 s |
 | `signoff run signoff/asadel_integ1.toml`, beside it | 1545 s | 529 s | 220 s |
 | whole `.ci/run` | 8409 s | 6008 s | 1865 s |
 
-The first two runs came before integ2's summing-node dummies. The run of the present design took less than a third of the time of the one before it, and the cause of that difference has not been run apart. The second run aimed the starved-integrator fault at integ1_window. That fault is aimed at settle again in this tree (doc/failures.rst, fault on a row that fails elsewhere), where the faults check runs the settle deck instead of the stability deck at four corners, and the faults check took 959 s in the run before. The plan's budget is about 85 minutes and CI's limit 120.
+The first two runs came before integ2's summing-node dummies, and the third came after them, with the first integrator's DAC gates still in the middle of its nfet row. The third took less than a third of the time of the second, and the cause of that difference has not been run apart. In the clean-clone run of the present design the rows took 2011 s. The second run aimed the starved-integrator fault at integ1_window. That fault is aimed at settle again in this tree (doc/failures.rst, fault on a row that fails elsewhere), where the faults check runs the settle deck instead of the stability deck at four corners, and the faults check took 959 s in the run before. The plan's budget is about 85 minutes and CI's limit 120.
 
 ## Files
 

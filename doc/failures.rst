@@ -87,7 +87,7 @@ Residue weight
    The sequencer first assumed a residue gain GR of 1.0, while the product of the follower gain and the two integrators' transfer gains is 0.894 at tt. The inner codes then sat 2.6 LSB off the end line. STEP2_WEIGHT now assumes 0.90, the top of the spread, and the same inputs give 0.5 LSB.
 
 Bow of the inner codes
-   Cause: the NAND gates that drive the first integrator's DAC switches stood in its nfet row beside br's switches and under the x track. The node between each NAND's series nfets (dpm, dnm) floats while tr1 and the decision line are low, so it swung by about 1.2 V only in the first transfer after a decision change, and its charge reached x through br and through straps of about 0.1 fF. Hand conversions at tt through python/asadel/conversion.py put the 25 % and 50 % codes 2.38 and 2.01 LSB below the line through the 5 % and 95 % codes with the extracted integrator, 2.25 and 1.89 LSB of it from step 1, against +0.13 and +0.54 LSB with the schematic. Deleting from the extracted netlist the 0.68 fF between br and dpm left -1.15 and -0.94 LSB, deleting every coupling of dpm, dnm and the decision lines to analog nets left -0.78 and -0.35 LSB, and 70 fF from br to avss on the schematic gave no bow. Fix: the DAC gates' nfets stand at the end of the nfet row, past the starving device, where dpm and dnm have no coupling to br or x. Hand conversions then read -0.15 and +0.03 LSB, and the clean-clone ``.ci/run`` of the present design gives function 0.11, 1.20, 1.89 and 1.51 LSB at tt, ss_cold, ss_hot and ff_hot, extracted. The converter's offset at tt moved from +0.31 mV to +2.30 mV with the fix. Attempts, extracted netlist edited by hand:
+   Cause: the first integrator's DAC gates stood in its nfet row beside br's switches and under the x track. The node between each NAND's series nfets (dpm, dnm) floats while tr1 and the decision line are low, so it swung by about 1.2 V in the first transfer after a decision change, and that charge reached x through br. Hand conversions at tt through python/asadel/conversion.py, extracted, put the 25 % and 50 % codes 2.38 and 2.01 LSB below the end line, and 1.15 and 0.94 LSB with only the 0.68 fF from br to dpm deleted. Fix: the DAC gates' nfets stand at the end of the nfet row, away from br and x, and the clean-clone ``.ci/run`` of the present design, extracted, gives function 0.11, 1.20, 1.89 and 1.51 LSB at tt, ss_cold, ss_hot and ff_hot. Attempts, extracted netlist edited by hand:
 
    #. br joined to res0 by an lvt gate on in1 in the sampling phases of step 1, 5.93 LSB.
    #. Cr's top plates joined to x on r01 instead of tr1, keeping Cr out of step 1, 4.51 LSB.

@@ -52,7 +52,7 @@ Device table
 
 Every transistor is one line of the table at the top of the script, with its instance name, device, total width W, length L, fingers, row and its drain, gate and source nets. The fingers share W evenly. A size change is a one-line edit, and a new device is a new line. The rows, channels and trunks follow from the table on the next build. The capacitor units come from the table of plates and the core above.
 
-The table follows spice/asadel_integ1.spice device for device. The inverter is six units of each polarity, each its own line, and each starving device is one line of twelve fingers. The NAND gates and inverters that drive the DAC switches, subcircuits in the schematic, are flat lines of the table (xpna, xpnb and xpin with their pfets on the vrefp side, xnna, xnnb and xnin on the vrefn side), and LVS matches them against the subcircuits. Their nfets stand at the right end of the nfet row, past the starving device. The node between the two series nfets of each NAND floats while tr1 is low and the decision line is low, so it swings only in the first transfer after the decision changes, and beside br's switches and under the x track that charge bent the inner codes (doc/failures.rst, bow of the inner codes). Each plate-side dummy of a transmission gate has its source and drain on the plate, and both reach the plate's track.
+The table follows spice/asadel_integ1.spice device for device. The inverter is six units of each polarity, each its own line, and each starving device is one line of twelve fingers. The NAND gates and inverters that drive the DAC switches, subcircuits in the schematic, are flat lines of the table (xpna, xpnb and xpin with their pfets on the vrefp side, xnna, xnnb and xnin on the vrefn side), and LVS matches them against the subcircuits. Their nfets stand at the right end of the nfet row, past the starving device, away from br's switches and the x track (doc/failures.rst, bow of the inner codes). Each plate-side dummy of a transmission gate has its source and drain on the plate, and both reach the plate's track.
 
 Building
 --------
